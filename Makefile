@@ -1,0 +1,61 @@
+# SHRAM build: netlists from the xschem leaves, the controller's simulation image, tests and sign-off.
+# `make demo` runs one 10-bit conversion at tt on transistors; `make test` is what .ci/run calls.
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON   ?= python3
+
+.PHONY: all netlists rtl test demo signoff clean
+all: netlists rtl
+
+# xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
+netlists: $(NETLISTS)
+build/xschem/%.spice: design/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# The few kit standard cells that the benches and shram_cmp use, cut out of the kit's SPICE.
+KITCELLS := buf_2 buf_4 clkinv_1 inv_1 dfxtp_1
+build/kitcells.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+	@mkdir -p build
+	awk -v want="$(KITCELLS)" 'BEGIN{n=split(want,w," ");for(i=1;i<=n;i++)keep["sky130_fd_sc_hd__" w[i]]=1} \
+	  /^\.subckt/{on=($$2 in keep)} on{print} /^\.ends/{on=0}' $< > $@
+	@test $$(grep -c '^\.subckt' $@) -eq $(words $(KITCELLS)) || { echo "kit cells missing in $@"; rm -f $@; exit 1; }
+netlists: build/kitcells.spice
+
+# The controller's simulation image for d_cosim (benches), compiled by Icarus.
+RTL := rtl/shram_ctrl.sv rtl/shram_cosim.sv
+rtl: build/shram_cosim.vvp
+build/shram_cosim.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -s shram_cosim -o $@ $(RTL)
+
+# Tests: the measurement code's own tests, then the sign-off of every configuration in signoff/.
+# Only SIGNOFF PASS is signed off; OPEN means every failure is listed in signoff/pending.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# One 10-bit conversion of 0.35 V at tt on transistors (trim 128, uncalibrated): prints the code.
+demo: netlists rtl
+	signoff sim signoff/shram.toml supply --corner tt --at mode8=0
+
+# Review D6/D7: conversions at and beyond the range ends in both ranges at tt, recorded in
+# docs/edges.md (outside CI: four whole-converter runs a range).
+edges: netlists rtl
+	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv10 --corner tt > build/edges10.txt 2>&1 || true
+	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv8 --corner tt > build/edges8.txt 2>&1 || true
+	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
+
+# shram_vi and shram_ramp are typed out from device lists by short scripts (regular unit arrays);
+# the other leaves are hand-written.  tests/test_generated.py checks the committed files are current.
+schematics:
+	cd design/gen && $(PYTHON) gen_vi.py ../shram_vi.sch && $(PYTHON) gen_ramp.py ../shram_ramp.sch

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""conv8 / conv10: conversions on the whole converter, on transistors, at one corner.
+
+Run by signoff as a command bench (`python3 benches/conv.py 8` or `10`), once per corner, in
+$SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST.
+
+1. Slope decks: the ramp path alone (bias, V-to-I, ramp core, VRAMP loaded by the preamp) in the
+   10-bit range at trim codes 0, 128 and 255.  1/slope is linear in the code, so the code whose
+   slope is nominal follows (measure.code_from_slopes).  Calibration is never run on transistors
+   here (review D11): it takes too long for CI.
+2. Conversion decks, one per input (0.15, 0.35, 0.55 V), each its own frame: the whole macro
+   (netlist/shram_analog.spice) driven by the controller (rtl/shram_ctrl.sv in d_cosim) through kit
+   buffers.  The host writes the trim code through trim_we, raises en and selects the range; the
+   controller waits 512 clocks, switches the range and runs one discarded frame, then converts.
+Prints, for each input: code, err_lsb (architecture section 2), and the analog supply current
+idda_ua averaged over the converting frame.
+"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VINS = (0.15, 0.35, 0.55)          # the rows' inputs; SHRAM_VINS replaces them (make edges)
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise BenchError(f"{name} is not set: run under signoff")
+    return v
+
+
+def includes():
+    """The corner's models (with .param vdd and vccd) and the leaf cells."""
+    return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}"
+
+
+def deck_from(bench, default, values):
+    """A bench deck of benches/ with its parameter line replaced, the corner's models and cells added."""
+    with open(os.path.join(ROOT, "benches", bench)) as fh:
+        text = fh.read()
+    if default not in text:
+        raise BenchError(f"benches/{bench}: its parameter line '{default.strip()}' has changed")
+    title, rest = text.split("\n", 1)
+    rest = rest.replace(default, values)
+    return "\n".join([title, includes(), rest.replace("$ROOT", ROOT)])
+
+
+def slope_deck(code):
+    """The slope bench's deck (ramp path, 10-bit range) at one trim code; writes slope.dat."""
+    return deck_from("slope.sp", ".param trim=128\n", f".param trim={code}\n")
+
+
+def conv_deck(bits, code, vin):
+    """Whole converter (benches/frame.sp, the supply bench's deck) at one input, trim and range."""
+    return deck_from("frame.sp", ".param vin=0.35 trim=128 mode8=0\n",
+                     f".param vin={vin} trim={code} mode8={1 if bits == 8 else 0}\n")
+
+
+def run(deck_text, name):
+    """Write and run one deck in its own folder; return its log text.  Fails on any error."""
+    d = os.path.join(env("SIGNOFF_DIR"), name)
+    os.makedirs(d, exist_ok=True)
+    path = os.path.join(d, "run.sp")
+    with open(path, "w") as fh:
+        fh.write(deck_text)
+    p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(d, "run.log"), "w") as fh:
+        fh.write(log)
+    if p.returncode != 0 or re.search(r"^\s*Error|fatal|failed|not found|singular", log, re.M | re.I):
+        raise BenchError(f"{name}: ngspice failed, see {d}/run.log")
+    return d, log
+
+
+def figure(log, name):
+    vals = re.findall(rf"^{name} = (\S+)", log, re.M)
+    if len(vals) != 1:
+        raise BenchError(f"figure {name}: {len(vals)} values in the log")
+    try:
+        return float(vals[0])
+    except ValueError:
+        raise BenchError(f"figure {name}: not a number: {vals[0]}")
+
+
+def main(bits):
+    if bits not in (8, 10):
+        raise BenchError("usage: conv.py 8|10")
+    codes = (0, 128, 255)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = list(pool.map(lambda c: run(slope_deck(c), f"slope_t{c:03d}"), codes))
+    slopes = []
+    for c, (d, _) in zip(codes, runs):
+        t, (v,) = m.read_wrdata(os.path.join(d, "slope.dat"), 1)
+        k, _, _ = m.ramp_fit(t, v)
+        slopes.append(k)
+        print(f"slope_t{c:03d}_err_pct = {100 * (k / m.nominal_slope(10) - 1):.4g}")
+    code = m.code_from_slopes(codes, slopes, m.nominal_slope(10))
+    print(f"trim_code = {code}")
+    vins = [float(v) for v in os.environ.get("SHRAM_VINS", "").split()] or VINS
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = list(pool.map(lambda v: run(conv_deck(bits, code, v), f"conv_{round(v * 1000):03d}mv"),
+                             vins))
+    for vin, (_, log) in zip(vins, runs):
+        c, ovr, unr = (figure(log, k) for k in ("code", "ovr", "unr"))
+        tag = f"vin_{round(vin * 1000):03d}mv"
+        print(f"{tag}_code = {int(c)}")
+        print(f"{tag}_ovr = {int(ovr)}")
+        print(f"{tag}_unr = {int(unr)}")
+        if m.V_LO <= vin < m.V_HI:           # an error in LSB only inside the range
+            print(f"err_lsb = {m.code_err(c, vin, bits):.4g}")
+        print(f"idda_ua = {figure(log, 'idda_ua'):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 0))
+    except (BenchError, m.MeasureError, ValueError) as e:
+        print(f"conv.py: {e}", file=sys.stderr)
+        sys.exit(1)

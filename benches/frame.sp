@@ -1,0 +1,118 @@
+* SHRAM whole converter, one conversion frame: the macro driven by its controller
+* Bench "supply" (analog supply current over a converting frame) and the harness of conv8 and
+* conv10 (benches/conv.py sets vin, trim and mode8 below and runs one copy per input).
+* The host resets the controller, writes the trim code through trim_we, selects the range and raises
+* en, holding start high: the controller waits 512 clocks, adopts the range, runs one discarded frame
+* and then converts frame after frame.  The figures are taken over the first converting frame.
+.param vin=0.35 trim=128 mode8=0
+.param tclk=40n ten=0.4u
+.param nframe={mode8 > 0.5 ? 288 : 1152}
+.param tconv0={ten + 515*tclk + nframe*tclk}
+.param tstop={tconv0 + nframe*tclk + 1u}
+.include $ROOT/netlist/shram_cmp.spice
+.include $ROOT/netlist/shram_analog.spice
+.include $ROOT/build/kitcells.spice
+
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+* bench references through 50 Ohm, the input through 20 kOhm
+vref vref_s 0 1.2
+rref vref_s vref 50
+vfs vfs_s 0 0.6
+rfs vfs_s vfs 50
+vz vz_s 0 0.1
+rz vz_s vz 50
+vin vin_s 0 {vin}
+rin vin_s vin 20k
+
+* 25 MHz clock with 0.2 ns edges through a kit buffer
+vclk clk_s 0 pulse(0 {vccd} 10n 0.2n 0.2n 19.8n 40n)
+xbclk clk_s 0 0 vccd vccd clk sky130_fd_sc_hd__buf_4
+
+* host side: reset, trim write, range, enable, start, no calibration
+vrstn rstn_a 0 pwl(0 0 100n 0 100.2n {vccd})
+vtwe twe_a 0 pwl(0 0 150n 0 150.2n {vccd} 250n {vccd} 250.2n 0)
+vtw7 tw7_a 0 {vccd*(floor(trim/128) - 2*floor(trim/256))}
+vtw6 tw6_a 0 {vccd*(floor(trim/64) - 2*floor(trim/128))}
+vtw5 tw5_a 0 {vccd*(floor(trim/32) - 2*floor(trim/64))}
+vtw4 tw4_a 0 {vccd*(floor(trim/16) - 2*floor(trim/32))}
+vtw3 tw3_a 0 {vccd*(floor(trim/8) - 2*floor(trim/16))}
+vtw2 tw2_a 0 {vccd*(floor(trim/4) - 2*floor(trim/8))}
+vtw1 tw1_a 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
+vtw0 tw0_a 0 {vccd*(trim - 2*floor(trim/2))}
+ven en_h 0 pwl(0 0 {ten} 0 {ten + 0.2n} {vccd})
+vm8 m8_h 0 {vccd*mode8}
+vstart start_h 0 pwl(0 0 1u 0 1.0002u {vccd})
+vcal cal_h 0 0
+
+* the comparator outputs each load a kit flip-flop input
+xffc clk cmp 0 0 vccd vccd ffc_q sky130_fd_sc_hd__dfxtp_1
+xfff clk cmpf 0 0 vccd vccd fff_q sky130_fd_sc_hd__dfxtp_1
+
+* controller (rtl/shram_ctrl.sv) in Icarus through d_cosim: one input and one output vector
+abin [clk rstn_a en_h start_h cal_h m8_h twe_a tw7_a tw6_a tw5_a tw4_a tw3_a tw2_a tw1_a tw0_a cmp cmpf]
++ [d_clk d_rstn d_en d_start d_cal d_m8 d_twe tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0 d_cmp d_cmpf] bin
+.model bin adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=1p fall_delay=1p
+actl [d_clk d_rstn d_en d_start d_cal d_m8 d_twe tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0 d_cmp d_cmpf]
++ [q_en q_smp q_selfs q_rst q_m8 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_busy q_done
++  q_c9 q_c8 q_c7 q_c6 q_c5 q_c4 q_c3 q_c2 q_c1 q_c0 q_ovr q_unr q_cald q_cale] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/shram_cosim.vvp"]
+about [q_en q_smp q_selfs q_rst q_m8 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0]
++ [en_d smp_d selfs_d rst_d m8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] bout
+abst [q_busy q_done q_c9 q_c8 q_c7 q_c6 q_c5 q_c4 q_c3 q_c2 q_c1 q_c0 q_ovr q_unr]
++ [busy done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ovr unr] bout
+.model bout dac_bridge out_low=0 out_high={vccd} t_rise=0.2n t_fall=0.2n
+
+* controls to the macro through kit buffers on VCCD
+xb_en en_d 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
+xb_smp smp_d 0 0 vccd vccd smp sky130_fd_sc_hd__buf_2
+xb_selfs selfs_d 0 0 vccd vccd selfs sky130_fd_sc_hd__buf_2
+xb_rst rst_d 0 0 vccd vccd rst sky130_fd_sc_hd__buf_2
+xb_m8 m8_d 0 0 vccd vccd mode8 sky130_fd_sc_hd__buf_2
+xb_t7 t7_d 0 0 vccd vccd trim7 sky130_fd_sc_hd__buf_2
+xb_t6 t6_d 0 0 vccd vccd trim6 sky130_fd_sc_hd__buf_2
+xb_t5 t5_d 0 0 vccd vccd trim5 sky130_fd_sc_hd__buf_2
+xb_t4 t4_d 0 0 vccd vccd trim4 sky130_fd_sc_hd__buf_2
+xb_t3 t3_d 0 0 vccd vccd trim3 sky130_fd_sc_hd__buf_2
+xb_t2 t2_d 0 0 vccd vccd trim2 sky130_fd_sc_hd__buf_2
+xb_t1 t1_d 0 0 vccd vccd trim1 sky130_fd_sc_hd__buf_2
+xb_t0 t0_d 0 0 vccd vccd trim0 sky130_fd_sc_hd__buf_2
+
+xdut vdda 0 vin vfs vz vref clk en smp selfs rst mode8
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp cmpf shram_analog
+
+.tran 10n {tstop}
+.control
+save v(vccd) v(done) v(busy) v(ovr) v(unr) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ i(vdda) v(xdut.vramp) v(xdut.vh)
+run
+* logic threshold from the logic supply
+meas tran vq find v(vccd) at=100n
+let th = vq / 2
+* the first done: the code is read when done falls, one clock after it was written
+meas tran b0 find v(c0) when v(done)=$&th fall=1
+meas tran b1 find v(c1) when v(done)=$&th fall=1
+meas tran b2 find v(c2) when v(done)=$&th fall=1
+meas tran b3 find v(c3) when v(done)=$&th fall=1
+meas tran b4 find v(c4) when v(done)=$&th fall=1
+meas tran b5 find v(c5) when v(done)=$&th fall=1
+meas tran b6 find v(c6) when v(done)=$&th fall=1
+meas tran b7 find v(c7) when v(done)=$&th fall=1
+meas tran b8 find v(c8) when v(done)=$&th fall=1
+meas tran b9 find v(c9) when v(done)=$&th fall=1
+meas tran bo find v(ovr) when v(done)=$&th fall=1
+meas tran bu find v(unr) when v(done)=$&th fall=1
+let code = (b0 gt th) + 2*(b1 gt th) + 4*(b2 gt th) + 8*(b3 gt th) + 16*(b4 gt th) + 32*(b5 gt th) + 64*(b6 gt th) + 128*(b7 gt th) + 256*(b8 gt th) + 512*(b9 gt th)
+let ovr = bo gt th
+let unr = bu gt th
+echo "code = $&code"
+echo "ovr = $&ovr"
+echo "unr = $&unr"
+* the converting frame: from the second rise of busy (the first is en's wait and discarded frame)
+meas tran tf0 when v(busy)=$&th rise=2
+meas tran tf1 when v(done)=$&th rise=1
+meas tran iavg avg i(vdda) from=$&tf0 to=$&tf1
+let idda_ua = -1e6 * iavg
+echo "idda_ua = $&idda_ua"
+.endc
+.end

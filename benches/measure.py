@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""SHRAM bench measurements: the figures that the plain decks cannot take with .meas.
+
+Each deck writes its waveform or sweep with ngspice `wrdata` into its run folder ($SIGNOFF_DIR);
+signoff then runs `python3 benches/measure.py KIND FILE` (the bench's `post`), which prints
+"name = number" lines.  Every function raises on missing, short or garbled data: a figure that
+cannot be taken is an error, never a zero.
+
+Conventions (architecture section 2): the 10-bit range spans 0.1 to 0.6 V, LSB = 0.5 V / 2^N,
+nominal slope one LSB a 25 MHz clock.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+F_CLK = 25e6          # Hz, the bench clock
+V_LO, V_HI = 0.1, 0.6  # V, the converted range
+FS = V_HI - V_LO       # V, full scale
+TRIM_CODES = 256
+
+
+class MeasureError(Exception):
+    """A figure could not be taken from the data."""
+
+
+def lsb(bits):
+    """LSB in volts of the N-bit range."""
+    return FS / 2 ** bits
+
+
+def nominal_slope(bits):
+    """Ramp slope in V/s that moves one LSB per clock."""
+    return lsb(bits) * F_CLK
+
+
+def read_wrdata(path, nvec):
+    """Read an ngspice `wrdata` file of nvec vectors: columns x0 y0 x1 y1 ...
+
+    Returns (x, [y0, y1, ...]).  Complex data is written by wrdata as x re im; pass the number of
+    real columns after x as nvec in that case.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not a number row: {line.strip()[:60]}")
+            rows.append(vals)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    width = len(rows[0])
+    if any(len(r) != width for r in rows):
+        raise MeasureError(f"{path}: rows of unequal width")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{path}: non-finite value")
+    if width == 2 * nvec:      # x y x y ...
+        return a[:, 0], [a[:, 2 * k + 1] for k in range(nvec)]
+    if width == nvec + 1:      # x y y ...
+        return a[:, 0], [a[:, k + 1] for k in range(nvec)]
+    raise MeasureError(f"{path}: {width} columns, expected {2 * nvec} or {nvec + 1}")
+
+
+def _window(t, v, lo, hi):
+    """Samples of a rising ramp from its first crossing of lo to its first crossing of hi."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    above_lo = np.nonzero(v >= lo)[0]
+    above_hi = np.nonzero(v >= hi)[0]
+    if len(above_lo) == 0 or len(above_hi) == 0:
+        raise MeasureError(f"ramp does not span {lo}..{hi} V (min {v.min():.4g}, max {v.max():.4g})")
+    i0, i1 = above_lo[0], above_hi[0]
+    if i1 - i0 < 10:
+        raise MeasureError(f"ramp window {lo}..{hi} V holds only {i1 - i0} samples")
+    return t[i0:i1 + 1], v[i0:i1 + 1]
+
+
+def ramp_fit(t, v, lo=V_LO, hi=V_HI):
+    """Least-squares line through the ramp between lo and hi: (slope V/s, intercept, residuals)."""
+    tw, vw = _window(t, v, lo, hi)
+    A = np.vstack([tw - tw[0], np.ones_like(tw)]).T
+    (k, b), *_ = np.linalg.lstsq(A, vw, rcond=None)
+    if k <= 0:
+        raise MeasureError(f"ramp slope {k:.4g} V/s is not rising")
+    return k, b, vw - (k * (tw - tw[0]) + b)
+
+
+def bow_pct_fs(t, v, lo=V_LO, hi=V_HI):
+    """Largest deviation of the ramp from its least-squares line over lo..hi, in % of full scale."""
+    _, _, res = ramp_fit(t, v, lo, hi)
+    return 100.0 * float(np.max(np.abs(res))) / (hi - lo)
+
+
+def slope_err_pct(t, v, bits, lo=V_LO, hi=V_HI):
+    """Ramp slope against the nominal slope of the N-bit range, in %."""
+    k, _, _ = ramp_fit(t, v, lo, hi)
+    return 100.0 * (k / nominal_slope(bits) - 1.0)
+
+
+def phase_margin(f, re, im):
+    """Phase margin in degrees of a return ratio T(f) = re + j im, whose DC phase is 0.
+
+    The crossover is the first frequency where |T| falls through 1; the phase is unwrapped from
+    the lowest frequency.  A loop with |T| < 1 at the lowest frequency, or that never falls
+    through 1, has no margin to give: error.
+    """
+    f = np.asarray(f, float)
+    T = np.asarray(re, float) + 1j * np.asarray(im, float)
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies are not rising")
+    mag = np.abs(T)
+    if mag[0] <= 1:
+        raise MeasureError(f"|T| = {mag[0]:.3g} at the lowest frequency: no loop gain")
+    if abs(np.angle(T[0], deg=True)) > 45:
+        raise MeasureError(f"return ratio has phase {np.angle(T[0], deg=True):.1f} deg at DC: sign of T?")
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("|T| never falls through 1")
+    i = below[0]
+    ph = np.unwrap(np.angle(T))
+    # interpolate on log f and log |T|
+    x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+    m0, m1 = math.log10(mag[i - 1]), math.log10(mag[i])
+    a = m0 / (m0 - m1)
+    phase_c = ph[i - 1] + a * (ph[i] - ph[i - 1])
+    return 180.0 + math.degrees(phase_c), 10 ** (x0 + a * (x1 - x0))
+
+
+def settle_time(t, y, t0, tol=0.01, tail=0.02):
+    """Time after t0 until y stays within tol of its final value.
+
+    The final value is the mean of the last `tail` share of the record, whose spread must stay
+    within the band; a record that ends still moving is an error.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if t0 < t[0] or t0 > t[-1]:
+        raise MeasureError(f"event time {t0} outside the record {t[0]}..{t[-1]}")
+    n_tail = max(3, int(len(t) * tail))
+    final = float(np.mean(y[-n_tail:]))
+    if final == 0:
+        raise MeasureError("final value is zero: nothing settled")
+    band = tol * abs(final)
+    if np.ptp(y[-n_tail:]) > band:
+        raise MeasureError("record ends before the signal settles (its tail moves more than the band)")
+    out = np.nonzero((np.abs(y - final) > band) & (t >= t0))[0]
+    if len(out) == 0:
+        return 0.0
+    return float(t[out[-1] + 1] - t0) if out[-1] + 1 < len(t) else float(t[-1] - t0)
+
+
+def code_err(code, vin, bits):
+    """Error of a conversion in LSB: code + 1/2 - (Vin - 0.1 V)/LSB (architecture section 2)."""
+    return code + 0.5 - (vin - V_LO) / lsb(bits)
+
+
+def code_from_slopes(codes, slopes, target):
+    """Trim code whose slope is the target, from slopes measured at a few codes.
+
+    The slope goes as 1/C(code) with C linear in the code, so 1/slope is fitted as a line in the
+    code (least squares) and solved for 1/target; the result is rounded and held in 0..255.
+    """
+    codes = np.asarray(codes, float)
+    slopes = np.asarray(slopes, float)
+    if len(codes) != len(slopes) or len(codes) < 2:
+        raise MeasureError("need slopes at two or more codes")
+    if np.any(slopes <= 0):
+        raise MeasureError("slopes must be positive")
+    b, a = np.polyfit(codes, 1.0 / slopes, 1)
+    if b <= 0:
+        raise MeasureError("1/slope does not rise with the code: trim sense reversed")
+    c = (1.0 / target - a) / b
+    return int(min(TRIM_CODES - 1, max(0, round(c))))
+
+
+# ---------------------------------------------------------------- post commands for the benches
+
+def _run_dir():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    return d
+
+
+def _param(name, default=None):
+    v = os.environ.get("SIGNOFF_" + name.upper())
+    if v is None:
+        if default is None:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+        return default
+    return float(v)
+
+
+def _event_time(arg):
+    """A number, or the name of a file in the run folder whose first word is the number."""
+    try:
+        return float(arg)
+    except ValueError:
+        p = os.path.join(_run_dir(), arg)
+        if not os.path.isfile(p):
+            raise MeasureError(f"{p}: no such file for the event time")
+        words = open(p).read().split()
+        try:
+            return float(words[-1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{p}: no event time in it")
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise MeasureError("usage: measure.py bow|slope|pm|settle FILE [args]")
+    kind, path = argv[1], os.path.join(_run_dir(), argv[2])
+    if kind == "bow":            # FILE: t vramp ; range from SIGNOFF_MODE8
+        t, (v,) = read_wrdata(path, 1)
+        print(f"bow_pct_fs = {bow_pct_fs(t, v):.6g}")
+    elif kind == "slope":        # FILE: t vramp at trim 128, 10-bit range
+        t, (v,) = read_wrdata(path, 1)
+        print(f"err_pct = {slope_err_pct(t, v, 10):.6g}")
+    elif kind == "pm":           # FILE: f re(T) im(T)
+        f, (re, im) = read_wrdata(path, 2)
+        pm, fc = phase_margin(f, re, im)
+        print(f"pm_deg = {pm:.5g}")
+        print(f"fc_hz = {fc:.5g}")
+    elif kind == "settle":       # FILE: t i ; argv[3]: event time in s, or a file in the run folder holding it
+        if len(argv) < 4:
+            raise MeasureError("settle needs the event time")
+        t, (y,) = read_wrdata(path, 1)
+        print(f"settle_us = {1e6 * settle_time(t, y, _event_time(argv[3])):.5g}")
+    else:
+        raise MeasureError(f"unknown measurement {kind}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except MeasureError as e:
+        print(f"measure.py: {e}", file=sys.stderr)
+        sys.exit(1)

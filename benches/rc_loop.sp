@@ -1,0 +1,86 @@
+* rc_loop: return ratio of the regulated-cascode loop of shram_ramp (aux amp + lvt cascode), range from mode8.
+* Tian's double injection (series 0 V source + shunt current source, both sides' loading kept) at the aux
+* amp input: the loop is internal to shram_ramp and passes no port, so it opens at XM, the joint of RXA and
+* RXB (series resistor into the MA2 gate), with RXA opened by alter (inner-node probe).
+* RST high: the legs run into the dump path, the cascode at its ramp operating point with Y near VZ.
+* rc_loop.dat holds (f, re T, im T) for measure.py pm.
+.include $ROOT/build/kitcells.spice
+
+* supplies and references (references through 50 Ohm)
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Vccd vccd 0 {vccd}
+Vref vref_s 0 1.2
+Rref vref_s vref 50
+Vz vz_s 0 0.1
+Rz vz_s vz 50
+
+* bias: shram_bias feeds the V-to-I first stage, the aux amp and the preamp
+Xbias vdda vssa en ib_vi ib_aux ib_pre shram_bias
+
+* controls through kit buffers on VCCD: EN high, RST high (the loop is the same in reset and ramp),
+* MODE8 from the parameter, trim code 128
+Ven_s en_s 0 {vccd}
+Vrst_s rst_s 0 {vccd}
+Vm8_s m8_s 0 {mode8*vccd}
+Vt7_s t7_s 0 {vccd}
+Vlo_s lo_s 0 0
+Xben en_s vssa vssa vccd vccd en sky130_fd_sc_hd__buf_2
+Xbrst rst_s vssa vssa vccd vccd rst sky130_fd_sc_hd__buf_2
+Xbm8 m8_s vssa vssa vccd vccd mode8 sky130_fd_sc_hd__buf_2
+Xbt7 t7_s vssa vssa vccd vccd trim7 sky130_fd_sc_hd__buf_2
+Xbt6 lo_s vssa vssa vccd vccd trim6 sky130_fd_sc_hd__buf_2
+Xbt5 lo_s vssa vssa vccd vccd trim5 sky130_fd_sc_hd__buf_2
+Xbt4 lo_s vssa vssa vccd vccd trim4 sky130_fd_sc_hd__buf_2
+Xbt3 lo_s vssa vssa vccd vccd trim3 sky130_fd_sc_hd__buf_2
+Xbt2 lo_s vssa vssa vccd vccd trim2 sky130_fd_sc_hd__buf_2
+Xbt1 lo_s vssa vssa vccd vccd trim1 sky130_fd_sc_hd__buf_2
+Xbt0 lo_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
+
+* the blocks
+Xvi vdda vssa en vref vr pg ib_vi shram_vi
+Xramp vdda vssa en pg vr vz ib_aux rst mode8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vramp shram_ramp
+* next stage: the comparator's preamp on VRAMP, its other input held at mid-range
+Vhold vhold 0 0.35
+Xpre vdda vssa vramp vhold pre_p pre_m ib_pre shram_preamp
+* loop-break probe in place of RXA: x = XM (through RXB to the MA2 gate), y = X (driver side)
+* v(x) - v(y) = Vprb; Iprb injects into y
+Vprb xramp.xm xramp.x dc 0 ac 0
+Iprb 0 xramp.x dc 0 ac 0
+
+.control
+set num_threads=1
+* open RXA: the probe alone joins X to the MA2 gate
+alter @r.xramp.xrxa.x0.rbody[resistance] = 1e15
+let ropen = @r.xramp.xrxa.x0.rbody[resistance]
+if ropen < 1e14
+  echo "the loop-break resistor is not open"
+  print no_such_vector
+end
+op
+let x_err = abs(v(xramp.x) - v(vr))
+if x_err > 0.02
+  echo "op: X is off VR by $&x_err V: cascode loop not settled"
+  print no_such_vector
+end
+echo "op: VR $&v(vr) X $&v(xramp.x) VC $&v(xramp.vc) Y $&v(xramp.y)"
+* voltage injection
+alter @vprb[acmag] = 1
+alter @iprb[acmag] = 0
+ac dec 20 1 1g
+let tv = -v(xramp.x) / v(xramp.xm)
+* current injection
+alter @vprb[acmag] = 0
+alter @iprb[acmag] = 1
+ac dec 20 1 1g
+let ti = -(1 + i(vprb)) / i(vprb)
+let tv2 = ac1.tv
+* Tian / Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
+let t = (tv2 * ti - 1) / (tv2 + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+let tdc = t_re[0]
+echo "rc_loop: T at 1 Hz $&tdc"
+wrdata rc_loop.dat t_re t_im
+.endc
+.end

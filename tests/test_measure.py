@@ -1,0 +1,226 @@
+"""Known-answer tests of the bench measurements (benches/measure.py)."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure as m  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def ramp(slope, bow_v=0.0, n=2001, t_end=None):
+    """0 V -> 0.7 V ramp of the given slope, with a parabolic bow of bow_v peak at mid-range."""
+    t_end = t_end or 0.7 / slope
+    t = np.linspace(0, t_end, n)
+    v = slope * t
+    x = (v - 0.1) / 0.5                    # 0..1 over the converted range
+    v = v + bow_v * 4 * x * (1 - x) * ((x > 0) & (x < 1))
+    return t, v
+
+
+# ---- slope and bow ------------------------------------------------------------------------------
+
+def test_slope_known_answer():
+    s = m.nominal_slope(10) * 0.965       # 3.5 % slow
+    t, v = ramp(s)
+    assert m.slope_err_pct(t, v, 10) == pytest.approx(-3.5, abs=1e-6)
+
+
+def test_slope_8bit_is_four_times_10bit():
+    assert m.nominal_slope(8) == pytest.approx(4 * m.nominal_slope(10))
+    assert m.nominal_slope(10) == pytest.approx(12.207e3, rel=1e-4)   # 12.207 V/ms
+
+
+def test_slope_factor_two_is_caught():
+    t, v = ramp(2 * m.nominal_slope(10))
+    assert m.slope_err_pct(t, v, 10) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_bow_of_straight_ramp_is_zero():
+    t, v = ramp(m.nominal_slope(10))
+    assert m.bow_pct_fs(t, v) < 1e-9
+
+
+def test_bow_known_parabola():
+    # parabola of peak p over the window: LS line leaves residual p*2/3 at the middle (max |res|)
+    p = 0.5e-3
+    t, v = ramp(m.nominal_slope(10), bow_v=p, n=20001)
+    # LS fit of 4x(1-x) on [0,1]: mean 2/3, residual at x=1/2 is 1 - 2/3 = 1/3? the linear part is
+    # zero by symmetry, so the line is the mean 2/3: residuals 1/3 (middle) and -2/3 (ends).
+    assert m.bow_pct_fs(t, v) == pytest.approx(100 * p * 2 / 3 / 0.5, rel=0.01)
+
+
+def test_bow_sign_does_not_matter():
+    p = 0.3e-3
+    t, v1 = ramp(m.nominal_slope(10), bow_v=p)
+    _, v2 = ramp(m.nominal_slope(10), bow_v=-p)
+    assert m.bow_pct_fs(t, v1) == pytest.approx(m.bow_pct_fs(t, v2), rel=1e-6)
+
+
+def test_falling_ramp_fails():
+    t, v = ramp(m.nominal_slope(10))
+    with pytest.raises(m.MeasureError):
+        m.slope_err_pct(t, 0.7 - v, 10)
+
+
+def test_ramp_that_stops_short_fails():
+    t, v = ramp(m.nominal_slope(10))
+    with pytest.raises(m.MeasureError):
+        m.bow_pct_fs(t, np.minimum(v, 0.5))
+
+
+# ---- phase margin -------------------------------------------------------------------------------
+
+def loop(f, a0, poles):
+    s = 1j * f
+    T = a0 * np.ones_like(s)
+    for p in poles:
+        T = T / (1 + s / p)
+    return T
+
+
+def test_pm_single_pole_is_90():
+    f = np.logspace(0, 9, 2000)
+    T = loop(f, 1e4, [10.0])
+    pm, fc = m.phase_margin(f, T.real, T.imag)
+    assert pm == pytest.approx(90.0, abs=0.5)
+    assert fc == pytest.approx(1e5, rel=0.01)
+
+
+def test_pm_two_pole_known_answer():
+    # second pole at the unity-gain frequency of the first: PM = 45 deg + small correction
+    f = np.logspace(0, 9, 4000)
+    T = loop(f, 1e4, [10.0, 1e5])
+    pm, fc = m.phase_margin(f, T.real, T.imag)
+    wc = fc
+    expected = 180 - math.degrees(math.atan(wc / 10.0)) - math.degrees(math.atan(wc / 1e5))
+    assert pm == pytest.approx(expected, abs=0.5)
+    assert 45 < pm < 60
+
+
+def test_pm_inverted_return_ratio_fails():
+    f = np.logspace(0, 9, 200)
+    T = -loop(f, 1e4, [10.0])
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, T.real, T.imag)
+
+
+def test_pm_no_crossing_fails():
+    f = np.logspace(0, 3, 200)
+    T = loop(f, 1e4, [10.0])
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, T.real, T.imag)
+
+
+# ---- settling -----------------------------------------------------------------------------------
+
+def test_settle_exponential_known_answer():
+    tau = 1e-6
+    t = np.linspace(0, 30e-6, 30001)
+    y = 2e-7 * (1 - np.exp(-np.maximum(t - 1e-6, 0) / tau))
+    # within 1 %: t - t0 = tau ln(100) = 4.605 us
+    assert m.settle_time(t, y, 1e-6) == pytest.approx(4.605e-6, rel=0.01)
+
+
+def test_settle_event_time_matters():
+    tau = 1e-6
+    t = np.linspace(0, 30e-6, 30001)
+    y = 1 - np.exp(-np.maximum(t - 1e-6, 0) / tau)
+    assert m.settle_time(t, y, 1e-6) == pytest.approx(m.settle_time(t, y, 0) - 1e-6, rel=1e-3)
+
+
+def test_settle_unsettled_record_fails():
+    t = np.linspace(0, 10e-6, 1001)
+    y = t * 1e5
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y, 0)
+
+
+# ---- codes --------------------------------------------------------------------------------------
+
+def test_code_err_known_answers():
+    lsb10 = 0.5 / 1024
+    # the middle of code 102 has error 0
+    assert m.code_err(102, 0.1 + 102.5 * lsb10, 10) == pytest.approx(0.0, abs=1e-9)
+    # one code high
+    assert m.code_err(103, 0.1 + 102.5 * lsb10, 10) == pytest.approx(1.0, abs=1e-9)
+    # 8-bit LSB is four times larger
+    assert m.code_err(25, 0.15, 8) == pytest.approx(25 + 0.5 - 0.05 / (0.5 / 256))
+
+
+def test_code_from_slopes_recovers_code():
+    # C(code) = C0 (0.7 + 0.6 code/255) / 1.0 ; slope = I / C
+    i_over_c128 = m.nominal_slope(10) * 1.2          # 20 % fast at code 128
+    c = lambda k: (0.7 + 0.6 * k / 255) / (0.7 + 0.6 * 128 / 255)
+    codes = [0, 128, 255]
+    slopes = [i_over_c128 / c(k) for k in codes]
+    want = (1.2 * (0.7 + 0.6 * 128 / 255) - 0.7) / 0.6 * 255
+    assert m.code_from_slopes(codes, slopes, m.nominal_slope(10)) == round(want)
+
+
+def test_code_from_slopes_order_of_points_does_not_matter():
+    i_over_c128 = m.nominal_slope(10) * 0.9
+    c = lambda k: (0.7 + 0.6 * k / 255) / (0.7 + 0.6 * 128 / 255)
+    a = [0, 128, 255]
+    b = [255, 0, 128]
+    sa = [i_over_c128 / c(k) for k in a]
+    sb = [i_over_c128 / c(k) for k in b]
+    assert m.code_from_slopes(a, sa, m.nominal_slope(10)) == m.code_from_slopes(b, sb, m.nominal_slope(10))
+
+
+def test_code_from_slopes_reversed_trim_fails():
+    with pytest.raises(m.MeasureError):
+        m.code_from_slopes([0, 128, 255], [1.0, 1.2, 1.4], 1.1)
+
+
+def test_code_from_slopes_saturates():
+    c = lambda k: 0.7 + 0.6 * k / 255
+    slopes = [3.0 / c(k) for k in (0, 128, 255)]     # far too fast: needs more than code 255
+    assert m.code_from_slopes([0, 128, 255], slopes, 1.0) == 255
+
+
+# ---- files --------------------------------------------------------------------------------------
+
+def test_read_wrdata_pairs_and_shared_x(tmp_path):
+    p = tmp_path / "a.dat"
+    p.write_text("0 1 0 2\n1 3 1 4\n2 5 2 6\n")
+    x, (y0, y1) = m.read_wrdata(str(p), 2)
+    assert list(y0) == [1, 3, 5] and list(y1) == [2, 4, 6]
+    p.write_text("0 1 2\n1 3 4\n2 5 6\n")
+    x, (y0, y1) = m.read_wrdata(str(p), 2)
+    assert list(y1) == [2, 4, 6]
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(tmp_path / "none.dat"), 1)
+
+
+def test_read_wrdata_garbled_fails():
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(os.path.join(CASES, "garbled_ramp.dat"), 1)
+
+
+def test_read_wrdata_nan_fails():
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(os.path.join(CASES, "nan_ramp.dat"), 1)
+
+
+def test_post_command_prints_figure_and_fails_on_missing(tmp_path):
+    t, v = ramp(m.nominal_slope(10) * 0.965, n=501)
+    (tmp_path / "slope.dat").write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, v)))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "slope", "slope.dat"],
+                       env=env, capture_output=True, text=True)
+    assert p.returncode == 0
+    assert p.stdout.startswith("err_pct = -3.5")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "slope", "none.dat"],
+                       env=env, capture_output=True, text=True)
+    assert p.returncode != 0 and p.stdout == ""
