@@ -5,9 +5,11 @@
 * (INP - INM at that strobe) minus the ramp travel in one clock (0.48 mV) and that value.  Eight ramp
 * runs meet the strobe grid at phases 0.06 mV of ramp apart; the intersection of their intervals
 * gives the offset to +-0.03 mV (offset_mv_*, its midpoint).  CMPF (falling edge) is read the same way.
-* The delay run steps INP from 3 mV below the CM to the threshold plus 0.5 mV (about 1 LSB10)
-* while the clock pauses low (0.13-0.33 us), so the preamp has settled when the clock resumes; the
-* first edges after the pause give the CLK-to-CMP (rising) and CLK-to-CMPF (falling) delays.
+* The delay run steps INP (at 0.14 us) from 3 mV below the CM to the threshold plus 0.5 mV (about
+* 1 LSB10) while the clock pauses low (0.11-0.33 us), so the preamp has settled when the clock
+* resumes; the first edges after the pause give the CLK-to-CMP and CLK-to-CMPF delays.
+* Crossings and averages are taken with vector operations (linear interpolation between time points)
+* rather than meas, so that the log prints the figures alone as name = value.
 * CLK 25 MHz with 0.2 ns edges through a kit buffer on VCCD; CMP and CMPF each load a kit flip-flop.
 * IB_PRE comes from shram_bias (EN high through a kit buffer), powered from its own {vdd} source so
 * that idda_ua is the comparator's own current (it includes the 5 uA of IB_PRE); the bias's other two
@@ -94,8 +96,9 @@ foreach c 0.10 0.35 0.60
     echo "op $tag: input pair or tail not saturated"
     quit 1
   end
-  * ramp runs: a coarse one over +-3 mV, then seven short ones that start 1.4 mV below its trip
-  * interval, each shifted a further 0.06 mV, so the strobe grid meets the ramp at eight phases
+  * ramp runs: a coarse one over +-3 mV, then seven short ones that start 2.4 mV below its trip
+  * interval (200 ns, five preamp time constants, so its lag has settled at the trip), each shifted
+  * a further 0.06 mV, so the strobe grid meets the ramp at eight phases
   set lo = -1
   set hi = 1
   set lof = -1
@@ -109,44 +112,113 @@ foreach c 0.10 0.35 0.60
       set tstop = 0.65u
       set tmin = 0.1u
     else
-      let vst = $lo - 1.4e-3 + $ph*0.06e-3
+      let vst = $lo - 2.4e-3 + $ph*0.06e-3
       set vsts = "$&vst"
-      let vsp = vst + 3e-3
+      let vsp = vst + 4e-3
       set vsps = "$&vsp"
       alterparam vstart = $vsts
       alterparam vstop = $vsps
-      alterparam tramp = 0.25u
+      alterparam tramp = 0.333u
       alterparam tset = 1n
-      set tstop = 0.26u
+      set tstop = 0.34u
       set tmin = 0.07u
     end
     reset
     tran 0.1n $tstop
-    * a failed measure keeps its old value: start each from -1 and check it
-    let tcmp = -1
-    let tcmpf = -1
-    let tck = -1
-    let tckf = -1
-    let vdif = v(inp) - v(inm)
-    meas tran tcmp WHEN v(cmp)=$vh RISE=1 TD=0.03u
-    meas tran tcmpf WHEN v(cmpf)=$vh RISE=1 TD=0.03u
-    if tcmp < 0 or tcmpf < 0
-      echo "no trip in ramp run $ph at $tag"
-      quit 1
+    * crossings: job 1 CMP rises after 0.03 us, 2 CMPF rises after 0.03 us; then 3 CLK rises after
+    * tcmp - 1 clock, 4 CLK falls after tcmpf - 1 clock (the strobes that made the decisions)
+    foreach job 1 2 3 4
+      if $job = 1
+        set sig = "v(cmp)"
+        set edge = 1
+        let td_ = 0.03u
+      end
+      if $job = 2
+        set sig = "v(cmpf)"
+        set edge = 1
+        let td_ = 0.03u
+      end
+      if $job = 3
+        set sig = "v(clk)"
+        set edge = 1
+        let td_ = tcmp - $tclk
+      end
+      if $job = 4
+        set sig = "v(clk)"
+        set edge = -1
+        let td_ = tcmpf - $tclk
+      end
+      * first pair of time points after td_ that brackets the threshold in the given direction
+      let vh_ = $vh
+      let y_ = $sig
+      let n_ = length(time)
+      let n1_ = n_ - 1
+      let n2_ = n_ - 2
+      let ya_ = y_[0,$&n2_]
+      let yb_ = y_[1,$&n1_]
+      let tb_ = time[1,$&n1_]
+      if $edge > 0
+        let hit_ = (ya_ lt vh_) and (yb_ ge vh_) and (tb_ ge td_)
+      else
+        let hit_ = (ya_ gt vh_) and (yb_ le vh_) and (tb_ ge td_)
+      end
+      let tx_ = -1
+      if vecmax(hit_) > 0
+        let t1_ = vecmin(tb_ + (1 - hit_)*1e3)
+        let k_ = mean(time lt t1_)*n_
+        let km_ = k_ - 1
+        let tx_ = time[$&km_] + (vh_ - y_[$&km_])*(time[$&k_] - time[$&km_])/(y_[$&k_] - y_[$&km_])
+      end
+      if $job = 1
+        let tcmp = tx_
+      end
+      if $job = 2
+        let tcmpf = tx_
+      end
+      if $job = 3
+        let tck = tx_
+      end
+      if $job = 4
+        let tckf = tx_
+      end
+      if $job = 2
+        if tcmp < 0 or tcmpf < 0
+          echo "no trip in ramp run $ph at $tag"
+          quit 1
+        end
+      end
     end
-    let tw = tcmp - $tclk
-    let twf = tcmpf - $tclk
-    meas tran tck WHEN v(clk)=$vh RISE=1 TD=$&tw
-    meas tran tckf WHEN v(clk)=$vh FALL=1 TD=$&twf
     if tck < $tmin or tckf < $tmin
       echo "trip too early in ramp run $ph at $tag"
       quit 1
     end
-    meas tran vd FIND vdif AT=$&tck
-    meas tran vdf FIND vdif AT=$&tckf
+    * INP - INM at the two strobes
+    let y_ = v(inp) - v(inm)
+    let tq_ = tck
+    let n_ = length(time)
+    let k_ = mean(time lt tq_)*n_
+    let km_ = k_ - 1
+    let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
+    let vd = yq_
+    let tq_ = tckf
+    let n_ = length(time)
+    let k_ = mean(time lt tq_)*n_
+    let km_ = k_ - 1
+    let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
+    let vdf = yq_
     if $ph = 0
-      meas tran iavg AVG i(vdd) FROM=0.05u TO=0.65u
-      let idda = -iavg*1e6
+      * supply current averaged over 0.05-0.65 us (trapezoids)
+      let wa_ = 0.05u
+      let wb_ = 0.65u
+      let y_ = i(vdd)
+      let n_ = length(time)
+      let n1_ = n_ - 1
+      let n2_ = n_ - 2
+      let dt_ = time[1,$&n1_] - time[0,$&n2_]
+      let ym_ = (y_[1,$&n1_] + y_[0,$&n2_])/2
+      let in_ = (time[0,$&n2_] ge wa_) and (time[1,$&n1_] le wb_)
+      let av_ = mean(dt_*ym_*in_)/mean(dt_*in_)
+      let idda = -av_*1e6
       set iddas = "$&idda"
     end
     let vdl = vd - $travel
@@ -184,16 +256,71 @@ foreach c 0.10 0.35 0.60
   alterparam tdb = 0.33u
   reset
   tran 0.1n 0.4u
-  let td2 = -1
-  let tdf2 = -1
-  let tk2 = -1
-  let tkf2 = -1
-  meas tran qpre FIND v(cmp) AT=0.32u
-  meas tran qfpre FIND v(cmpf) AT=0.32u
-  meas tran tk2 WHEN v(clk)=$vh RISE=1 TD=0.32u
-  meas tran tkf2 WHEN v(clk)=$vh FALL=1 TD=0.32u
-  meas tran td2 WHEN v(cmp)=$vh RISE=1 TD=0.32u
-  meas tran tdf2 WHEN v(cmpf)=$vh RISE=1 TD=0.32u
+  * CMP and CMPF before the clock resumes, then the first edges after 0.32 us: job 1 CLK rises,
+  * 2 CLK falls, 3 CMP rises, 4 CMPF rises
+  let y_ = v(cmp)
+  let tq_ = 0.32u
+  let n_ = length(time)
+  let k_ = mean(time lt tq_)*n_
+  let km_ = k_ - 1
+  let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
+  let qpre = yq_
+  let y_ = v(cmpf)
+  let n_ = length(time)
+  let k_ = mean(time lt tq_)*n_
+  let km_ = k_ - 1
+  let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
+  let qfpre = yq_
+  foreach job 1 2 3 4
+    let td_ = 0.32u
+    set edge = 1
+    if $job = 1
+      set sig = "v(clk)"
+    end
+    if $job = 2
+      set sig = "v(clk)"
+      set edge = -1
+    end
+    if $job = 3
+      set sig = "v(cmp)"
+    end
+    if $job = 4
+      set sig = "v(cmpf)"
+    end
+    * first pair of time points after td_ that brackets the threshold in the given direction
+    let vh_ = $vh
+    let y_ = $sig
+    let n_ = length(time)
+    let n1_ = n_ - 1
+    let n2_ = n_ - 2
+    let ya_ = y_[0,$&n2_]
+    let yb_ = y_[1,$&n1_]
+    let tb_ = time[1,$&n1_]
+    if $edge > 0
+      let hit_ = (ya_ lt vh_) and (yb_ ge vh_) and (tb_ ge td_)
+    else
+      let hit_ = (ya_ gt vh_) and (yb_ le vh_) and (tb_ ge td_)
+    end
+    let tx_ = -1
+    if vecmax(hit_) > 0
+      let t1_ = vecmin(tb_ + (1 - hit_)*1e3)
+      let k_ = mean(time lt t1_)*n_
+      let km_ = k_ - 1
+      let tx_ = time[$&km_] + (vh_ - y_[$&km_])*(time[$&k_] - time[$&km_])/(y_[$&k_] - y_[$&km_])
+    end
+    if $job = 1
+      let tk2 = tx_
+    end
+    if $job = 2
+      let tkf2 = tx_
+    end
+    if $job = 3
+      let td2 = tx_
+    end
+    if $job = 4
+      let tdf2 = tx_
+    end
+  end
   if td2 < 0 or tdf2 < 0 or tk2 < 0 or tkf2 < 0
     echo "no decision after the step at $tag"
     quit 1

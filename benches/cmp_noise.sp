@@ -3,7 +3,7 @@
 * Preamp: .noise of shram_preamp at input CM 0.35 V, loaded by the two shram_latch inputs (in reset,
 * CLK low) and the 4 fF wire loads of shram_cmp; INM through 50 Ohm onto the 3.3 pF MIM hold
 * capacitor, INP through 50 Ohm.  The differential output noise is integrated from 1 Hz to 1 GHz
-* (the preamp's own pole, about 10 MHz, bounds it) and referred to the input by the low-frequency
+* (the preamp's own pole, about 5 MHz, bounds it) and referred to the input by the low-frequency
 * gain: noise_pre_uv = onoise_total/A0 (ngspice integrates and gives rms volts).
 * Latch: the StrongARM's input-referred noise is estimated from its integration phase,
 *   vn^2 = 4 k T gamma / (gm * Tint), and gm * Tint = (gm/Id) * C * Vthr since Tint = C * Vthr / Id:
@@ -44,7 +44,7 @@ set num_threads=1
 op
 let ocm = (v(po)+v(mo))/2
 let ibp = i(vmib)*1e6
-echo "op: preamp output CM = $&ocm, IB_PRE = $&ibp uA"
+echo "op: preamp output CM $&ocm V, IB_PRE $&ibp uA"
 if ocm < 0.15 or ocm > 0.45 or ibp < 3.5 or ibp > 7
   echo "preamp operating point is wrong"
   quit 1

@@ -12,8 +12,9 @@ $SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER and the leaf cells in 
    (netlist/shram_analog.spice) driven by the controller (rtl/shram_ctrl.sv in d_cosim) through kit
    buffers.  The host writes the trim code through trim_we, raises en and selects the range; the
    controller waits 512 clocks, switches the range and runs one discarded frame, then converts.
-Prints, for each input: code, err_lsb (architecture section 2), and the analog supply current
-idda_ua averaged over the converting frame.
+Prints, for each input: code, err_lsb (architecture section 2), the analog supply current idda_ua
+averaged over the converting frame, and pg_drift_mv, how far PG moves during the converting frame
+(review D15: the range switch and the start-up have settled by then).
 """
 import os
 import re
@@ -119,6 +120,7 @@ def main(bits):
         if m.V_LO <= vin < m.V_HI:           # an error in LSB only inside the range
             print(f"err_lsb = {m.code_err(c, vin, bits):.4g}")
         print(f"idda_ua = {figure(log, 'idda_ua'):.4g}")
+        print(f"pg_drift_mv = {figure(log, 'pg_drift_mv'):.4g}")
     return 0
 
 

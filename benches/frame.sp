@@ -84,7 +84,7 @@ xdut vdda 0 vin vfs vz vref clk en smp selfs rst mode8
 .tran 10n {tstop}
 .control
 save v(vccd) v(done) v(busy) v(ovr) v(unr) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ i(vdda) v(xdut.vramp) v(xdut.vh)
++ i(vdda) v(xdut.vramp) v(xdut.vh) v(xdut.pg)
 run
 * logic threshold from the logic supply
 meas tran vq find v(vccd) at=100n
@@ -114,5 +114,10 @@ meas tran tf1 when v(done)=$&th rise=1
 meas tran iavg avg i(vdda) from=$&tf0 to=$&tf1
 let idda_ua = -1e6 * iavg
 echo "idda_ua = $&idda_ua"
+* review D15: PG has settled from the range switch and the start-up before the converting frame
+meas tran pg0 find v(xdut.pg) at=$&tf0
+meas tran pg1 find v(xdut.pg) at=$&tf1
+let pg_drift_mv = 1000 * abs(pg1 - pg0)
+echo "pg_drift_mv = $&pg_drift_mv"
 .endc
 .end

@@ -1,6 +1,6 @@
 * shram_cmp: the SHRAM comparator.  CMP = 1 when INP > INM (INP is VRAMP, INM the held input VH).
-* One preamp (lvt PMOS input, gain 12-17, output CM about 0.28 V) feeds two PMOS-input StrongARM
-* latches: XL1 evaluates while CLK is high and gives CMP from the rising edge; XL2 evaluates while
+* One preamp (lvt PMOS input, gain 11-16, output CM about 0.25-0.3 V from VDDA/6) feeds two PMOS-input
+* StrongARM latches: XL1 evaluates while CLK is high and gives CMP from the rising edge; XL2 evaluates while
 * CLK is low (its clock from a kit inverter on VDDA) and gives CMPF from the falling edge, for the
 * half-count resolution of the calibration.  The kit cell sky130_fd_sc_hd__clkinv_1 is included by
 * the deck (build/kitcells.spice), not here.

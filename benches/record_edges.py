@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Record of `make edges` (review D6, D7): conversions at and beyond the ends of each range.
+
+Reads the output of `signoff sim signoff/shram.toml convN --corner tt` run with
+SHRAM_VINS="0.09 0.10 0.60 0.62", one file a range, and writes a markdown table to stdout with the
+code, OVR and UNR of each input against what the architecture's conventions ask:
+0.09 V -> code 0 and UNR; 0.62 V -> code 2^N - 1 and OVR.  The inputs on the range ends, 0.10 and
+0.60 V, sit on a comparator decision: 0.10 V must give a code within 4 of 0 and no OVR, 0.60 V a code
+within 4 of 2^N - 1 and no UNR; their other flag may go either way.
+Exits non-zero when a figure is missing or an input misses what it asks.
+"""
+import re
+import sys
+
+VINS = (0.09, 0.10, 0.60, 0.62)
+
+
+def judge(vin, bits, code, ovr, unr):
+    """(ideal code, ideal OVR, ideal UNR, as asked?) of one conversion; None where either is right."""
+    top = 2 ** bits - 1
+    if vin < 0.1:
+        return 0, 0, 1, (code, ovr, unr) == (0, 0, 1)
+    if vin > 0.6:
+        return top, 1, 0, (code, ovr, unr) == (top, 1, 0)
+    if vin == 0.1:
+        return 0, 0, None, code <= 4 and ovr == 0
+    if vin == 0.6:
+        return top, None, 0, code >= top - 4 and unr == 0
+    ideal = int((vin - 0.1) / (0.5 / 2 ** bits))
+    return ideal, 0, 0, abs(code - ideal) <= 4 and (ovr, unr) == (0, 0)
+
+
+def parse(text):
+    figs = {}
+    for name, val in re.findall(r"(vin_\d+mv_(?:code|ovr|unr))=([-+0-9.eE]+)", text):
+        figs[name] = float(val)
+    return figs
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: record_edges.py EDGES10.txt EDGES8.txt", file=sys.stderr)
+        return 2
+    rows, bad = [], 0
+    for bits, path in ((10, argv[1]), (8, argv[2])):
+        with open(path) as fh:
+            figs = parse(fh.read())
+        for vin in VINS:
+            tag = f"vin_{round(vin * 1000):03d}mv"
+            try:
+                got = tuple(int(figs[f"{tag}_{k}"]) for k in ("code", "ovr", "unr"))
+            except KeyError:
+                print(f"{path}: no figures for {vin} V", file=sys.stderr)
+                return 1
+            c0, o0, u0, ok = judge(vin, bits, *got)
+            bad += not ok
+            show = lambda x: "either" if x is None else x
+            rows.append(f"| {bits} | {vin:.2f} | {got[0]} | {got[1]} | {got[2]} | {c0} | {show(o0)} | {show(u0)} | "
+                        f"{'as asked' if ok else 'MISSED'} |")
+    print("# Conversions at the range ends (review D6, D7)\n")
+    print("Made by `make edges`: the whole converter on transistors (schematic netlists) at tt, trim code from")
+    print("the conv benches' slope runs, one conversion a run (`signoff sim ... conv10|conv8 --corner tt` with")
+    print("SHRAM_VINS). In range, the code may differ from the ideal by the converter's offset and gain error;")
+    print("the flags and the saturated codes must be exact.\n")
+    print("| bits | Vin (V) | code | OVR | UNR | ideal code | ideal OVR | ideal UNR | |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    print("\n".join(rows))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,42 @@
+"""Tests of the conv benches' own code (benches/conv.py): reading figures and building decks."""
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import conv  # noqa: E402
+
+
+def test_figure_reads_one_value():
+    log = "Note: x\ncode = 512\nidda_ua = 81.8\n"
+    assert conv.figure(log, "code") == 512
+    assert conv.figure(log, "idda_ua") == pytest.approx(81.8)
+
+
+def test_figure_missing_or_repeated_or_garbled_fails():
+    with pytest.raises(conv.BenchError):
+        conv.figure("idda_ua = 81.8\n", "code")
+    with pytest.raises(conv.BenchError):
+        conv.figure("code = 1\ncode = 2\n", "code")
+    with pytest.raises(conv.BenchError):
+        conv.figure("code = \n", "code")
+
+
+def test_decks_carry_the_asked_parameters(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    d = conv.conv_deck(8, 201, 0.55)
+    assert ".param vin=0.55 trim=201 mode8=1\n" in d
+    assert ".param vin=0.35 trim=128 mode8=0" not in d
+    assert d.index(".include /h.spice") < d.index(".param vin=")
+    assert "$ROOT" not in d
+    s = conv.slope_deck(255)
+    assert ".param trim=255\n" in s and ".param trim=128\n" not in s
+
+
+def test_decks_need_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(conv.BenchError):
+        conv.conv_deck(10, 128, 0.35)

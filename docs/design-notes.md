@@ -41,3 +41,54 @@ runs of the schematic (xschem netlists) unless said otherwise.
   Cause: a 2/0.5 sampling switch put much signal-dependent channel charge on VH, and the charge does
   not split evenly (20 kΩ source side against 4 pF), so the half-size dummies under-cancel. Fix: a
   1/0.15 switch; 0.03–0.11 LSB10 over the CI corners.
+
+## shram_vi and shram_ramp
+
+- **Bow window started in reset.** Symptom: bow 21 % FS. Cause: the dump current lifts VZ, so VRAMP in
+  reset sits at 0.100009 V, already above the 0.1 V window start, and the window began at t = 0.
+  Fix: the decks save the ramp only from the moment RST opens.
+- **Start step in the 8-bit range.** Symptom: a 0.57 mV step at the ramp start, 8-bit bow 0.076 %.
+  Cause: the bit-7 bottom-plate switch's Ron (about 7 kΩ) times its bank's current. Fix: bit switches
+  4 / 2 / 1 µm wide for bits 7 / 6 / 5 (L 0.5); bow 0.021 %.
+- **VR 25 mV low at ff_hot 1.62 V in the 8-bit range.** Cause: the lvt PMOS of the MODE8 gate switch
+  leaked about 0.2 µA from the switched units' gate line into PG. Fix: a standard-Vt PMOS, L 0.5.
+- **V-to-I loop broken at PG or VR read a phase margin of 408°.** Cause: with M0 frozen, the first
+  stage, Cc and R form a positive local loop, so that open loop has a right-half-plane pole. Fix:
+  break at the op-amp input (M1 gate) with Tian's method, at the joint of two kit resistors in series
+  with the gate (RSA/RSB); both loop decks check that the resistor really opened.
+- **Probe on a kit resistor's inner node broken under signoff.** Cause: signoff re-writes x.y.z node
+  names to x.y_z. Fix: two kit resistors in series, so the break point (VRM, XM) is a cell-level net.
+- **M0 unit matching.** Cause: 2/8 units gave a K-of-4K ratio σ of 1.0 %. Fix: 2/20 units (the
+  largest L the lvt model bins cover; L = 30 has no model), σ 0.36 % over 20 seeds (budget 0.3 %, open).
+- **Loop and start-up after the unit change.** Symptom: with PG at about 25 pF the phase margin fell
+  to 30–50° and settling took 23–32 µs. Fix: 4 µA first-stage tail with 75 kΩ degeneration, Cc 4.3 pF,
+  Rz 150 kΩ.
+- **Range-dependent VR offset.** Symptom: 5.7 mV offset in the 10-bit range, 2.3 mV in the 8-bit.
+  Cause: low first-stage gain and unequal Vds on the input pair. Fix: pair 8/4, loads 16/8; the offset
+  now differs by 1.2 mV between ranges.
+
+## shram_preamp and shram_latch (first cut)
+
+- **Noise 96 µV, over the 95 µV budget.** Cause: the NMOS loads made more noise than the pair.
+  Fix: loads W/L = 3, pair L = 1, W = 120, 0.2 pF output caps.
+- **Preamp gain only 6–9.** Cause: the pair's output resistance at L = 0.5 with 40 kΩ loads. Fix:
+  pair L = 1, loads 110 kΩ.
+- **CMFB rang (decay 0.4 a half period).** Cause: L = 4 load gates put the CMFB diode pole near
+  3 MHz. Fix: loads at L = 2, 5 µA CMFB tail, CMFB pair 1/3.
+- **Output CM 0.45 V at ff_hot.** Cause: the CMFB diode ratio left the CMFB pair unbalanced about 3:2.
+  Fix: diode sized so the pair balances at the nominal load current.
+- **Noise read 2.5 mV.** Cause: ngspice's `onoise_total` is already an rms voltage, and its square
+  root was taken. Fix: divide it by the gain directly.
+- **Offset the same at every level.** Cause: one ramp run quantises the trip to one clock of ramp
+  (0.48 mV). Fix: eight phase-shifted ramp runs, trip intervals intersected.
+- **Delay overdrive uncontrolled.** Cause: stepping the input while the clock ran let the first strobe
+  see a partly settled preamp. Fix: the clock pauses during the step.
+- **Scratch runs disagreed with signoff.** Symptom: a BSIM4 "Vsat not positive" stop and currents 10 %
+  off. Cause: a scratch `.spiceinit` without signoff's `set ngbehavior=hsa` and `ng_nomodcheck`.
+  Fix: scratch runs use signoff's start-up settings.
+- **The preamp's input pair bent the ramp.** Symptom: ramp_bow rose from 0.020 % FS with a 20 fF load
+  to 0.28 % (10-bit) and 0.19 % (8-bit) at tt with the preamp on VRAMP (row limit 0.1 %), 0.40 % with
+  INM at 0.6 V. Cause: the W = 120, L = 1 input pair: with the preamp driven hard its output clips
+  high, the INP device goes into triode and its gate-drain capacitance (about 0.5 pF against the 14.75 pF
+  ramp capacitor) loads the ramp until the rising tail pulls it out of triode, so the slope changes
+  3.6 % over 0.1–0.45 V.
