@@ -91,4 +91,40 @@ runs of the schematic (xschem netlists) unless said otherwise.
   INM at 0.6 V. Cause: the W = 120, L = 1 input pair: with the preamp driven hard its output clips
   high, the INP device goes into triode and its gate-drain capacitance (about 0.5 pF against the 14.75 pF
   ramp capacitor) loads the ramp until the rising tail pulls it out of triode, so the slope changes
-  3.6 % over 0.1–0.45 V.
+  3.6 % over 0.1–0.45 V. Fix: a 24/0.5 pair (12 µm² of gate, its moving gate charge 20–30 fF) and an
+  output clamp (lvt NMOS diodes 45/0.15 between OUTP and OUTM) that takes the excess tail current when
+  the preamp is driven hard, so the pair stays saturated; ramp_bow 0.009–0.029 % FS at the CI corners.
+  Cost: the offset σ rose to 3.1 mV (24 seeds, tt), open.
+
+## shram_preamp (second cut)
+
+- **Small pair gave gain 3.5.** Symptom: output CM 0.165 V, loads in triode. Cause: the CMFB diode had
+  another L than the loads, so the mirror ratio was off, and a 1/3 CMFB pair had no headroom to
+  correct it. Fix: CMFB diodes at the loads' L, width /6.
+- **CM loop rang.** Symptom: a CM step overshot 150 % and rang with a ratio of 0.55. Cause: a 4/1
+  CMFB pair put the loop's unity gain on the pole of the large load gates. Fix: CMFB pair 1/2; a CM
+  step now decays by 0.25 a half period at every CI corner.
+- **A cascode on the pair did not work.** Symptom: a tail-tracking cascode left M1 in triode anyway.
+  Cause: at a 0.1 V input at ff_hot its gate would have to sit below 0 V. Fix: dropped for the clamp.
+- **Weak clamp not enough at ff_hot.** Symptom: with a 1/0.5 clamp, ramp_bow at ff_hot was 0.054 % and
+  the input capacitance went from 65 to 24 fF over the ramp. Cause: the clamp needed 0.45–0.55 V to
+  pass 15 µA, which still put M1 in triode. Fix: a 45/0.15 clamp and more CMFB steering.
+- **Lag depended on the level.** Symptom: with 14×14 µm output caps the lag differed by 0.09 mV
+  between CM 0.1 and 0.6 V at ss_cold. Cause: ro of the L = 0.5 pair follows its Vsd. Fix: 12×12 µm
+  caps; the rest (up to 0.06 mV) is open, near the 73 µV offset-against-level budget.
+- **Output CM moved with the bias.** Symptom: 0.19–0.41 V over the CI corners. Cause: the CM
+  reference was IB_PRE × R. Fix: VREF = VDDA/6 from a res_high_po divider; 0.22–0.31 V.
+- **cmp bench stopped with "ramp runs disagree" at ss_cold.** Cause: the short ramp runs tripped about
+  117 ns after their start, before the preamp's lag had settled (about 40 ns time constant). Fix: the
+  runs start 2.4 mV below the trip.
+- **Fingering moved ff_hot.** Symptom: one to four fingers on the pair moved ramp_bow at ff_hot from
+  0.0293 to 0.0319 %. Cause: the junction geometry changed. Fix: clamp width 30 → 45.
+
+## Whole converter
+
+- **The whole-converter decks are slow.** Symptom: one 8-bit frame with its 512-clock wait took 9 to 11
+  CPU-minutes, a 10-bit one about 25. Cause: about 95 time points a clock, nearly all within 3 ns of
+  the clock edges (latches, kit buffers and flip-flops), and 1738 equations; device loading takes
+  three quarters of the time. reltol 3e-3 saved 35 % and unclocked flip-flop loads 15 % in scratch
+  runs; neither was taken, to keep the benches' accuracy and the loads real. CI time is printed by
+  .ci/run.
