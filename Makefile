@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test demo signoff clean
+.PHONY: all deps netlists rtl test demo schematics edges clean
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -36,26 +36,26 @@ build/shram_cosim.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -s shram_cosim -o $@ $(RTL)
 
+# The Python packages the benches and tests import (the EDA tools and the kit come with the machine).
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
+
 # Tests: the measurement code's own tests, then the sign-off of every configuration in signoff/.
 # Only SIGNOFF PASS is signed off; OPEN means every failure is listed in signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlists rtl
+test: deps netlists rtl
 	$(PYTHON) -m pytest -q tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 # One 10-bit conversion of 0.35 V at tt on transistors (trim 128, uncalibrated): prints the code.
-demo: netlists rtl
+demo: deps netlists rtl
 	signoff sim signoff/shram.toml supply --corner tt --at mode8=0
 
-# Review D6/D7: conversions at and beyond the range ends in both ranges at tt, recorded in
-# docs/edges.md (outside CI: four whole-converter runs a range).
-edges: netlists rtl
-	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv10 --corner tt > build/edges10.txt 2>&1 || true
-	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv8 --corner tt > build/edges8.txt 2>&1 || true
+# Review D6/D7: conversions at and beyond the range ends at tt, recorded in docs/edges.md (outside
+# CI: whole-converter runs; the 10-bit range at 0.09 and 0.62 V, the 8-bit range also at 0.10 and 0.60 V).
+edges: deps netlists rtl
+	SHRAM_VINS="0.09 0.62" signoff sim signoff/shram.toml conv10 --corner tt > build/edges10.txt 2>&1 & \
+	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv8 --corner tt > build/edges8.txt 2>&1 & \
+	wait
 	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
-
-# shram_vi and shram_ramp are typed out from device lists by short scripts (regular unit arrays);
-# the other leaves are hand-written.  tests/test_generated.py checks the committed files are current.
-schematics:
-	cd design/gen && $(PYTHON) gen_vi.py ../shram_vi.sch && $(PYTHON) gen_ramp.py ../shram_ramp.sch

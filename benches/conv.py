@@ -108,7 +108,7 @@ def main(bits):
     code = m.code_from_slopes(codes, slopes, m.nominal_slope(10))
     print(f"trim_code = {code}")
     vins = [float(v) for v in os.environ.get("SHRAM_VINS", "").split()] or VINS
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=len(vins)) as pool:
         runs = list(pool.map(lambda v: run(conv_deck(bits, code, v), f"conv_{round(v * 1000):03d}mv"),
                              vins))
     for vin, (_, log) in zip(vins, runs):

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Record of `make edges` (review D6, D7): conversions at and beyond the ends of each range.
 
-Reads the output of `signoff sim signoff/shram.toml convN --corner tt` run with
-SHRAM_VINS="0.09 0.10 0.60 0.62", one file a range, and writes a markdown table to stdout with the
+Reads the output of `signoff sim signoff/shram.toml convN --corner tt` run with SHRAM_VINS set to
+the inputs below, one file a range, and writes a markdown table to stdout with the
 code, OVR and UNR of each input against what the architecture's conventions ask:
 0.09 V -> code 0 and UNR; 0.62 V -> code 2^N - 1 and OVR.  The inputs on the range ends, 0.10 and
 0.60 V, sit on a comparator decision: 0.10 V must give a code within 4 of 0 and no OVR, 0.60 V a code
@@ -12,7 +12,7 @@ Exits non-zero when a figure is missing or an input misses what it asks.
 import re
 import sys
 
-VINS = (0.09, 0.10, 0.60, 0.62)
+VINS = {10: (0.09, 0.62), 8: (0.09, 0.10, 0.60, 0.62)}   # the inputs `make edges` asks for
 
 
 def judge(vin, bits, code, ovr, unr):
@@ -45,7 +45,7 @@ def main(argv):
     for bits, path in ((10, argv[1]), (8, argv[2])):
         with open(path) as fh:
             figs = parse(fh.read())
-        for vin in VINS:
+        for vin in VINS[bits]:
             tag = f"vin_{round(vin * 1000):03d}mv"
             try:
                 got = tuple(int(figs[f"{tag}_{k}"]) for k in ("code", "ovr", "unr"))

@@ -14,7 +14,15 @@
 // After en rises the controller waits 512 clocks for the analog bias, then runs one discarded frame;
 // a mode8 change also costs one discarded frame (PG settles after the M0 units switch).
 // The calibration search (cal, cmpf, cal_done, cal_err) is not built yet: cal is ignored and
-// cal_done and cal_err stay low.
+// cal_done and cal_err stay low.  When it is built it must keep these rules (docs/review.md):
+//   R1  calibration and tracking frames hold rst_ramp open for 1030 clocks (four of the six end
+//       clocks), so that a code one trim step past the target (about 3 counts at ss_cold) still trips;
+//   R2  after the final frames, keep the nearer of the two codes if its mean crossing of VFS lies
+//       within 2 counts of edge 1024, else raise cal_err and keep the previous trim (no bracketing test);
+//   R3  tracking steps the trim only when the half-count crossing lies more than half a trim step
+//       plus a quarter count from edge 1024 (a dead band), never on every full-scale frame;
+//   R4  the half-count reading must not average two latches with different offsets (cmp and cmpf):
+//       one latch strobed on either edge, or the cmpf offset measured against cmp and removed.
 `timescale 1ns / 1ps
 module shram_ctrl (
     input  logic       clk,

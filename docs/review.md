@@ -28,9 +28,10 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 ## Second review of the plan (R1–R4)
 
 Cases found by reading the plan; nothing was simulated for them here, because each concerns the
-calibration search or tracking, which are not built yet. Each case's rule is written into the
-controller's description (rtl/shram_ctrl.sv header) so that the search is built to it, and each
-stands in `signoff/pending`.
+calibration search or tracking, which are not built yet (the shortest run that would show each is a
+controller-bench case on the calibration frames). Each case holds for the plan as written: its rule
+is written into the controller's description (rtl/shram_ctrl.sv header) so that the search is built
+to it, and each stands in `signoff/pending` under the key named.
 
 | id | case | rule for the calibration search | status |
 |---|---|---|---|
