@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl test demo schematics edges clean
+.PHONY: all deps netlists rtl test demo schematics edges plots clean
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -59,3 +59,8 @@ edges: deps netlists rtl
 	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv8 --corner tt > build/edges8.txt 2>&1 & \
 	wait
 	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
+
+# Plots for the docs from the last `signoff run` (needs matplotlib): docs/plots/*.png.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) benches/plot_ramp.py build/signoff/shram/spec docs/plots/ramp_bow.png

@@ -24,7 +24,39 @@ trips on the last count. The array spans ±30 % of the nominal slope, and the co
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/shram.toml` as `.ci/run` runs it on a clean clone (2026-12-24).
+Every figure comes from the **schematic**: the xschem leaves' netlists with junction areas and
+estimated wire loads, simulated in ngspice on the kit's models. Nothing is drawn or extracted yet,
+and the behavioural model, the calibration search and the controller's own checks are not built:
+those rows stand in `signoff/pending`. Worst value over the CI corners (tt; ss_cold = ss, 1.62 V,
+−40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low) unless the row names one corner.
+
+| row | limit | figure | state |
+|---|---|---|---|
+| ramp_bow (both ranges, 1.62 V) | ≤ 0.1 % FS | 0.0285 % FS (ff_hot, 10-bit); 0.0093–0.0285 | met (schematic; the row asks for the extracted core: layout pending) |
+| slope_uncal (1.62 and 1.98 V, trim 128) | ±24 % | −20.54 % (ss_cold) … +19.49 % (ff_hot); −3.54 % at tt | met |
+| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −6.05 … −1.58 % | met |
+| conv8_codes (0.15, 0.35, 0.55 V) | ±2 LSB | −0.1 … 2.1 LSB; 2.1 at 0.55 V at ss_cold and ff_hot | **missed**, pending |
+| conv10_typical (tt) | ±4 LSB | CONV10 | CONV10_STATE |
+| supply_current (1.8 V, 27 °C) | ≤ 160 µA | 8-bit: 75.2 µA; 10-bit: SUPPLY10 | SUPPLY10_STATE |
+| vi_stability (both ranges) | ≥ 60° | 75.2° (ff_hot, 10-bit); 75.2–108.8° | met |
+| cascode_stability (both ranges) | ≥ 60° | 69.8° (ff_hot, 10-bit); 69.8–80.5° | met |
+| bias_startup (supply in 2 or 2000 µs, EN rising) | ≤ 20 µs | 10.5 µs (ss_cold, EN rising) | met |
+| fs_error, inl, dnl, model_agreement (model) | | not built | pending |
+| ctrl_bench, ctrl_reset, ctrl_route, ctrl slack | | not built | pending |
+| project rows: T/H droop / pedestal / settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.124 / 0.113 / 0.063 LSB10 | met |
+| project rows: comparator delay at CM 0.1 / 0.6 V, noise | ≤ 20 ns, ≤ 95 µV | 5.7 ns (ss_cold) / 85 µV (ff_hot, estimate from .noise) | met in the bench runs; see CI |
+
+![ramp bow](docs/plots/ramp_bow.png)
+
+The ramp's deviation from its least-squares line over 0.1–0.6 V in the 10-bit range at 1.62 V
+(bench ramp_bow, schematic, the same CI run; made by `make plots`, generator `benches/plot_ramp.py`).
+The largest deviation is the start transient in the first millivolts after reset opens; the bow
+itself stays within ±0.03 mV.
+
+Planted fault `tests/faults/startup_sense_gate.patch` (start-up sense gates on VP): caught by
+bias_startup, 36.6 µs at tt. D15: PG moves 0.005 mV during the first converting frame after the
+range switch (conv8, every corner).
 
 ## Sign-off
 
@@ -37,12 +69,13 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with
 
 Two commands do all set-up (tools on PATH: ngspice, xschem, Icarus, signoff; the kit under `$PDK_ROOT`):
 
-- `make demo` — builds the netlists and the controller, and runs one 10-bit conversion of 0.35 V at
-  tt on transistors (the whole macro under its controller, trim code 128); prints the code.
-- `make test` — what `.ci/run` calls: the measurement code's tests, then `signoff run` on each
-  configuration, then `signoff/pending`.
+- `make demo` — installs the Python packages, builds the netlists and the controller, and runs one
+  10-bit conversion of 0.35 V at tt on transistors (the whole macro under its controller, trim code
+  128, uncalibrated); prints the code among the bench's figures. It takes about 25 CPU-minutes.
+- `make test` — what `.ci/run` calls: installs the Python packages, runs the measurement code's
+  tests, then `signoff run` on each configuration, then prints `signoff/pending`. CI TIME
 
-Other targets, outside CI: `make edges` (conversions at 0.09, 0.10, 0.60, 0.62 V in both ranges,
+Other targets, outside CI: `make plots` (docs/plots from the last sign-off run), `make edges` (conversions at 0.09, 0.10, 0.60, 0.62 V in both ranges,
 recorded in `docs/edges.md`), `make schematics` (types out the two generated schematics).
 
 ## Tree

@@ -128,3 +128,10 @@ runs of the schematic (xschem netlists) unless said otherwise.
   three quarters of the time. reltol 3e-3 saved 35 % and unclocked flip-flop loads 15 % in scratch
   runs; neither was taken, to keep the benches' accuracy and the loads real. CI time is printed by
   .ci/run.
+- **8-bit codes sit high (conv8_codes, attempt 1 of 3).** Symptom: conversions of 0.15, 0.35 and
+  0.55 V read 26/129/231 at tt, 26/129/232 at ss_cold and 25/129/232 at ff_hot (errors −0.1 to 2.1
+  LSB8, limit 2). Cause: a constant offset of about +0.7 to +1 LSB8 (plan's budget 0.5 LSB8): mostly
+  the preamp's lag (time constant 19–33 ns since the output caps grew for the bow fix) times the 8-bit
+  slope of 48.8 V/ms, plus the quantisation of the trim code; 0.35 V sits exactly on a code edge.
+  Fix: not yet; the way forward is a faster preamp (smaller output caps within the noise budget) or a
+  lag that is taken out of the 8-bit frame. The row stands in signoff/pending with its figure.
