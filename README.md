@@ -24,7 +24,8 @@ trips on the last count. The array spans ±30 % of the nominal slope, and the co
 
 ## Results
 
-Figures from `signoff run signoff/shram.toml` as `.ci/run` runs it on a clean clone (2026-12-24).
+Figures from `signoff run signoff/shram.toml` as `.ci/run` ran it on a clean clone with an empty HOME
+(2026-12-24; SIGNOFF OPEN, CI time 2924 s on 8 cores).
 Every figure comes from the **schematic**: the xschem leaves' netlists with junction areas and
 estimated wire loads, simulated in ngspice on the kit's models. Nothing is drawn or extracted yet,
 and the behavioural model, the calibration search and the controller's own checks are not built:
@@ -37,15 +38,15 @@ those rows stand in `signoff/pending`. Worst value over the CI corners (tt; ss_c
 | slope_uncal (1.62 and 1.98 V, trim 128) | ±24 % | −20.54 % (ss_cold) … +19.49 % (ff_hot); −3.54 % at tt | met |
 | slope_uncal_mismatch (40 seeds, tt) | ±24 % | −6.05 … −1.58 % | met |
 | conv8_codes (0.15, 0.35, 0.55 V) | ±2 LSB | −0.1 … 2.1 LSB; 2.1 at 0.55 V at ss_cold and ff_hot | **missed**, pending |
-| conv10_typical (tt) | ±4 LSB | CONV10 | CONV10_STATE |
-| supply_current (1.8 V, 27 °C) | ≤ 160 µA | 8-bit: 75.2 µA; 10-bit: SUPPLY10 | SUPPLY10_STATE |
+| conv10_typical (tt, trim 113 from the slope runs) | ±4 LSB | 1.1 / 2.5 / 2.9 LSB (codes 103, 514, 924) | met |
+| supply_current (1.8 V, 27 °C) | ≤ 160 µA | 74.7 µA (10-bit), 75.2 µA (8-bit) | met |
 | vi_stability (both ranges) | ≥ 60° | 75.2° (ff_hot, 10-bit); 75.2–108.8° | met |
 | cascode_stability (both ranges) | ≥ 60° | 69.8° (ff_hot, 10-bit); 69.8–80.5° | met |
 | bias_startup (supply in 2 or 2000 µs, EN rising) | ≤ 20 µs | 10.5 µs (ss_cold, EN rising) | met |
 | fs_error, inl, dnl, model_agreement (model) | | not built | pending |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl slack | | not built | pending |
 | project rows: T/H droop / pedestal / settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.124 / 0.113 / 0.063 LSB10 | met |
-| project rows: comparator delay at CM 0.1 / 0.6 V, noise | ≤ 20 ns, ≤ 95 µV | 5.7 ns (ss_cold) / 85 µV (ff_hot, estimate from .noise) | met in the bench runs; see CI |
+| project rows: comparator delay at CM 0.1 / 0.6 V, noise | ≤ 20 ns, ≤ 95 µV | 5.65 / 5.66 ns (ss_cold), 85.1 µV (ff_hot, estimate from .noise) | met |
 
 ![ramp bow](docs/plots/ramp_bow.png)
 
@@ -55,8 +56,8 @@ The largest deviation is the start transient in the first millivolts after reset
 itself stays within ±0.03 mV.
 
 Planted fault `tests/faults/startup_sense_gate.patch` (start-up sense gates on VP): caught by
-bias_startup, 36.6 µs at tt. D15: PG moves 0.005 mV during the first converting frame after the
-range switch (conv8, every corner).
+bias_startup, 36.6 µs at tt. D15: PG moves at most 0.006 mV during the first converting frame
+after the range switch (conv8, every corner).
 
 ## Sign-off
 
@@ -73,7 +74,9 @@ Two commands do all set-up (tools on PATH: ngspice, xschem, Icarus, signoff; the
   10-bit conversion of 0.35 V at tt on transistors (the whole macro under its controller, trim code
   128, uncalibrated); prints the code among the bench's figures. It takes about 25 CPU-minutes.
 - `make test` — what `.ci/run` calls: installs the Python packages, runs the measurement code's
-  tests, then `signoff run` on each configuration, then prints `signoff/pending`. CI TIME
+  tests, then `signoff run` on each configuration, then prints `signoff/pending`. It took 49
+  minutes on 8 cores, over the 30 minutes CI aims at: the whole-converter runs cost about 10 CPU-minutes
+  an 8-bit conversion and 45 a 10-bit one (docs/design-notes.md).
 
 Other targets, outside CI: `make plots` (docs/plots from the last sign-off run), `make edges` (conversions at 0.09, 0.10, 0.60, 0.62 V in both ranges,
 recorded in `docs/edges.md`), `make schematics` (types out the two generated schematics).

@@ -122,8 +122,9 @@ runs of the schematic (xschem netlists) unless said otherwise.
 
 ## Whole converter
 
-- **The whole-converter decks are slow.** Symptom: one 8-bit frame with its 512-clock wait took 9 to 11
-  CPU-minutes, a 10-bit one about 25. Cause: about 95 time points a clock, nearly all within 3 ns of
+- **The whole-converter decks are slow.** Symptom: one 8-bit conversion run (512-clock wait, a
+  discarded frame, the converting frame) took 9 to 13 CPU-minutes, a 10-bit one about 45; CI took 2924 s
+  on 8 cores. Cause: about 95 time points a clock, nearly all within 3 ns of
   the clock edges (latches, kit buffers and flip-flops), and 1738 equations; device loading takes
   three quarters of the time. reltol 3e-3 saved 35 % and unclocked flip-flop loads 15 % in scratch
   runs; neither was taken, to keep the benches' accuracy and the loads real. CI time is printed by

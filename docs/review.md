@@ -19,7 +19,7 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 | D8 | calibration failed silently at its limits | CAL_ERR, previous trim kept | controller bench cases | not yet: calibration search not built |
 | D9 | one calibration code does not hold over temperature | optional tracking | model record | not yet |
 | D10 | 8-bit ×4 ratio never calibrated | same four legs in both ranges; MODE8 switches M0 from 4K to K units | row conv8_codes (`signoff run`, bench conv8) | bench runs at every corner; row missed by 0.1 LSB, mostly a constant offset (code spans 0.15→0.55 V of 205–207 against 204.8 ideal), pending |
-| D11 | calibration on transistors too long for CI | conv benches compute the code from slope runs | CI time printed by .ci/run | shown, but CI takes about an hour, over the 30-minute aim: the whole-converter decks cost about 25 CPU-minutes a 10-bit frame |
+| D11 | calibration on transistors too long for CI | conv benches compute the code from slope runs | CI time printed by .ci/run | shown: 2924 s on 8 cores, over the 30-minute aim; a 10-bit conversion run costs about 45 CPU-minutes |
 | D12 | ENOB budget gave all error to noise | one rss budget; noise from .noise per block | rows inl, enob_stretch (model) | not yet: model not built |
 | D13 | PG and cascode gate floated with EN low | EN on shram_vi and shram_ramp pulls both to VDDA | row bias_startup (EN rising, bench startup) | shown: ≤ 10.5 µs at every CI corner; ramp current with EN low 0.3 pA at tt |
 | D14 | reset switch carried the ramp current | legs steered to a dump node in reset | ramp_bow and conv benches | shown in the ramp_bow runs (reset pedestal 0.05 LSB10, scratch run) |
