@@ -79,13 +79,13 @@ Two commands do all set-up (tools on PATH: ngspice, xschem, Icarus, signoff; the
   an 8-bit conversion and 45 a 10-bit one (docs/design-notes.md).
 
 Other targets, outside CI: `make plots` (docs/plots from the last sign-off run), `make edges` (conversions at 0.09, 0.10, 0.60, 0.62 V in both ranges,
-recorded in `docs/edges.md`), `make schematics` (types out the two generated schematics).
+recorded in `docs/edges.md`), `make schematics` (types out the four generated schematics).
 
 ## Tree
 
 | folder | what |
 |---|---|
-| `design/` | xschem leaves: shram_bias, shram_th, shram_preamp, shram_latch hand-written; shram_vi and shram_ramp typed out by `design/gen/*.py` from device lists (unit arrays) |
+| `design/` | xschem leaves: shram_bias and shram_th hand-written; shram_vi, shram_ramp, shram_preamp and shram_latch typed out by `design/gen/*.py` from device lists with each device's reason (one writer, `schgen.py`) |
 | `netlist/` | hand-written SPICE above the leaves: shram_cmp (preamp + two latches), shram_analog (the macro, inter-block wire loads) |
 | `rtl/` | shram_ctrl.sv (sequencer, trip counter, trim register); shram_cosim.sv (d_cosim wrapper for the benches) |
 | `benches/` | ngspice decks, `measure.py` (bow, slope, phase margin, settling, codes), `conv.py` (conv8/conv10) |
