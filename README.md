@@ -42,7 +42,7 @@ those rows stand in `signoff/pending`. Worst value over the CI corners (tt; ss_c
 | supply_current (1.8 V, 27 °C) | ≤ 160 µA | 74.7 µA (10-bit), 75.2 µA (8-bit) | met |
 | vi_stability (both ranges) | ≥ 60° | 75.2° (ff_hot, 10-bit); 75.2–108.8° | met |
 | cascode_stability (both ranges) | ≥ 60° | 69.8° (ff_hot, 10-bit); 69.8–80.5° | met |
-| bias_startup (supply in 2 or 2000 µs, EN rising) | ≤ 20 µs | 10.5 µs (ss_cold, EN rising) | met |
+| bias_startup (supply in 2 or 2000 µs, EN rising) | ≤ 20 µs | 10.5 µs (ss_cold, EN rising); supply in 2 µs: 8.0 µs (ss_cold) | met |
 | fs_error, inl, dnl, model_agreement (model) | | not built | pending |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl slack | | not built | pending |
 | project rows: T/H droop / pedestal / settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.124 / 0.113 / 0.063 LSB10 | met |
@@ -51,7 +51,8 @@ those rows stand in `signoff/pending`. Worst value over the CI corners (tt; ss_c
 ![ramp bow](docs/plots/ramp_bow.png)
 
 The ramp's deviation from its least-squares line over 0.1–0.6 V in the 10-bit range at 1.62 V
-(bench ramp_bow, schematic, the same CI run; made by `make plots`, generator `benches/plot_ramp.py`).
+(bench ramp_bow, schematic; from the first clean-clone sign-off run of this same analog design, whose
+ramp_bow figures equal the ones above; made by `make plots`, generator `benches/plot_ramp.py`).
 The largest deviation is the start transient in the first millivolts after reset opens; the bow
 itself stays within ±0.03 mV.
 
