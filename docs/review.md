@@ -14,8 +14,8 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 | D3 | preamp pair left saturation below 0.24 V CM at ff_hot | NMOS loads with CMFB at ~0.25 V output CM, PMOS-input StrongARM | comparator bench `cmp`: offset, delay and the pair's Vsd − Vdsat at CM 0.1, 0.35, 0.6 V; the bench stops if the pair or tail comes within 50 mV of Vdsat | shown: runs at every CI corner; M1 Vsd 0.22 V against Vdsat 0.11 V at CM 0.1 V ff_hot |
 | D4 | slope spread missed the MIM edge and poly-CD terms | Cfix in large plates, units only in the trim bits, res_high_po w = 0.35 µm, typical 3.5 % slow at code 128 | rows slope_uncal, slope_uncal_mismatch; crossings outside CI | CI corners shown: −20.5 % (ss_cold) to +19.5 % (ff_hot), mismatch −6.1 to −1.6 %; crossings not yet run |
 | D5 | full-scale error after calibration over 2 LSB; target one count early | target the crossing of VFS at edge 1024, half-count reading, 4 frames averaged at each final code | row fs_error (model) | not yet: model and calibration search not built |
-| D6 | 10-bit trip counter wrapped; last strobe raced RST | 11-bit saturating trip counter, RST open 2^N + 2 clocks | rtl/shram_ctrl.sv (trip read at edge 2^N + 2, the edge RST closes); controller bench cases | design done; controller bench not yet |
-| D7 | input at or below 0.1 V read full scale | CMP high at the last hold strobe → code 0, UNR; overrange → 2^N − 1, OVR | `make edges` (10-bit at 0.09 and 0.62 V; 8-bit at 0.09, 0.10, 0.60, 0.62 V; recorded in docs/edges.md) | see docs/edges.md |
+| D6 | 10-bit trip counter wrapped; last strobe raced RST | 11-bit saturating trip counter, RST open 2^N + 2 clocks | rtl/shram_ctrl.sv (trip read at edge 2^N + 2, the edge RST closes); `make edges` at 0.60 and 0.62 V; controller bench cases | shown on transistors in docs/edges.md (0.62 V reads 1023/255 with OVR in both ranges); controller bench cases not yet |
+| D7 | input at or below 0.1 V read full scale | CMP high at the last hold strobe → code 0, UNR; overrange → 2^N − 1, OVR | `make edges` (10-bit at 0.09 and 0.62 V; 8-bit at 0.09, 0.10, 0.60, 0.62 V; recorded in docs/edges.md) | shown: 0.09 V reads code 0 with UNR in both ranges (docs/edges.md, schematic, tt) |
 | D8 | calibration failed silently at its limits | CAL_ERR, previous trim kept | controller bench cases | not yet: calibration search not built |
 | D9 | one calibration code does not hold over temperature | optional tracking | model record | not yet |
 | D10 | 8-bit ×4 ratio never calibrated | same four legs in both ranges; MODE8 switches M0 from 4K to K units | row conv8_codes (`signoff run`, bench conv8) | bench runs at every corner; row missed by 0.1 LSB, mostly a constant offset (code spans 0.15→0.55 V of 205–207 against 204.8 ideal), pending |
