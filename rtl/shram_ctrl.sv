@@ -3,6 +3,8 @@
 // Frame (architecture section 2), in clocks of clk (25 MHz):
 //   10-bit: track 112 | hold 8 | ramp 1026 (= 2^10 + 2) | end 6   = 1152
 //    8-bit: track  28 | hold 2 | ramp  258 (= 2^8  + 2) | end 0   =  288
+// As built, the end state lasts one clock more than the end clocks (one in the 8-bit range) and idle
+// takes one clock before the next frame: frames of 1154 and 290 clocks (listed in signoff/pending).
 // The ramp's reset opens on rising edge 0 of the ramp phase; the comparator latch strobes on every
 // rising edge, so the strobe at edge k sees the ramp at 0.1 V + k LSB.  The latch output settles
 // within the clock after its strobe and is registered here at the next edge (cmp_q), so the
