@@ -74,7 +74,7 @@ echo "op: cascode  Vsg $&vsg_cas  Vsd $&vsd_cas  gate $&vg_cas"
 echo "op: vi stage Vds(M1) $&vds_in  Vds(M2) $&vds_in2  Vds(tail) $&vds_tail"
 echo "op: aux amp  Vsd(MP2) $&vsd_fold  Vsd(MPC2) $&vsd_fcas  Vds(MA2) $&vds_ain  Vds(tail) $&vds_atail"
 let idd_ua = -1e6 * i(vdda)
-echo "op: IDDA (with the two 2 uA bias stand-ins) $&idd_ua uA"
+echo "op: IDDA (bias, V-to-I, ramp core and the preamp load) $&idd_ua uA"
 * the loops must hold VR = VREF and X = VR, else the operating point is wrong: void the run
 let vr_err = abs(v(vr) - 1.2)
 let x_err = abs(v(xramp.x) - v(vr))
