@@ -1,7 +1,10 @@
 # SHRAM design notes
 
-Each design failure met while building SHRAM: symptom, cause, fix. Runs named are `signoff sim`
-runs of the schematic (xschem netlists) unless said otherwise.
+Each design failure met while building SHRAM: symptom, cause, fix. Every figure here comes from the
+schematic (the xschem netlists with junction areas and estimated wire loads): from `signoff sim`
+runs of the project's benches, or, where a note gives a seed count or a quantity no bench prints
+(mismatch ratios, pedestals, capacitance changes), from scratch ngspice runs of the same netlists
+outside signoff.
 
 ## Tools
 
