@@ -9,8 +9,12 @@ code, OVR and UNR of each input against what the architecture's conventions ask:
 within 4 of 2^N - 1 and no UNR; their other flag may go either way.
 Exits non-zero when a figure is missing or an input misses what it asks.
 """
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import V_HI, V_LO, lsb  # noqa: E402  the range and LSB conventions, one source
 
 VINS = {10: (0.09, 0.62), 8: (0.09, 0.10, 0.60, 0.62)}   # the inputs `make edges` asks for
 
@@ -18,15 +22,15 @@ VINS = {10: (0.09, 0.62), 8: (0.09, 0.10, 0.60, 0.62)}   # the inputs `make edge
 def judge(vin, bits, code, ovr, unr):
     """(ideal code, ideal OVR, ideal UNR, as asked?) of one conversion; None where either is right."""
     top = 2 ** bits - 1
-    if vin < 0.1:
+    if vin < V_LO:
         return 0, 0, 1, (code, ovr, unr) == (0, 0, 1)
-    if vin > 0.6:
+    if vin > V_HI:
         return top, 1, 0, (code, ovr, unr) == (top, 1, 0)
-    if vin == 0.1:
+    if vin == V_LO:
         return 0, 0, None, code <= 4 and ovr == 0
-    if vin == 0.6:
+    if vin == V_HI:
         return top, None, 0, code >= top - 4 and unr == 0
-    ideal = int((vin - 0.1) / (0.5 / 2 ** bits))
+    ideal = int((vin - V_LO) / lsb(bits))
     return ideal, 0, 0, abs(code - ideal) <= 4 and (ovr, unr) == (0, 0)
 
 
