@@ -21,8 +21,9 @@ def main(runs, out):
         path = os.path.join(runs, "ramp_bow", f"{corner}_mode8_0_vdd_1.62", "ramp_bow.dat")
         t, (v,) = m.read_wrdata(path, 1)
         _, _, res = m.ramp_fit(t, v)
-        tw, vw = m._window(t, v, m.V_LO, m.V_HI)
-        ax.plot(vw, 1e3 * res, label=f"{corner}: {m.bow_pct_fs(t, v):.4f} % FS")
+        _, vw = m._window(t, v, m.V_LO, m.V_HI)
+        bow = 100.0 * max(abs(res)) / m.FS          # bow_pct_fs of the same fit, not fitted again
+        ax.plot(vw, 1e3 * res, label=f"{corner}: {bow:.4f} % FS")
     ax.set_xlabel("VRAMP (V)")
     ax.set_ylabel("deviation from LS line (mV)")
     ax.set_title("Ramp bow, 10-bit range, 1.62 V (schematic)", fontsize=9)
