@@ -90,84 +90,89 @@ C {devices/lab_pin.sym} 20 800 0 0 {name=l46 lab=VDDA}
 T {MC: CMFB tail, one unit of MB: 5 uA} 50 755 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=M5 L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l47 lab=CTAIL}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l48 lab=VCS}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l48 lab=VCSG}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l49 lab=CDUMP}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l50 lab=VDDA}
 T {M5: CMFB pair, sense side; W/L=1/2: gm low against the pole of the load gates (CM step rings down by 0.25 a half period), Vov high enough to steer most of the CMFB tail when the output CM rises by 0.1 V} 450 755 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=M6 L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l51 lab=CTAIL}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l52 lab=VREF}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l53 lab=VCMFB}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l54 lab=VDDA}
-T {M6: CMFB pair, reference side; a rising output CM steers current here and raises VCMFB} 850 755 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M7 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l55 lab=CDUMP}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l56 lab=CDUMP}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l57 lab=VSSA}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l58 lab=VSSA}
-T {M7: diode on the sense side, same as M8 so the CMFB pair sees equal drains} 1250 755 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M8 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l59 lab=VCMFB}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l60 lab=VCMFB}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l61 lab=VSSA}
-C {devices/lab_pin.sym} 1620 800 0 0 {name=l62 lab=VSSA}
-T {M8: CMFB diode, 1/6 of a load at the same L (mirror ratio holds over corners): 2.5 uA, half the CMFB tail, sets the 15 uA of each load} 1650 755 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RCS L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l51 lab=VCSG}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l52 lab=VCS}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l53 lab=VSSA}
+T {RCS: 5 um of high_po (~5 kOhm) into the M5 gate, pole above 1 GHz; VCS and VCSG are where the cm_loop bench opens the CM loop} 850 755 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M6 L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l54 lab=CTAIL}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l55 lab=VREF}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l56 lab=VCMFB}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l57 lab=VDDA}
+T {M6: CMFB pair, reference side; a rising output CM steers current here and raises VCMFB} 1250 755 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M7 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l58 lab=CDUMP}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l59 lab=CDUMP}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l60 lab=VSSA}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l61 lab=VSSA}
+T {M7: diode on the sense side, same as M8 so the CMFB pair sees equal drains} 1650 755 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=M8 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l62 lab=VCMFB}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l63 lab=VCMFB}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l64 lab=VSSA}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l65 lab=VSSA}
+T {M8: CMFB diode, 1/6 of a load at the same L (mirror ratio holds over corners): 2.5 uA, half the CMFB tail, sets the 15 uA of each load} 2050 755 0 0 0.12 0.12 {}
 T {CM reference VREF = VDDA/6 from a res_high_po divider: no IB_PRE in it, so the output CM holds over corners} 0 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RD1 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l63 lab=VDDA}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l64 lab=VD1}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l65 lab=VSSA}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l66 lab=VDDA}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l67 lab=VD1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l68 lab=VSSA}
 T {RD1..RD6: 6 equal segments of 170 um, about 0.95 MOhm in all: VREF = VDDA/6 = 0.30 V at 1.8 V (0.27-0.33 V over the supply range) for 1.9 uA} 50 1155 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=RD2 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l66 lab=VD1}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l67 lab=VD2}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l68 lab=VSSA}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l69 lab=VD1}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l70 lab=VD2}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l71 lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1200 0 0 {name=RD3 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l69 lab=VD2}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l70 lab=VD3}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l71 lab=VSSA}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l72 lab=VD2}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l73 lab=VD3}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l74 lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=RD4 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l72 lab=VD3}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l73 lab=VD4}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l74 lab=VSSA}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l75 lab=VD3}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l76 lab=VD4}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l77 lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RD5 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1170 0 0 {name=l75 lab=VD4}
-C {devices/lab_pin.sym} 1600 1230 0 0 {name=l76 lab=VREF}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l77 lab=VSSA}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l78 lab=VD4}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=l79 lab=VREF}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l80 lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=RD6 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1170 0 0 {name=l78 lab=VREF}
-C {devices/lab_pin.sym} 2000 1230 0 0 {name=l79 lab=VSSA}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l80 lab=VSSA}
+C {devices/lab_pin.sym} 2000 1170 0 0 {name=l81 lab=VREF}
+C {devices/lab_pin.sym} 2000 1230 0 0 {name=l82 lab=VSSA}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l83 lab=VSSA}
 T {estimated wire loads} 0 1520 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 1600 0 0 {name=Cw1 m=1 value=5f}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l81 lab=TAIL}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l82 lab=VSSA}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l84 lab=TAIL}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l85 lab=VSSA}
 T {Cw1: wire load, tail to the pair} 50 1555 0 0 0.12 0.12 {}
 C {devices/capa.sym} 400 1600 0 0 {name=Cw2 m=1 value=3f}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l83 lab=OUTP}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l84 lab=VSSA}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l86 lab=OUTP}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l87 lab=VSSA}
 T {Cw2: wire load, output routing in the cell} 450 1555 0 0 0.12 0.12 {}
 C {devices/capa.sym} 800 1600 0 0 {name=Cw3 m=1 value=3f}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l85 lab=OUTM}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l86 lab=VSSA}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l88 lab=OUTM}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l89 lab=VSSA}
 T {Cw3: wire load, output routing in the cell} 850 1555 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1200 1600 0 0 {name=Cw4 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l87 lab=VCMFB}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l88 lab=VSSA}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l90 lab=VCMFB}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l91 lab=VSSA}
 T {Cw4: wire load, CMFB gate line to the loads} 1250 1555 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1600 1600 0 0 {name=Cw5 m=1 value=2f}
-C {devices/lab_pin.sym} 1600 1570 0 0 {name=l89 lab=VCS}
-C {devices/lab_pin.sym} 1600 1630 0 0 {name=l90 lab=VSSA}
+C {devices/lab_pin.sym} 1600 1570 0 0 {name=l92 lab=VCS}
+C {devices/lab_pin.sym} 1600 1630 0 0 {name=l93 lab=VSSA}
 T {Cw5: wire load, CM sense} 1650 1555 0 0 0.12 0.12 {}
 C {devices/capa.sym} 2000 1600 0 0 {name=Cw6 m=1 value=3f}
-C {devices/lab_pin.sym} 2000 1570 0 0 {name=l91 lab=IB_PRE}
-C {devices/lab_pin.sym} 2000 1630 0 0 {name=l92 lab=VSSA}
+C {devices/lab_pin.sym} 2000 1570 0 0 {name=l94 lab=IB_PRE}
+C {devices/lab_pin.sym} 2000 1630 0 0 {name=l95 lab=VSSA}
 T {Cw6: wire load, mirror gate line} 2050 1555 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 1760 0 0 {name=Cw7 m=1 value=2f}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=l93 lab=VREF}
-C {devices/lab_pin.sym} 0 1790 0 0 {name=l94 lab=VSSA}
+C {devices/lab_pin.sym} 0 1730 0 0 {name=l96 lab=VREF}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l97 lab=VSSA}
 T {Cw7: wire load, CM reference} 50 1715 0 0 0.12 0.12 {}
 C {devices/capa.sym} 400 1760 0 0 {name=Cw8 m=1 value=1f}
-C {devices/lab_pin.sym} 400 1730 0 0 {name=l95 lab=CTAIL}
-C {devices/lab_pin.sym} 400 1790 0 0 {name=l96 lab=VSSA}
+C {devices/lab_pin.sym} 400 1730 0 0 {name=l98 lab=CTAIL}
+C {devices/lab_pin.sym} 400 1790 0 0 {name=l99 lab=VSSA}
 T {Cw8: wire load, CMFB tail} 450 1715 0 0 0.12 0.12 {}

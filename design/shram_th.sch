@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {shram_th: input mux (VIN when SELFS=0, VFS when SELFS=1), sampling transmission gate with half-size dummies clocked in antiphase,
-MIM hold capacitor VH -> VSSA (45 x 45 um cap_mim_m3_1, ~4.1 pF: kT/C 32 uV rms; 20 kOhm x 4.1 pF settles 0.25 LSB8 in 0.6 us of the 1.12 us track).
+MIM hold capacitor VH -> VSSA (three 25.9 x 25.9 um cap_mim_m3_1 plates, ~4.07 pF: kT/C 32 uV rms; 20 kOhm x 4.1 pF settles 0.25 LSB8 in 0.6 us of the 1.12 us track).
 SMP high = track, SMP low = hold.  SMPB and SELB from local inverters on VDDA.
 Signals span 0.1-0.6 V: the NMOS halves carry the signal at every corner; the lvt PMOS halves help at the top of the range.
 Sampling switch kept small (W/L = 1/0.15) so its signal-dependent channel charge (~0.6 fC over the range) stays below 0.1 LSB10 on the hold cap after the dummies.} -400 -600 0 0 0.25 0.25 {}
@@ -84,10 +84,16 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l46 lab=SMPB}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l47 lab=VH}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l48 lab=VSSA}
 T {MDN: half-size NMOS dummy on VH, S=D, gate on SMPB (antiphase): takes back the half of MSN's channel charge that lands on VH} 1000 400 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CH model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 270 0 0 {name=l49 lab=VH}
-C {devices/lab_pin.sym} 1300 330 0 0 {name=l50 lab=VSSA}
-T {CH: hold capacitor, 45 x 45 um MIM (~4.1 pF): kT/C 32 uV (budget 40, needs >= 3.3 pF); <= 7 pF for the 8-bit track; top plate VH, bottom plate on VSSA} 1300 350 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CH1 model=cap_mim_m3_1 W=25.9 L=25.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=l149 lab=VH}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=l150 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CH2 model=cap_mim_m3_1 W=25.9 L=25.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l151 lab=VH}
+C {devices/lab_pin.sym} 1400 330 0 0 {name=l152 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CH3 model=cap_mim_m3_1 W=25.9 L=25.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 270 0 0 {name=l153 lab=VH}
+C {devices/lab_pin.sym} 1500 330 0 0 {name=l154 lab=VSSA}
+T {CH1..3: hold capacitor, three 25.9 x 25.9 um MIM plates in parallel (~4.07 pF; plates at most 30 um): kT/C 32 uV (budget 40, needs >= 3.3 pF); <= 7 pF for the 8-bit track; top plate VH, bottom plate on VSSA} 1300 350 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 600 0 0 {name=Cw_NX m=1 value=5f}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l51 lab=NX}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l52 lab=VSSA}

@@ -100,67 +100,79 @@ C {devices/lab_pin.sym} 420 990 0 0 {name=l55 lab=PG}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l56 lab=VDDA}
 T {M4: mirror output 16/8, drives PG (gates of M0 and the legs); first-stage gain ~150} 450 915 0 0 0.12 0.12 {}
 T {compensation: Cc + Rz from VR to PG (one Miller loop around M0)} 0 1120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC1 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l57 lab=CZ}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l58 lab=VR}
-T {CC: Miller cap 46x46 um MIM (~4.3 pF): with RZ sets the V-to-I crossover near 300 kHz, well under f_T of M0 (PG carries ~25 pF of M0 gates)} 50 1155 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=RZ L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {CC: Miller cap, 5 plates 26.5x26.5 um MIM in parallel (~7.10 pF; plates at most 30 um, the layout generator clamps larger ones): with RZ sets the V-to-I crossover near 300 kHz, well under f_T of M0} 50 1155 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=CC2 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l59 lab=CZ}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l60 lab=PG}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l61 lab=VSSA}
-T {RZ: nulling resistor, 150 um of high_po (~151 kOhm) >> 1/gm(M0): LHP zero near crossover, PM 75..109 deg over corners and ranges} 450 1155 0 0 0.12 0.12 {}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l60 lab=VR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CC3 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l61 lab=CZ}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l62 lab=VR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CC4 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l63 lab=CZ}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l64 lab=VR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CC5 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l65 lab=CZ}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=l66 lab=VR}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=RZ L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1170 0 0 {name=l67 lab=CZ}
+C {devices/lab_pin.sym} 2000 1230 0 0 {name=l68 lab=PG}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l69 lab=VSSA}
+T {RZ: nulling resistor, 250 um of high_po (~251 kOhm) >> 1/gm(M0): LHP zero near crossover; with five CC plates PM 69..94 deg over the CI corners and both ranges (M0 units are series pairs, 43 pF on PG)} 2050 1155 0 0 0.12 0.12 {}
 T {reference resistor VR to VSSA: I_ref = 1.2 V / R, 4 segments of 107.1 um (w 0.35)} 0 1520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=RREF1 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l62 lab=VR}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l63 lab=RR1}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l64 lab=VSSA}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l70 lab=VR}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l71 lab=RR1}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l72 lab=VSSA}
 T {RREF1: one of 4 equal segments, total 428 um ~ 430 kOhm at tt 27 C: I_ref ~ 2.79 uA (K = 16)} 50 1555 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RREF2 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l65 lab=RR1}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l66 lab=RR2}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l67 lab=VSSA}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l73 lab=RR1}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l74 lab=RR2}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l75 lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RREF3 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l68 lab=RR2}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l69 lab=RR3}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l70 lab=VSSA}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l76 lab=RR2}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l77 lab=RR3}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l78 lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=RREF4 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l71 lab=RR3}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l72 lab=VSSA}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l73 lab=VSSA}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l79 lab=RR3}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l80 lab=VSSA}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l81 lab=VSSA}
 T {estimated wire loads} 0 1920 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 2000 0 0 {name=Cw_PG m=1 value=10f}
-C {devices/lab_pin.sym} 0 1970 0 0 {name=l74 lab=PG}
-C {devices/lab_pin.sym} 0 2030 0 0 {name=l75 lab=VSSA}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l82 lab=PG}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l83 lab=VSSA}
 T {Cw_PG: PG route to the M0/leg array, ~100 um} 50 1955 0 0 0.12 0.12 {}
 C {devices/capa.sym} 400 2000 0 0 {name=Cw_N1 m=1 value=2f}
-C {devices/lab_pin.sym} 400 1970 0 0 {name=l76 lab=N1}
-C {devices/lab_pin.sym} 400 2030 0 0 {name=l77 lab=VSSA}
+C {devices/lab_pin.sym} 400 1970 0 0 {name=l84 lab=N1}
+C {devices/lab_pin.sym} 400 2030 0 0 {name=l85 lab=VSSA}
 T {Cw_N1: local} 450 1955 0 0 0.12 0.12 {}
 C {devices/capa.sym} 800 2000 0 0 {name=Cw_VRS m=1 value=1f}
-C {devices/lab_pin.sym} 800 1970 0 0 {name=l78 lab=VRS}
-C {devices/lab_pin.sym} 800 2030 0 0 {name=l79 lab=VSSA}
+C {devices/lab_pin.sym} 800 1970 0 0 {name=l86 lab=VRS}
+C {devices/lab_pin.sym} 800 2030 0 0 {name=l87 lab=VSSA}
 T {Cw_VRS: local} 850 1955 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1200 2000 0 0 {name=Cw_VRM m=1 value=1f}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l80 lab=VRM}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l81 lab=VSSA}
+C {devices/lab_pin.sym} 1200 1970 0 0 {name=l88 lab=VRM}
+C {devices/lab_pin.sym} 1200 2030 0 0 {name=l89 lab=VSSA}
 T {Cw_VRM: local} 1250 1955 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1600 2000 0 0 {name=Cw_TAIL m=1 value=2f}
-C {devices/lab_pin.sym} 1600 1970 0 0 {name=l82 lab=TAIL}
-C {devices/lab_pin.sym} 1600 2030 0 0 {name=l83 lab=VSSA}
+C {devices/lab_pin.sym} 1600 1970 0 0 {name=l90 lab=TAIL}
+C {devices/lab_pin.sym} 1600 2030 0 0 {name=l91 lab=VSSA}
 T {Cw_TAIL: local} 1650 1955 0 0 0.12 0.12 {}
 C {devices/capa.sym} 2000 2000 0 0 {name=Cw_S1 m=1 value=2f}
-C {devices/lab_pin.sym} 2000 1970 0 0 {name=l84 lab=S1}
-C {devices/lab_pin.sym} 2000 2030 0 0 {name=l85 lab=VSSA}
+C {devices/lab_pin.sym} 2000 1970 0 0 {name=l92 lab=S1}
+C {devices/lab_pin.sym} 2000 2030 0 0 {name=l93 lab=VSSA}
 T {Cw_S1: local} 2050 1955 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2160 0 0 {name=Cw_S2 m=1 value=2f}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l86 lab=S2}
-C {devices/lab_pin.sym} 0 2190 0 0 {name=l87 lab=VSSA}
+C {devices/lab_pin.sym} 0 2130 0 0 {name=l94 lab=S2}
+C {devices/lab_pin.sym} 0 2190 0 0 {name=l95 lab=VSSA}
 T {Cw_S2: local} 50 2115 0 0 0.12 0.12 {}
 C {devices/capa.sym} 400 2160 0 0 {name=Cw_CZ m=1 value=2f}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=l88 lab=CZ}
-C {devices/lab_pin.sym} 400 2190 0 0 {name=l89 lab=VSSA}
+C {devices/lab_pin.sym} 400 2130 0 0 {name=l96 lab=CZ}
+C {devices/lab_pin.sym} 400 2190 0 0 {name=l97 lab=VSSA}
 T {Cw_CZ: local} 450 2115 0 0 0.12 0.12 {}
 C {devices/capa.sym} 800 2160 0 0 {name=Cw_VR m=1 value=10f}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l90 lab=VR}
-C {devices/lab_pin.sym} 800 2190 0 0 {name=l91 lab=VSSA}
+C {devices/lab_pin.sym} 800 2130 0 0 {name=l98 lab=VR}
+C {devices/lab_pin.sym} 800 2190 0 0 {name=l99 lab=VSSA}
 T {Cw_VR: VR route to the M0 drains and the aux amp} 850 2115 0 0 0.12 0.12 {}

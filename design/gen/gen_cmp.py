@@ -59,9 +59,11 @@ def preamp(out):
     s.mim('CO2', 'OUTM', 'VSSA', P['CO'], P['CO'], 'CO2: matched to CO1')
     s.section('CMFB: PMOS pair compares VCS with VREF; VCMFB sets the loads', 0, 800)
     s.mos(PL, 'MC', 'CTAIL', 'IB_PRE', 'VDDA', 'VDDA', 4 * P['LB'], P['LB'], 'MC: CMFB tail, one unit of MB: 5 uA')
-    s.mos(PL, 'M5', 'CDUMP', 'VCS', 'CTAIL', 'VDDA', P['WC'], P['LC'],
+    s.mos(PL, 'M5', 'CDUMP', 'VCSG', 'CTAIL', 'VDDA', P['WC'], P['LC'],
           'M5: CMFB pair, sense side; W/L=%g/%g: gm low against the pole of the load gates (CM step rings down by 0.25 a '
           'half period), Vov high enough to steer most of the CMFB tail when the output CM rises by 0.1 V' % (P['WC'], P['LC']))
+    s.res('RCS', 'VCSG', 'VCS', 'VSSA', 5, 'RCS: 5 um of high_po (~5 kOhm) into the M5 gate, pole above 1 GHz; '
+          'VCS and VCSG are where the cm_loop bench opens the CM loop')
     s.mos(PL, 'M6', 'VCMFB', 'VREF', 'CTAIL', 'VDDA', P['WC'], P['LC'],
           'M6: CMFB pair, reference side; a rising output CM steers current here and raises VCMFB')
     s.mos(NF, 'M7', 'CDUMP', 'CDUMP', 'VSSA', 'VSSA', P['WL'] / P['KM'], P['LL'],

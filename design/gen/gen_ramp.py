@@ -7,7 +7,7 @@ from schgen import Sch
 OUT = sys.argv[1] if len(sys.argv) > 1 else 'shram_ramp.sch'
 K = 16                     # M0 units in the 8-bit range; 4K in the 10-bit range
 UW, UL = 2, 20              # unit lvt PMOS (M0 and legs)
-CF_N, CF_S = 5, 32.0       # Cfix plates
+CF_N, CF_S = 6, 29.2       # Cfix plates (at most 30 x 30 um: Magic's MIM generator clamps larger ones)
 CU_S = 4.0                 # trim unit
 CCA_S = 22.0               # aux amp output cap
 RB_L = 124.0               # cascode-bias resistor
@@ -62,13 +62,16 @@ s.mim('CCA', 'VC', 'VSSA', CCA_S, CCA_S, 'CCA: %gx%g um MIM (~%.2f pF): dominant
 
 s.section('M0: %d lvt units %g/%g (source VDDA, drain VR); units 0..%d always on PG, units %d..%d on G48 (10-bit only)' % (4 * K, UW, UL, K - 1, K, 4 * K - 1), 0, 1800)
 def unit(name, d, g, note, ncol=8):
-    s.mos('pfet_01v8_lvt', name, d, g, 'VDDA', 'VDDA', UW, UL, note, ncol)
+    # one unit = two lvt PMOS UW/UL in series (L 2 x 20: the lvt bins stop at L 20), inner node M<name>
+    s.mos('pfet_01v8_lvt', name + 'A', 'M' + name, g, 'VDDA', 'VDDA', UW, UL, note, ncol)
+    s.mos('pfet_01v8_lvt', name + 'B', d, g, 'M' + name, 'VDDA', UW, UL, '', ncol)
 
 for i in range(4 * K):
     g = 'PG' if i < K else 'G48'
     unit('M0_%02d' % i, 'VR', g,
-         ('M0 unit %g/%g (%g um2, L at the model limit): K-of-4K ratio 0.45%% 1 sigma; Vdsat 0.10 V (10-bit) '
-          '0.18 V (8-bit) at ss -40 C under Vsd 0.42 V - 0.1; f_T of M0 ~ 1 MHz bounds the V-to-I loop' % (UW, UL, UW * UL)) if i == 0 else '')
+         ('M0 unit: two %g/%g in series (%g um2): K-of-4K ratio 0.27%% 1 sigma over 40 seeds (one %g/%g: 0.42%%, '
+          'wider units sit nearer weak inversion and gain little); Vdsat about 0.14 V (10-bit) 0.25 V (8-bit) at '
+          'ss -40 C under Vsd 0.42 V' % (UW, UL, 2 * UW * UL, UW, UL)) if i == 0 else '')
 s.newrow()
 s.mos('pfet_01v8', 'MSWP', 'G48', 'M8D', 'PG', 'VDDA', 1, 0.5, 'MSWP: PG-G48 gate of the 10-bit units, on where PG is high (ff); standard Vt: an lvt PMOS here leaked 0.2 uA into PG at ff 105 C in 8-bit')
 s.mos('nfet_01v8_lvt', 'MSWN', 'PG', 'M8B', 'G48', 'VSSA', 0.42, 0.15, 'MSWN: lvt NMOS half of the gate, on where PG is low (ss 1.62 V: 0.9 V); no DC current flows')
@@ -76,7 +79,7 @@ s.mos('pfet_01v8', 'MPU48', 'G48', 'M8B', 'VDDA', 'VDDA', 0.42, 0.5, 'MPU48: unu
 
 s.section('legs L1..L4 (one M0 unit each, gate PG, drains joined at X = VR) and the regulated lvt cascode', 0, 2800)
 for i in range(4):
-    unit('ML%d' % (i + 1), 'X', 'PG', 'ML1..4: legs, one M0 unit each: I_ramp = I_ref/K (10-bit), 4 I_ref/K (8-bit)' if i == 0 else '', ncol=6)
+    unit('ML%d' % (i + 1), 'X', 'PG', 'ML1..4: legs, one M0 unit (series pair) each: I_ramp = I_ref/K (10-bit), 4 I_ref/K (8-bit)' if i == 0 else '', ncol=6)
 s.mos('pfet_01v8_lvt', 'MC', 'Y', 'VC', 'X', 'X', 4, 1, 'MC: cascode 4/1, own n-well tied to X; Vsg 0.1..0.6 V over corners keeps VC in 0.5..1.3 V')
 s.newrow()
 s.mos('nfet_01v8', 'MS1', 'Y', 'RSTB', 'VRAMP', 'VSSA', 0.42, 1, 'MS1: ramp-side steering switch, same size as MRST so their channel charges cancel on VRAMP')
