@@ -21,7 +21,7 @@ clean:
 	rm -rf build
 
 # The few kit standard cells that the benches and shram_cmp use, cut out of the kit's SPICE.
-KITCELLS := buf_2 buf_4 clkinv_1 inv_1 dfxtp_1
+KITCELLS := buf_2 buf_4 clkinv_1 inv_1 dfxtp_1 dfrtn_1
 build/kitcells.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 	@mkdir -p build
 	awk -v want="$(KITCELLS)" 'BEGIN{n=split(want,w," ");for(i=1;i<=n;i++)keep["sky130_fd_sc_hd__" w[i]]=1} \
@@ -29,12 +29,14 @@ build/kitcells.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_
 	@test $$(grep -c '^\.subckt' $@) -eq $(words $(KITCELLS)) || { echo "kit cells missing in $@"; rm -f $@; exit 1; }
 netlists: build/kitcells.spice
 
-# The controller's simulation image for d_cosim (benches), compiled by Icarus.
-RTL := rtl/shram_ctrl.sv rtl/shram_cosim.sv
+# The controller's simulation image for d_cosim (benches), compiled by Icarus with the kit's Verilog
+# models of the standard cells that the controller instantiates (the strobe's clock gates).
+RTL  := rtl/shram_ctrl.sv rtl/shram_sclk.sv rtl/shram_cosim.sv
+KITV := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 rtl: build/shram_cosim.vvp
 build/shram_cosim.vvp: $(RTL)
 	@mkdir -p build
-	iverilog -g2012 -s shram_cosim -o $@ $(RTL)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s shram_cosim -o $@ $(RTL) $(KITV)/primitives.v $(KITV)/sky130_fd_sc_hd.v
 
 # The Python packages the benches and tests import (the EDA tools and the kit come with the machine).
 deps:

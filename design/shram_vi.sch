@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l34 lab=VREF}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l35 lab=S2}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l36 lab=VSSA}
 T {M2: - input (VREF), matched to M1} 450 755 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RD1 L=75 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RD1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l37 lab=S1}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l38 lab=TAIL}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l39 lab=VSSA}
-T {RD1,RD2: source degeneration 75 um (~75 kOhm) each: the pair keeps 2 uA a side for PG slew (start-up) while its gm drops ~6x, so a Cc of a few pF keeps the crossover under f_T of M0} 850 755 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 800 0 0 {name=RD2 L=75 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1,RD2: source degeneration 100 um (~100 kOhm) each: the pair keeps 2 uA a side for PG slew (start-up) while its gm drops ~6x, so a Cc of a few pF keeps the crossover under f_T of M0} 850 755 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 800 0 0 {name=RD2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l40 lab=S2}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l42 lab=VSSA}
@@ -116,11 +116,11 @@ C {devices/lab_pin.sym} 1200 1230 0 0 {name=l64 lab=VR}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CC5 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l65 lab=CZ}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l66 lab=VR}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=RZ L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=RZ L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l67 lab=CZ}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l68 lab=PG}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l69 lab=VSSA}
-T {RZ: nulling resistor, 250 um of high_po (~251 kOhm) >> 1/gm(M0): LHP zero near crossover; with five CC plates PM 69..94 deg over the CI corners and both ranges (M0 units are series pairs, 43 pF on PG)} 2050 1155 0 0 0.12 0.12 {}
+T {RZ: nulling resistor, 150 um of high_po (~151 kOhm) >> 1/gm(M0): LHP zero near crossover; with five CC plates and RD 100 um, PM >= 69 deg over the CI corners and both ranges (M0 units are series pairs, 43 pF on PG) and PG settles within 0.03 mV 11.5 us after a range switch (Rz Cc doublet)} 2050 1155 0 0 0.12 0.12 {}
 T {reference resistor VR to VSSA: I_ref = 1.2 V / R, 4 segments of 107.1 um (w 0.35)} 0 1520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=RREF1 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l70 lab=VR}

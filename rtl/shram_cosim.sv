@@ -3,20 +3,19 @@
 // product is shram_ctrl.  track_n is tied to 0 (each range's default track length).
 `timescale 1ns / 1ps
 module shram_cosim (
-    input  logic [16:0] din,   // clk rst_n en start cal mode8 trim_we trim_wdata[7:0] cmp cmpf
-    output logic [28:0] dout   // en_a smp selfs rst_ramp mode8_a trim[7:0] busy done code[9:0] ovr unr cal_done cal_err
+    input  logic [15:0] din,   // clk rst_n en start cal mode8 trim_we trim_wdata[7:0] cmp
+    output logic [29:0] dout   // en_a smp selfs rst_ramp mode8_a trim[7:0] sclk busy done code[9:0] ovr unr cal_done cal_err
 );
   logic [7:0] trim;
   logic [9:0] code;
-  logic en_a, smp, selfs, rst_ramp, mode8_a, busy, done, ovr, unr, cal_done, cal_err;
+  logic en_a, smp, selfs, rst_ramp, mode8_a, sclk, busy, done, ovr, unr, cal_done, cal_err;
 
   shram_ctrl u_ctrl (
-      .clk(din[16]), .rst_n(din[15]), .en(din[14]), .start(din[13]), .cal(din[12]),
-      .mode8(din[11]), .trim_we(din[10]), .trim_wdata(din[9:2]), .track_n(7'd0),
-      .cmp(din[1]), .cmpf(din[0]),
+      .clk(din[15]), .rst_n(din[14]), .en(din[13]), .start(din[12]), .cal(din[11]),
+      .mode8(din[10]), .trim_we(din[9]), .trim_wdata(din[8:1]), .track_n(7'd0), .cmp(din[0]),
       .en_a(en_a), .smp(smp), .selfs(selfs), .rst_ramp(rst_ramp), .mode8_a(mode8_a), .trim(trim),
-      .busy(busy), .done(done), .code(code), .ovr(ovr), .unr(unr), .cal_done(cal_done),
+      .sclk(sclk), .busy(busy), .done(done), .code(code), .ovr(ovr), .unr(unr), .cal_done(cal_done),
       .cal_err(cal_err));
 
-  assign dout = {en_a, smp, selfs, rst_ramp, mode8_a, trim, busy, done, code, ovr, unr, cal_done, cal_err};
+  assign dout = {en_a, smp, selfs, rst_ramp, mode8_a, trim, sclk, busy, done, code, ovr, unr, cal_done, cal_err};
 endmodule

@@ -4,7 +4,7 @@ import sys
 from schgen import Sch
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else 'shram_vi.sch'
-P = dict(RSEG=4, RSEG_L=107.1, CC_N=5, CC_S=26.5, RZ_L=250, TAILN=1, TAILW=8, RD_L=75)
+P = dict(RSEG=4, RSEG_L=107.1, CC_N=5, CC_S=26.5, RZ_L=150, TAILN=1, TAILW=8, RD_L=100)
 
 s = Sch('shram_vi: V-to-I op-amp first stage (NMOS pair at 1.2 V CM, lvt PMOS mirror load) whose second stage is M0 '
         'in shram_ramp; Miller Cc + nulling Rz from VR to PG; reference resistor res_high_po VR to VSSA: I_ref = VREF/R',
@@ -44,7 +44,7 @@ for i in range(P['CC_N']):
           ('CC: Miller cap, %d plates %gx%g um MIM in parallel (~%.2f pF; plates at most 30 um, the layout generator clamps '
            'larger ones): with RZ sets the V-to-I crossover near 300 kHz, well under f_T of M0' %
            (P['CC_N'], P['CC_S'], P['CC_S'], P['CC_N'] * 2e-3 * (P['CC_S'] + 0.15) ** 2)) if i == 0 else '')
-s.res('RZ', 'CZ', 'PG', 'VSSA', P['RZ_L'], 'RZ: nulling resistor, %g um of high_po (~%.0f kOhm) >> 1/gm(M0): LHP zero near crossover; with five CC plates PM 69..94 deg over the CI corners and both ranges (M0 units are series pairs, 43 pF on PG)' %
+s.res('RZ', 'CZ', 'PG', 'VSSA', P['RZ_L'], 'RZ: nulling resistor, %g um of high_po (~%.0f kOhm) >> 1/gm(M0): LHP zero near crossover; with five CC plates and RD 100 um, PM >= 69 deg over the CI corners and both ranges (M0 units are series pairs, 43 pF on PG) and PG settles within 0.03 mV 11.5 us after a range switch (Rz Cc doublet)' %
       (P['RZ_L'], P['RZ_L'] * 1.0046))
 
 s.section('reference resistor VR to VSSA: I_ref = 1.2 V / R, %d segments of %g um (w 0.35)' % (P['RSEG'], P['RSEG_L']), 0, 1600)
