@@ -8,19 +8,21 @@ $SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER and the leaf cells in 
    10-bit range at trim codes 0, 128 and 255.  1/slope is linear in the code, so the code whose
    slope is nominal follows (measure.code_from_slopes).  Calibration is never run on transistors
    here (review D11): it takes too long for CI.
-2. Conversion decks, one per input (0.15, 0.35, 0.55 V), each its own frame: the whole macro
-   (netlist/shram_analog.spice) driven by the controller (rtl/shram_ctrl.sv in d_cosim) through kit
-   buffers.  The host writes the trim code through trim_we, raises en and selects the range; the
-   controller waits 512 clocks, switches the range and runs one discarded frame, then converts.
+2. One conversion run: the whole macro (netlist/shram_analog.spice) driven by the controller
+   (rtl/shram_ctrl.sv in d_cosim) through kit buffers (benches/frame.sp).  The host writes the trim
+   code through trim_we, raises en and selects the range; the controller waits 512 clocks, switches
+   the range and runs one discarded frame, then converts the inputs (0.15, 0.35, 0.55 V), each in its
+   own frame.
 Prints, for each input: code, err_lsb (architecture section 2), the analog supply current idda_ua
-averaged over the converting frame, and pg_drift_mv, how far PG moves during the converting frame
+averaged over its frame, and pg_drift_mv, how far PG moves during the first converting frame
 (review D15: the range switch and the start-up have settled by then).
+signoff gives a command bench one core (OMP_NUM_THREADS=1): the runs go one after the other, one
+ngspice thread each.
 """
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
@@ -61,10 +63,17 @@ def slope_deck(code):
     return deck_from("slope.sp", ".param trim=128\n", f".param trim={code}\n")
 
 
-def conv_deck(bits, code, vin):
-    """Whole converter (benches/frame.sp, the supply bench's deck) at one input, trim and range."""
-    return deck_from("frame.sp", ".param vin=0.35 trim=128 mode8=0\n",
-                     f".param vin={vin} trim={code} mode8={1 if bits == 8 else 0}\n")
+FRAME_LINE = ".param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 vin3=0.35 trim=128 mode8=0\n"
+
+
+def conv_deck(bits, code, vins):
+    """Whole converter (benches/frame.sp, the supply bench's deck): one converting frame per input."""
+    if not 1 <= len(vins) <= 4:
+        raise BenchError(f"frame.sp converts 1 to 4 inputs in a run, not {len(vins)}")
+    v = list(vins) + [vins[-1]] * (4 - len(vins))
+    return deck_from("frame.sp", FRAME_LINE,
+                     f".param nconv={len(vins)} vin0={v[0]} vin1={v[1]} vin2={v[2]} vin3={v[3]} "
+                     f"trim={code} mode8={1 if bits == 8 else 0}\n")
 
 
 def run(deck_text, name):
@@ -97,10 +106,9 @@ def main(bits):
     if bits not in (8, 10):
         raise BenchError("usage: conv.py 8|10")
     codes = (0, 128, 255)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = list(pool.map(lambda c: run(slope_deck(c), f"slope_t{c:03d}"), codes))
     slopes = []
-    for c, (d, _) in zip(codes, runs):
+    for c in codes:
+        d, _ = run(slope_deck(c), f"slope_t{c:03d}")
         t, (v,) = m.read_wrdata(os.path.join(d, "slope.dat"), 1)
         k, _, _ = m.ramp_fit(t, v)
         slopes.append(k)
@@ -108,19 +116,17 @@ def main(bits):
     code = m.code_from_slopes(codes, slopes, m.nominal_slope(10))
     print(f"trim_code = {code}")
     vins = [float(v) for v in os.environ.get("SHRAM_VINS", "").split()] or VINS
-    with ThreadPoolExecutor(max_workers=len(vins)) as pool:
-        runs = list(pool.map(lambda v: run(conv_deck(bits, code, v), f"conv_{round(v * 1000):03d}mv"),
-                             vins))
-    for vin, (_, log) in zip(vins, runs):
-        c, ovr, unr = (figure(log, k) for k in ("code", "ovr", "unr"))
+    _, log = run(conv_deck(bits, code, vins), "conv")
+    for j, vin in enumerate(vins):
+        c, ovr, unr = (figure(log, f"{k}_f{j}") for k in ("code", "ovr", "unr"))
         tag = f"vin_{round(vin * 1000):03d}mv"
         print(f"{tag}_code = {int(c)}")
         print(f"{tag}_ovr = {int(ovr)}")
         print(f"{tag}_unr = {int(unr)}")
         if m.V_LO <= vin < m.V_HI:           # an error in LSB only inside the range
             print(f"err_lsb = {m.code_err(c, vin, bits):.4g}")
-        print(f"idda_ua = {figure(log, 'idda_ua'):.4g}")
-        print(f"pg_drift_mv = {figure(log, 'pg_drift_mv'):.4g}")
+        print(f"idda_ua = {figure(log, f'idda_ua_f{j}'):.4g}")
+    print(f"pg_drift_mv = {figure(log, 'pg_drift_mv'):.4g}")
     return 0
 
 

@@ -4,14 +4,14 @@
 * the parameter line below).
 * The host resets the controller, writes the trim code through trim_we, selects the range and raises
 * en, holding start high: the controller waits 512 clocks, adopts the range, runs one discarded frame
-* and then converts frame after frame.  Converting frame j (j = 0 .. nconv-1) converts vin<j>; the
-* input source steps to vin<j> one clock into that frame's track phase.
+* and then converts frame after frame.  Converting frame j (j = 0 .. nconv-1, at most 4) converts
+* vin<j>; the input source steps to vin<j> one clock into that frame's track phase.
 * The controller's own clock is digital (a 25 MHz pulse into the digital domain); what reaches the
 * macro (the gated strobe SCLK and every control) leaves the controller through kit buffers on VCCD
 * with real edges.  CMP loads the controller's capture flip-flop, a kit negative-edge flip-flop clocked
 * by SCLK; the controller (rtl/shram_ctrl.sv in Icarus) captures the same decision on SCLK's falling
 * edge.
-.param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 trim=128 mode8=0
+.param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 vin3=0.35 trim=128 mode8=0
 .param tclk=40n ten=0.41u
 * frame timing from the controller: en is seen at edge 11, the wait ends at edge 523, where the
 * discarded frame starts; converting frame j starts at edge 523 + (j+1)*nframe
@@ -37,7 +37,8 @@ vfs vfs_s 0 0.6
 rfs vfs_s vfs 50
 vz vz_s 0 0.1
 rz vz_s vz 50
-vin vin_s 0 pwl(0 {vin0} {tf1 + tclk} {vin0} {tf1 + tclk + 1n} {vin1} {tf2 + tclk} {vin1} {tf2 + tclk + 1n} {vin2})
+vin vin_s 0 pwl(0 {vin0} {tf1 + tclk} {vin0} {tf1 + tclk + 1n} {vin1} {tf2 + tclk} {vin1} {tf2 + tclk + 1n} {vin2}
++ {tf3 + tclk} {vin2} {tf3 + tclk + 1n} {vin3})
 rin vin_s vin 20k
 
 * the controller's clock: 25 MHz, rising edges at k * 40 ns, taken into the digital domain at once

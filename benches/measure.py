@@ -216,9 +216,13 @@ def main(argv):
     if len(argv) < 3:
         raise MeasureError("usage: measure.py bow|slope|pm|settle FILE [args]")
     kind, path = argv[1], os.path.join(_run_dir(), argv[2])
-    if kind == "bow":            # FILE: t vramp ; range from SIGNOFF_MODE8
-        t, (v,) = read_wrdata(path, 1)
-        print(f"bow_pct_fs = {bow_pct_fs(t, v):.6g}")
+    if kind == "bow":            # FILE [FILE ...]: t vramp, one ramp each; prints each and the worst
+        bows = []
+        for name in argv[2:]:
+            t, (v,) = read_wrdata(os.path.join(_run_dir(), name), 1)
+            bows.append(bow_pct_fs(t, v))
+            print(f"bow_pct_fs_{os.path.splitext(os.path.basename(name))[0]} = {bows[-1]:.6g}")
+        print(f"bow_pct_fs = {max(bows):.6g}")
     elif kind == "slope":        # FILE: t vramp at trim 128, 10-bit range
         t, (v,) = read_wrdata(path, 1)
         print(f"err_pct = {slope_err_pct(t, v, 10):.6g}")

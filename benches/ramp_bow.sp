@@ -1,5 +1,10 @@
 * ramp_bow: ramp linearity of shram_ramp driven by shram_vi, trim code 128, range from mode8
-* Ramp from VZ = 0.1 V past 0.6 V after RST opens; ramp_bow.dat holds (t, v(vramp)) for measure.py bow.
+* Ramp from VZ = 0.1 V past 0.6 V after RST opens, twice: with the comparator's other input (INM) at
+* 0.6 V, the calibration point, where the preamp stays in the state every conversion sees before its
+* trip (VRAMP below VH) over the whole window, and at 0.35 V (review F6).  ramp_bow_060.dat and
+* ramp_bow_035.dat hold (t, v(vramp)); measure.py bow prints each and the worst.
+* VRAMP is loaded as in the macro: the preamp's input and the ramp-to-comparator wire (22 fF, as in
+* netlist/shram_analog.spice).  Probes and checks use labelled nets only (review F5).
 .include $ROOT/build/kitcells.spice
 
 * supplies and references (references through 50 Ohm)
@@ -40,8 +45,12 @@ Xbt0 lo_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
 * the blocks
 Xvi vdda vssa en vref vr pg ib_vi shram_vi
 Xramp vdda vssa en pg vr vz ib_aux rst mode8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vramp shram_ramp
-* next stage: the comparator's preamp on VRAMP, its other input held at mid-range
-Vhold vhold 0 0.35
+* next stage: the comparator's preamp on VRAMP through the ramp-to-comparator wire; its other input
+* held at vinm through 50 Ohm
+.param vinm=0.6
+Vhold vhold_s 0 {vinm}
+Rhold vhold_s vhold 50
+Cw_vramp vramp vssa 22f
 Xpre vdda vssa vramp vhold pre_p pre_m ib_pre shram_preamp
 
 .control
@@ -64,12 +73,6 @@ let vds_atail = v(xramp.atail)
 let vds_ain = v(xramp.f2) - v(xramp.atail)
 echo "op: vdd $&vdd_ VR $&v(vr) PG $&v(pg) X $&v(xramp.x) VC $&v(xramp.vc) Y $&v(xramp.y)"
 echo "op: M0/legs  Vsg $&vsg_m0  Vsd(M0) $&vsd_m0  Vsd(leg) $&vsd_leg"
-let vdsat_leg = @m.xramp.xml1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vdsat_cas = @m.xramp.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vdsat_tail = @m.xvi.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_mn2 = @m.xramp.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_mn2 = v(xramp.vc)
-echo "op: Vdsat  leg $&vdsat_leg  cascode $&vdsat_cas  vi tail $&vdsat_tail  aux MN2 $&vdsat_mn2 (Vds $&vds_mn2)"
 echo "op: cascode  Vsg $&vsg_cas  Vsd $&vsd_cas  gate $&vg_cas"
 echo "op: vi stage Vds(M1) $&vds_in  Vds(M2) $&vds_in2  Vds(tail) $&vds_tail"
 echo "op: aux amp  Vsd(MP2) $&vsd_fold  Vsd(MPC2) $&vsd_fcas  Vds(MA2) $&vds_ain  Vds(tail) $&vds_atail"
@@ -88,6 +91,10 @@ if x_err > 0.02
 end
 save v(vramp)
 tran 50n $&tstop $&trst 100n
-wrdata ramp_bow.dat v(vramp)
+wrdata ramp_bow_060.dat v(vramp)
+alterparam vinm = 0.35
+reset
+tran 50n $&tstop $&trst 100n
+wrdata ramp_bow_035.dat v(vramp)
 .endc
 .end

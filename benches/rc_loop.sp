@@ -1,7 +1,10 @@
 * rc_loop: return ratio of the regulated-cascode loop of shram_ramp (aux amp + lvt cascode), range from mode8.
 * Tian's double injection (series 0 V source + shunt current source, both sides' loading kept) at the aux
-* amp input: the loop is internal to shram_ramp and passes no port, so it opens at XM, the joint of RXA and
-* RXB (series resistor into the MA2 gate), with RXA opened by alter (inner-node probe).
+* amp input: the loop is internal to shram_ramp and passes no port, so the probe's 0 V source sits
+* between the labelled nets X and XM, across RXA (the series resistor into the MA2 gate).  A resistor
+* across an ideal voltage source changes no node voltage and, with the source at 0 V AC in the current
+* injection, carries no AC current: the probe measures the loop as if RXA were open (review F5: nets
+* only, no device is altered, so the bench runs on the extracted core too).
 * RST high: the legs run into the dump path, the cascode at its ramp operating point with Y near VZ.
 * rc_loop.dat holds (f, re T, im T) for measure.py pm.
 .include $ROOT/build/kitcells.spice
@@ -40,23 +43,19 @@ Xbt0 lo_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
 * the blocks
 Xvi vdda vssa en vref vr pg ib_vi shram_vi
 Xramp vdda vssa en pg vr vz ib_aux rst mode8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vramp shram_ramp
-* next stage: the comparator's preamp on VRAMP, its other input held at mid-range
-Vhold vhold 0 0.35
+* next stage, as in the macro: the ramp-to-comparator wire (22 fF) and the preamp's input, its other
+* input held at mid-range through 50 Ohm
+Cw_vramp vramp vssa 22f
+Vhold vhold_s 0 0.35
+Rhold vhold_s vhold 50
 Xpre vdda vssa vramp vhold pre_p pre_m ib_pre shram_preamp
-* loop-break probe in place of RXA: x = XM (through RXB to the MA2 gate), y = X (driver side)
+* loop-break probe across RXA: x = XM (through RXB to the MA2 gate), y = X (driver side)
 * v(x) - v(y) = Vprb; Iprb injects into y
 Vprb xramp.xm xramp.x dc 0 ac 0
 Iprb 0 xramp.x dc 0 ac 0
 
 .control
 set num_threads=1
-* open RXA: the probe alone joins X to the MA2 gate
-alter @r.xramp.xrxa.x0.rbody[resistance] = 1e15
-let ropen = @r.xramp.xrxa.x0.rbody[resistance]
-if ropen < 1e14
-  echo "the loop-break resistor is not open"
-  print no_such_vector
-end
 op
 let x_err = abs(v(xramp.x) - v(vr))
 if x_err > 0.02

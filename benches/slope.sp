@@ -48,8 +48,12 @@ Xbt0 t0_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
 * the blocks
 Xvi vdda vssa en vref vr pg ib_vi shram_vi
 Xramp vdda vssa en pg vr vz ib_aux rst mode8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vramp shram_ramp
-* next stage: the comparator's preamp on VRAMP, its other input held at mid-range
-Vhold vhold 0 0.35
+* next stage, as in the macro: the ramp-to-comparator wire (22 fF, netlist/shram_analog.spice) and
+* the preamp's input; its other input held at 0.6 V through 50 Ohm, the calibration point, where the
+* preamp sees VRAMP below VH over the whole window
+Cw_vramp vramp vssa 22f
+Vhold vhold_s 0 0.6
+Rhold vhold_s vhold 50
 Xpre vdda vssa vramp vhold pre_p pre_m ib_pre shram_preamp
 
 .control

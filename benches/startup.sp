@@ -6,6 +6,10 @@
 * IB_PRE feeds the preamp (inputs at 0.35 V); IB_AUX feeds shram_ramp's aux amp.
 * Measured: the ramp current, i.e. the current from VRAMP into a bench source holding VRAMP at 0.35 V,
 * with RST low, TRIM = 128, MODE8 = 0 (positive from VRAMP into the source).  The bias output IB_VI is printed too.
+* The settled state is compared with what the circuit must give (review F10), else the run is void:
+*   ramp current = I_ref * 4 legs / 64 units (10-bit), I_ref measured in VR, within 3 %;
+*   IB_VI within 1.5 .. 2.6 uA (2 uA, -15/+19 % over the corners, docs/design-notes.md);
+*   the start-up node SU below 0.1 V (the injector off).
 * Files: startup.dat / startup_t0.txt (case 1), startup_en.dat / startup_en_t0.txt (case 2).
 
 .param tr_row = {tramp_us}
@@ -49,7 +53,9 @@ Rz VZS VZ 50
 Xbias VDDA VSSA EN IB_VI_B IB_AUX IB_PRE shram_bias
 Vmvi IB_VI_B IB_VI 0
 Xvi VDDA VSSA EN VREF VR PG IB_VI shram_vi
-Xramp VDDA VSSA EN PG VR VZ IB_AUX RST MODE8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VRAMP shram_ramp
+* ammeter in VR: the M0 current, I_ref = VREF / R, from the ramp core into the reference resistor
+Vmr VRR VR 0
+Xramp VDDA VSSA EN PG VRR VZ IB_AUX RST MODE8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VRAMP shram_ramp
 * VRAMP held at mid-range; the ramp current flows from VRAMP into Vhold
 Vhold VRAMP 0 0.35
 * IB_PRE's load: the preamp itself (its PMOS diode and the tail gates), inputs at mid-range
@@ -63,7 +69,7 @@ Vts TSN 0 {encase > 0.5 ? 2u/200 : tr_sup/2000 + 0.01u}
 
 .control
 set num_threads=1
-save i(Vmvi) i(Vhold) xbias.su
+save i(Vmvi) i(Vhold) i(Vmr) xbias.su
 * ---- case 1: supply ramp
 let t0 = @Vt0[dc]
 set t0v = "$&t0"
@@ -81,13 +87,20 @@ let ibvi_ua = ibvi_end*1e6
 echo "iramp_final_ua = $&i_ua"
 echo "ib_vi_final_ua = $&ibvi_ua"
 echo "su_end_v = $&su_end"
-* operating point of the bias core at the end of case 1 (headroom, start-up device off)
-echo "op: shram_bias at the end of the supply-ramp case"
-print @m.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print @m.xbias.xmo1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xmo2a.msky130_fd_pr__pfet_01v8_lvt[vds]
-print @m.xbias.xm1.msky130_fd_pr__nfet_01v8[vgs] @m.xbias.xm1.msky130_fd_pr__nfet_01v8[vth]
-print @m.xbias.xm2a.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xbias.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbias.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print @m.xbias.xmo3a.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmsu3.msky130_fd_pr__nfet_01v8[vgs] @m.xbias.xmsu3.msky130_fd_pr__nfet_01v8[id]
+meas tran iref_end find i(Vmr) at=$&tm
+let chk_case = 1
+let chk_ir = i_end
+let chk_iref = iref_end
+let chk_ib = ibvi_end
+let chk_su = su_end
+let ratio = 16 * chk_ir / chk_iref
+let ratio_err = abs(ratio - 1)
+let ib_ua = chk_ib * 1e6
+echo "check case $&chk_case: ramp current / (I_ref/16) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
+if ratio_err > 0.03 or ib_ua < 1.5 or ib_ua > 2.6 or chk_su > 0.1
+  echo "case $&chk_case settled into the wrong state"
+  print no_such_vector
+end
 setplot new
 let t0w = $t0v
 wrdata startup_t0.txt t0w
@@ -113,6 +126,22 @@ echo "iramp_en_low_na = $&iramp_off_na"
 echo "ib_vi_en_low_na = $&ibvi_off_na"
 let i_en_ua = i_en_end*1e6
 echo "iramp_en_final_ua = $&i_en_ua"
+meas tran iref_en_end find i(Vmr) at=$&tm
+meas tran ibvi_en_end find i(Vmvi) at=$&tm
+meas tran su_en_end find xbias.su at=$&tm
+let chk_case = 2
+let chk_ir = i_en_end
+let chk_iref = iref_en_end
+let chk_ib = ibvi_en_end
+let chk_su = su_en_end
+let ratio = 16 * chk_ir / chk_iref
+let ratio_err = abs(ratio - 1)
+let ib_ua = chk_ib * 1e6
+echo "check case $&chk_case: ramp current / (I_ref/16) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
+if ratio_err > 0.03 or ib_ua < 1.5 or ib_ua > 2.6 or chk_su > 0.1
+  echo "case $&chk_case settled into the wrong state"
+  print no_such_vector
+end
 setplot new
 let t0w = $t0v
 wrdata startup_en_t0.txt t0w

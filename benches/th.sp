@@ -33,25 +33,23 @@ Xbs SMPI 0 0 VCCD VCCD SMP sky130_fd_sc_hd__buf_2
 Xbf SELI 0 0 VCCD VCCD SELFS sky130_fd_sc_hd__buf_2
 
 Xth VDDA VSSA VIN VFS SMP SELFS VH shram_th
-* next stage: the preamp's lvt PMOS input gate, ~30 fF (W*L = 3.5 um2, channel inverted)
-XMload VDDA VH VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* next stage, as in the macro: the hold-to-comparator wire (12 fF, netlist/shram_analog.spice) and the
+* preamp's INM input; its INP (VRAMP) held at 0.35 V through 50 Ohm; IB_PRE from shram_bias (EN high)
+Cw_vh VH VSSA 12f
+Vrp VRPS 0 0.35
+Rrp VRPS VRP 50
+Ven ENI 0 {vccd}
+Xben ENI 0 0 VCCD VCCD EN sky130_fd_sc_hd__buf_2
+Xbias VDDA VSSA EN IB_VI IB_AUX IB_PRE shram_bias
+XDVI IB_VI IB_VI 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAUX IB_AUX IB_AUX 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpre VDDA VSSA VRP VH PO MO IB_PRE shram_preamp
 
 .control
 set num_threads=1
-* ---- operating point in track at VIN = 0.6 V (the NMOS halves' weakest point)
+* ---- operating point in track at VIN = 0.6 V (the NMOS halves' weakest point): node voltages
 op
-let r_sn = 1/@m.xth.xmsn.msky130_fd_pr__nfet_01v8[gds]
-let r_sp = 1/@m.xth.xmsp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let r_mn = 1/@m.xth.xmm1n.msky130_fd_pr__nfet_01v8[gds]
-let r_mp = 1/@m.xth.xmm1p.msky130_fd_pr__pfet_01v8_lvt[gds]
-echo "op: track, VIN = 0.6 V"
-print v(VH) v(xth.nx) v(SMP) v(xth.smpb)
-print @m.xth.xmsn.msky130_fd_pr__nfet_01v8[vgs] @m.xth.xmsn.msky130_fd_pr__nfet_01v8[vth] r_sn
-print @m.xth.xmsp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xth.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] r_sp
-print @m.xth.xmm1n.msky130_fd_pr__nfet_01v8[vgs] @m.xth.xmm1n.msky130_fd_pr__nfet_01v8[vth] r_mn
-print @m.xth.xmm1p.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xth.xmm1p.msky130_fd_pr__pfet_01v8_lvt[vth] r_mp
-let ron_total_k = (r_sn*r_sp/(r_sn+r_sp) + r_mn*r_mp/(r_mn+r_mp))/1000
-echo "ron_switch_kohm = $&ron_total_k"
+echo "op: track, VIN = 0.6 V: VH $&v(VH) NX $&v(xth.nx) SMP $&v(SMP) SMPB $&v(xth.smpb)"
 * ---- transient
 save VH VIN
 tran 1n 115u 0 10n

@@ -1,7 +1,10 @@
 * vi_loop: return ratio of the V-to-I loop (shram_vi first stage + M0 in shram_ramp), range from mode8.
 * Tian's double injection (series 0 V source + shunt current source, both sides' loading kept) at the
-* op-amp input: the loop opens at VRM, the joint of RSA and RSB (series resistor into the M1 gate inside
-* shram_vi), with RSA opened by alter (inner-node probe); the Miller loop (M0, Cc, Rz) stays whole.
+* op-amp input: the probe's 0 V source sits between the nets VR and VRM, across RSA (the series
+* resistor into the M1 gate inside shram_vi); the Miller loop (M0, Cc, Rz) stays whole.  A resistor
+* across an ideal voltage source changes no node voltage and, with the source at 0 V AC in the current
+* injection, carries no AC current: the probe measures the loop as if RSA were open (review F5: nets
+* only, no device is altered).
 * At the PG or VR wire the open loop holds a local positive loop (first stage + Cc + R with M0 frozen):
 * a right-half-plane open-loop pole, for which a phase margin read from T means nothing.
 * vi_loop.dat holds (f, re T, im T) for measure.py pm.
@@ -41,23 +44,19 @@ Xbt0 lo_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
 * the blocks
 Xvi vdda vssa en vref vr pg ib_vi shram_vi
 Xramp vdda vssa en pg vr vz ib_aux rst mode8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vramp shram_ramp
-* next stage: the comparator's preamp on VRAMP, its other input held at mid-range
-Vhold vhold 0 0.35
+* next stage, as in the macro: the ramp-to-comparator wire (22 fF) and the preamp's input, its other
+* input held at mid-range through 50 Ohm
+Cw_vramp vramp vssa 22f
+Vhold vhold_s 0 0.35
+Rhold vhold_s vhold 50
 Xpre vdda vssa vramp vhold pre_p pre_m ib_pre shram_preamp
-* loop-break probe in place of RSA: x = VRM (through RSB to the M1 gate), y = VR (driver side)
+* loop-break probe across RSA: x = VRM (through RSB to the M1 gate), y = VR (driver side)
 * v(x) - v(y) = Vprb; Iprb injects into y
 Vprb xvi.vrm vr dc 0 ac 0
 Iprb 0 vr dc 0 ac 0
 
 .control
 set num_threads=1
-* open RSA: the probe alone joins VR to the M1 gate
-alter @r.xvi.xrsa.x0.rbody[resistance] = 1e15
-let ropen = @r.xvi.xrsa.x0.rbody[resistance]
-if ropen < 1e14
-  echo "the loop-break resistor is not open"
-  print no_such_vector
-end
 op
 let vr_err = abs(v(vr) - 1.2)
 if vr_err > 0.02

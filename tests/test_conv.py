@@ -27,10 +27,10 @@ def test_figure_missing_or_repeated_or_garbled_fails():
 def test_decks_carry_the_asked_parameters(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    d = conv.conv_deck(8, 201, 0.55)
-    assert ".param vin=0.55 trim=201 mode8=1\n" in d
-    assert ".param vin=0.35 trim=128 mode8=0" not in d
-    assert d.index(".include /h.spice") < d.index(".param vin=")
+    d = conv.conv_deck(8, 201, [0.15, 0.55])
+    assert ".param nconv=2 vin0=0.15 vin1=0.55 vin2=0.55 vin3=0.55 trim=201 mode8=1\n" in d
+    assert conv.FRAME_LINE not in d
+    assert d.index(".include /h.spice") < d.index(".param nconv=")
     assert "$ROOT" not in d
     s = conv.slope_deck(255)
     assert ".param trim=255\n" in s and ".param trim=128\n" not in s
@@ -39,4 +39,13 @@ def test_decks_carry_the_asked_parameters(monkeypatch):
 def test_decks_need_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(conv.BenchError):
-        conv.conv_deck(10, 128, 0.35)
+        conv.conv_deck(10, 128, [0.35])
+
+
+def test_conv_deck_takes_one_to_four_inputs(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    assert ".param nconv=4 " in conv.conv_deck(10, 128, [0.09, 0.1, 0.6, 0.62])
+    for bad in ([], [0.1] * 5):
+        with pytest.raises(conv.BenchError):
+            conv.conv_deck(10, 128, bad)

@@ -224,3 +224,24 @@ def test_post_command_prints_figure_and_fails_on_missing(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "slope", "none.dat"],
                        env=env, capture_output=True, text=True)
     assert p.returncode != 0 and p.stdout == ""
+
+
+def _post(tmp_path, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), *args],
+                          env=env, capture_output=True, text=True)
+
+
+def test_bow_post_prints_each_ramp_and_the_worst_in_both_orders(tmp_path):
+    for name, bow in (("a.dat", 0.2e-3), ("b.dat", 0.6e-3)):      # 0.04 % and 0.12 % FS
+        t, v = ramp(m.nominal_slope(10), bow_v=bow, n=1001)
+        (tmp_path / name).write_text("".join(f"{x:.9e} {y:.9e}\n" for x, y in zip(t, v)))
+    for order in (("a.dat", "b.dat"), ("b.dat", "a.dat")):
+        p = _post(tmp_path, "bow", *order)
+        assert p.returncode == 0
+        figs = dict(line.split(" = ") for line in p.stdout.splitlines())
+        worst = float(figs["bow_pct_fs"])
+        assert 0.075 < worst < 0.085     # the 0.6 mV parabola leaves 2/3 of its peak off the LS line: 0.08 % FS
+        assert float(figs["bow_pct_fs_a"]) < worst / 2
+    p = _post(tmp_path, "bow", "a.dat", "missing.dat")
+    assert p.returncode != 0 and "bow_pct_fs =" not in p.stdout
