@@ -1,57 +1,83 @@
-* shram_cmp block bench: offset and CLK-to-CMP delay at input CM 0.1, 0.35 and 0.6 V (review D3)
-* INP (VRAMP) ramps through the CM at 12 V/ms, the real 10-bit ramp speed, so the preamp's lag is in
-* the offset; INM (VH) is held at the CM through 50 Ohm and the 3.3 pF MIM hold capacitor.  In each
-* ramp run the trip strobe is the CLK rising edge before CMP rises: the threshold lies between
-* (INP - INM at that strobe) minus the ramp travel in one clock (0.48 mV) and that value.  Eight ramp
-* runs meet the strobe grid at phases 0.06 mV of ramp apart; the intersection of their intervals
-* gives the offset to +-0.03 mV (offset_mv_*, its midpoint).  CMPF (falling edge) is read the same way.
-* The delay run steps INP (at 0.14 us) from 3 mV below the CM to the threshold plus 0.5 mV (about
-* 1 LSB10) while the clock pauses low (0.11-0.33 us), so the preamp has settled when the clock
-* resumes; the first edges after the pause give the CLK-to-CMP and CLK-to-CMPF delays.
-* Crossings and averages are taken with vector operations (linear interpolation between time points)
-* rather than meas, so that the log prints the figures alone as name = value.
-* CLK 25 MHz with 0.2 ns edges through a kit buffer on VCCD; CMP and CMPF each load a kit flip-flop.
-* IB_PRE comes from shram_bias (EN high through a kit buffer), powered from its own {vdd} source so
-* that idda_ua is the comparator's own current (it includes the 5 uA of IB_PRE); the bias's other two
-* outputs go into kit NMOS diodes like those of shram_vi and shram_ramp.
+* shram_cmp block bench: offset, hold-node pull and SCLK-to-CMP delay at input CM 0.1, 0.35 and 0.6 V
+* (review D3, F2).  The comparator sits as in the macro: INM is VH from shram_th holding (VIN through
+* 20 kOhm, tracked, then held) with the hold-to-comparator wire; INP is VRAMP from the ramp core
+* (shram_bias, shram_vi, shram_ramp at trim 128, 10-bit range) with its wire.  The bench's VZ reference
+* sits 30 mV below the CM, so that the ramp starts 2.5 us before it reaches the held input: the preamp
+* is driven hard at the start, as in a conversion, and passes through its linear range at the real
+* 10-bit ramp speed, so its lag and the gate charge it pulls from VH are in the figures.
+* SCLK (the gated strobe) comes through a kit buffer; CMP loads a kit negative-edge flip-flop on SCLK.
+* Figures, for each CM (tag cm010, cm035, cm060):
+*   offset_mv   the comparator's threshold in VRAMP - VH at the strobe, lag included: in each ramp run
+*               the trip strobe gives an interval (its VRAMP - VH minus the ramp's travel in the clock
+*               before, that value]; eight runs whose reset opens 5 ns apart meet the strobe grid at
+*               eight phases, and their intervals are intersected (to about 0.06 mV)
+*   vh_pull_mv  how far VH moves from 0.2 us after hold until the trip strobe (the preamp's input
+*               charge and the strobes' kickback), which the converter sees as an offset too
+*   delay_ns    SCLK rising to CMP rising (50 %) when the strobe comes with VRAMP - VH 0.5 mV past the
+*               threshold: the strobes stop 3 clocks before and one strobe is placed at that instant
+* The run stops if the preamp's input pair or tail leaves saturation at the trip (Vsd under 0.15 V; the
+* pair's Vdsat is 0.11 V or less at every CI corner) or if a ramp run does not trip.
 .include $ROOT/netlist/shram_cmp.spice
 .include $ROOT/build/kitcells.spice
-.param cm=0.35 vstart=-3m vstop=3m tramp=0.5u tset=0.6u npa=1000 tdb=10u
+.param cm=0.35 ph=0 tk0=10u tk1=11u
+.param tsmp=1.0u trst={1.2u + ph*5n}
+* strobes: from 1.22 us every clock until tk0, then (delay run) one strobe at tk1
+.param nst={floor((tk0 - 1.22u)/40n)}
 
-VDD vdda 0 {vdd}
-VCCD vccd 0 {vccd}
-* clock: 25 MHz, 0.2 ns edges, first rising edge at 10 ns, through a kit buffer; in the delay run
-* VCKA stops after npa pulses and VCKB resumes the clock at tdb
-VCKA ck0 ckm PULSE(0 {vccd} 10n 0.2n 0.2n 19.8n 40n {npa})
-VCKB ckm 0 PULSE(0 {vccd} {tdb} 0.2n 0.2n 19.8n 40n)
-XCKB ck0 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
-* held input VH: CM level through 50 Ohm onto the 3.3 pF MIM hold capacitor
-VH hsrc 0 {cm}
-RH hsrc inm 50
-XCH inm 0 sky130_fd_pr__cap_mim_m3_1 W=40.6 L=40.6 MF=1
-* ramp input VRAMP: CM + PWL from vstart to vstop in tramp from tset (the delay run: a 1 ns step), 50 Ohm
-VR rsrc 0 {cm}
-VRR rs2 rsrc PWL(0 {vstart} {tset} {vstart} {tset+tramp} {vstop})
-RR rs2 inp 50
-* bias: shram_bias, enabled; IB_VI and IB_AUX into NMOS diodes as in shram_vi and shram_ramp
-VDDB vddb 0 {vdd}
-VEN eni 0 {vccd}
-XBEN eni 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
-XBIAS vddb 0 en ib_vi ib_aux ib_pre_b shram_bias
-* ammeter: IB_PRE, out of the preamp into the bias
-VMIB ib_pre ib_pre_b 0
-XDVI ib_vi ib_vi 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDAUX ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP vdda 0 inp inm clk ib_pre cmp cmpf shram_cmp
-* next stage: one kit flip-flop D input on each output
-XFF1 clk cmp 0 0 vccd vccd q1 sky130_fd_sc_hd__dfxtp_1
-XFF2 clk cmpf 0 0 vccd vccd q2 sky130_fd_sc_hd__dfxtp_1
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Vccd vccd 0 {vccd}
+* references from the bench through 50 Ohm; VZ 30 mV below the CM
+Vref vref_s 0 1.2
+Rref vref_s vref 50
+Vz vz_s 0 {cm - 0.03}
+Rz vz_s vz 50
+Vfs vfs_s 0 0.6
+Rfs vfs_s vfs 50
+* the input through 20 kOhm
+Vin vin_s 0 {cm}
+Rin vin_s vin 20k
+
+* controls through kit buffers on VCCD: EN high, SMP falls at tsmp, RST opens at trst, 10-bit, trim 128
+Ven_s en_s 0 {vccd}
+Vsmp_s smp_s 0 pwl(0 {vccd} {tsmp} {vccd} {tsmp + 0.2n} 0)
+Vrst_s rst_s 0 pwl(0 {vccd} {trst} {vccd} {trst + 0.2n} 0)
+Vlo_s lo_s 0 0
+Vhi_s hi_s 0 {vccd}
+Xben en_s vssa vssa vccd vccd en sky130_fd_sc_hd__buf_2
+Xbsmp smp_s vssa vssa vccd vccd smp sky130_fd_sc_hd__buf_2
+Xbsel lo_s vssa vssa vccd vccd selfs sky130_fd_sc_hd__buf_2
+Xbrst rst_s vssa vssa vccd vccd rst sky130_fd_sc_hd__buf_2
+Xbm8 lo_s vssa vssa vccd vccd mode8 sky130_fd_sc_hd__buf_2
+Xbt7 hi_s vssa vssa vccd vccd trim7 sky130_fd_sc_hd__buf_2
+Xbt6 lo_s vssa vssa vccd vccd trim6 sky130_fd_sc_hd__buf_2
+Xbt5 lo_s vssa vssa vccd vccd trim5 sky130_fd_sc_hd__buf_2
+Xbt4 lo_s vssa vssa vccd vccd trim4 sky130_fd_sc_hd__buf_2
+Xbt3 lo_s vssa vssa vccd vccd trim3 sky130_fd_sc_hd__buf_2
+Xbt2 lo_s vssa vssa vccd vccd trim2 sky130_fd_sc_hd__buf_2
+Xbt1 lo_s vssa vssa vccd vccd trim1 sky130_fd_sc_hd__buf_2
+Xbt0 lo_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
+* SCLK: 25 MHz strobes with 0.2 ns edges from 1.22 us (nst of them), then one at tk1; kit buffer
+Vsa sk_a sk_m pulse(0 {vccd} 1.22u 0.2n 0.2n 19.8n 40n {nst})
+Vsb sk_m 0 pulse(0 {vccd} {tk1} 0.2n 0.2n 19.8n 40n 1)
+Xbsk sk_a vssa vssa vccd vccd sclk sky130_fd_sc_hd__buf_4
+
+* the blocks, wired as in netlist/shram_analog.spice
+Xbias vdda vssa en ib_vi ib_aux ib_pre shram_bias
+Xvi vdda vssa en vref vr pg ib_vi shram_vi
+Xramp vdda vssa en pg vr vz ib_aux rst mode8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vramp shram_ramp
+Xth vdda vssa vin vfs smp selfs vh shram_th
+Xcmp vdda vssa vramp vh sclk ib_pre cmp shram_cmp
+Cw_vramp vramp vssa 22f
+Cw_vh vh vssa 12f
+Cw_pg pg vssa 8f
+Cw_vr vr vssa 8f
+* CMP's load: the controller's capture flip-flop
+Xffc sclk cmp vccd vssa vssa vccd vccd ffc_q sky130_fd_sc_hd__dfrtn_1
 
 .control
 set num_threads=1
-* clock period 40 ns; ramp travel in one clock at 12 V/ms is 0.48 mV
-set tclk = 40e-9
-set travel = 0.48e-3
+save v(vramp) v(vh) v(sclk) v(cmp) v(vccd) v(xcmp.xpre.tail) v(xcmp.po) v(xcmp.mo)
 foreach c 0.10 0.35 0.60
   if $c = 0.10
     set tag = cm010
@@ -63,277 +89,127 @@ foreach c 0.10 0.35 0.60
     set tag = cm060
   end
   alterparam cm = $c
-  alterparam vstart = -3m
-  alterparam vstop = 3m
-  alterparam tramp = 0.5u
-  alterparam tset = 0.1u
-  alterparam npa = 1000
-  alterparam tdb = 10u
-  reset
-  * operating point of the preamp input pair, tail and load (review D3): Vsd against Vdsat
-  op
-  let vhh = v(vdda)/2
-  set vh = "$&vhh"
-  let m1vsg = @m.xcmp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vgs]
-  let m1vsd = @m.xcmp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let m1sat = @m.xcmp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let m1id = abs(@m.xcmp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  let m2vsd = @m.xcmp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let m2sat = @m.xcmp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let mtvsd = @m.xcmp.xpre.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let mtsat = @m.xcmp.xpre.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let m3vds = @m.xcmp.xpre.xm3.msky130_fd_pr__nfet_01v8[vds]
-  let m3sat = @m.xcmp.xpre.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-  let ocm = (v(xcmp.po)+v(xcmp.mo))/2
-  let ibv = v(ib_pre)
-  let ibp = i(vmib)*1e6
-  echo "op $tag: M1 Vsg=$&m1vsg Vsd=$&m1vsd Vdsat=$&m1sat Id_uA=$&m1id | M2 Vsd=$&m2vsd Vdsat=$&m2sat | MT Vsd=$&mtvsd Vdsat=$&mtsat | M3 Vds=$&m3vds Vdsat=$&m3sat | out CM=$&ocm | IB_PRE $&ibp uA at $&ibv V"
-  if ibp < 3.5 or ibp > 7
-    echo "op $tag: shram_bias gives no IB_PRE"
-    quit 1
-  end
-  if m1vsd < m1sat + 0.05 or m2vsd < m2sat + 0.05 or mtvsd < mtsat + 0.05
-    echo "op $tag: input pair or tail not saturated"
-    quit 1
-  end
-  * ramp runs: a coarse one over +-3 mV, then seven short ones that start 2.4 mV below its trip
-  * interval (200 ns, five preamp time constants, so its lag has settled at the trip), each shifted
-  * a further 0.06 mV, so the strobe grid meets the ramp at eight phases
+  alterparam tk0 = 10u
+  alterparam tk1 = 11u
   set lo = -1
   set hi = 1
-  set lof = -1
-  set hif = 1
   foreach ph 0 1 2 3 4 5 6 7
-    if $ph = 0
-      alterparam vstart = -3m
-      alterparam vstop = 3m
-      alterparam tramp = 0.5u
-      alterparam tset = 0.1u
-      set tstop = 0.65u
-      set tmin = 0.1u
-    else
-      let vst = $lo - 2.4e-3 + $ph*0.06e-3
-      set vsts = "$&vst"
-      let vsp = vst + 4e-3
-      set vsps = "$&vsp"
-      alterparam vstart = $vsts
-      alterparam vstop = $vsps
-      alterparam tramp = 0.333u
-      alterparam tset = 1n
-      set tstop = 0.34u
-      set tmin = 0.07u
-    end
+    alterparam ph = $ph
     reset
-    tran 0.1n $tstop
-    * crossings: job 1 CMP rises after 0.03 us, 2 CMPF rises after 0.03 us; then 3 CLK rises after
-    * tcmp - 1 clock, 4 CLK falls after tcmpf - 1 clock (the strobes that made the decisions)
-    foreach job 1 2 3 4
-      if $job = 1
-        set sig = "v(cmp)"
-        set edge = 1
-        let td_ = 0.03u
-      end
-      if $job = 2
-        set sig = "v(cmpf)"
-        set edge = 1
-        let td_ = 0.03u
-      end
-      if $job = 3
-        set sig = "v(clk)"
-        set edge = 1
-        let td_ = tcmp - $tclk
-      end
-      if $job = 4
-        set sig = "v(clk)"
-        set edge = -1
-        let td_ = tcmpf - $tclk
-      end
-      * first pair of time points after td_ that brackets the threshold in the given direction
-      let vh_ = $vh
-      let y_ = $sig
-      let n_ = length(time)
-      let n1_ = n_ - 1
-      let n2_ = n_ - 2
-      let ya_ = y_[0,$&n2_]
-      let yb_ = y_[1,$&n1_]
-      let tb_ = time[1,$&n1_]
-      if $edge > 0
-        let hit_ = (ya_ lt vh_) and (yb_ ge vh_) and (tb_ ge td_)
-      else
-        let hit_ = (ya_ gt vh_) and (yb_ le vh_) and (tb_ ge td_)
-      end
-      let tx_ = -1
-      if vecmax(hit_) > 0
-        let t1_ = vecmin(tb_ + (1 - hit_)*1e3)
-        let k_ = mean(time lt t1_)*n_
-        let km_ = k_ - 1
-        let tx_ = time[$&km_] + (vh_ - y_[$&km_])*(time[$&k_] - time[$&km_])/(y_[$&k_] - y_[$&km_])
-      end
-      if $job = 1
-        let tcmp = tx_
-      end
-      if $job = 2
-        let tcmpf = tx_
-      end
-      if $job = 3
-        let tck = tx_
-      end
-      if $job = 4
-        let tckf = tx_
-      end
-      if $job = 2
-        if tcmp < 0 or tcmpf < 0
-          echo "no trip in ramp run $ph at $tag"
-          quit 1
-        end
-      end
+    tran 0.1n 5.5u 0 1n
+    let vth_ = v(vccd)[0]/2
+    * the trip: CMP rises (at the latch's decision) after the reset opened
+    let y_ = v(cmp)
+    let n_ = length(time)
+    let n1_ = n_ - 1
+    let n2_ = n_ - 2
+    let tb_ = time[1,$&n1_]
+    let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ ge 1.25u)
+    if vecmax(hit_) le 0
+      echo "no trip in ramp run $ph at $tag"
+      quit 1
     end
-    if tck < $tmin or tckf < $tmin
+    let tcmp = vecmin(tb_ + (1 - hit_)*1e3)
+    * the strobe that made the decision: the last SCLK rising edge before the trip
+    let y_ = v(sclk)
+    let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ le tcmp)
+    let tk = vecmax(tb_*hit_)
+    if tk < 1.5u
       echo "trip too early in ramp run $ph at $tag"
       quit 1
     end
-    * INP - INM at the two strobes
-    let y_ = v(inp) - v(inm)
-    let tq_ = tck
-    let n_ = length(time)
-    let k_ = mean(time lt tq_)*n_
+    * VRAMP - VH at that strobe and at the one before (linear interpolation)
+    let d_ = v(vramp) - v(vh)
+    let k_ = mean(time lt tk)*n_
     let km_ = k_ - 1
-    let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
-    let vd = yq_
-    let tq_ = tckf
-    let n_ = length(time)
-    let k_ = mean(time lt tq_)*n_
+    let vd = d_[$&km_] + (tk - time[$&km_])*(d_[$&k_] - d_[$&km_])/(time[$&k_] - time[$&km_])
+    let tkp = tk - 40n
+    let k_ = mean(time lt tkp)*n_
     let km_ = k_ - 1
-    let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
-    let vdf = yq_
-    if $ph = 0
-      * supply current averaged over 0.05-0.65 us (trapezoids)
-      let wa_ = 0.05u
-      let wb_ = 0.65u
-      let y_ = i(vdd)
-      let n_ = length(time)
-      let n1_ = n_ - 1
-      let n2_ = n_ - 2
-      let dt_ = time[1,$&n1_] - time[0,$&n2_]
-      let ym_ = (y_[1,$&n1_] + y_[0,$&n2_])/2
-      let in_ = (time[0,$&n2_] ge wa_) and (time[1,$&n1_] le wb_)
-      let av_ = mean(dt_*ym_*in_)/mean(dt_*in_)
-      let idda = -av_*1e6
-      set iddas = "$&idda"
-    end
-    let vdl = vd - $travel
-    let vdfl = vdf - $travel
-    if vdl > $lo
-      set lo = "$&vdl"
+    let vdp = d_[$&km_] + (tkp - time[$&km_])*(d_[$&k_] - d_[$&km_])/(time[$&k_] - time[$&km_])
+    let vdm = vd*1e3
+    let vdpm = vdp*1e3
+    echo "ramp run $ph at $tag: VRAMP - VH at the trip strobe $&vdm mV, at the strobe before $&vdpm mV"
+    if vdp > $lo
+      set lo = "$&vdp"
     end
     if vd < $hi
       set hi = "$&vd"
     end
-    if vdfl > $lof
-      set lof = "$&vdfl"
-    end
-    if vdf < $hif
-      set hif = "$&vdf"
+    if $ph = 0
+      * hold-node pull: VH at the trip strobe against VH 0.2 us after hold
+      let th_ = 1.2u
+      let k_ = mean(time lt th_)*n_
+      let vh0 = v(vh)[$&k_]
+      let k_ = mean(time lt tk)*n_
+      let vh1 = v(vh)[$&k_]
+      let pull = (vh1 - vh0)*1e3
+      echo "vh_pull_mv_$tag = $&pull"
+      * headroom of the preamp at the trip (review D3)
+      let vsd1 = v(xcmp.xpre.tail)[$&k_] - v(xcmp.mo)[$&k_]
+      let vsd2 = v(xcmp.xpre.tail)[$&k_] - v(xcmp.po)[$&k_]
+      let vsdt = v(vdda)[0] - v(xcmp.xpre.tail)[$&k_]
+      echo "op $tag at the trip: pair Vsd $&vsd1 $&vsd2 V, tail Vsd $&vsdt V"
+      if vsd1 < 0.15 or vsd2 < 0.15 or vsdt < 0.15
+        echo "op $tag: input pair or tail not saturated"
+        quit 1
+      end
+      * the strobe for the delay run: 3 clocks of no strobes before it
+      let tk0n = tk - 200n
+      set tk0s = "$&tk0n"
     end
   end
-  if $lo > $hi or $lof > $hif
+  if $lo > $hi
     echo "ramp runs disagree at $tag"
     quit 1
   end
   let off = ($lo + $hi)/2*1e3
-  let offf = ($lof + $hif)/2*1e3
   echo "offset_mv_$tag = $&off"
-  echo "offsetf_mv_$tag = $&offf"
-  echo "idda_ua_$tag = $iddas"
-  * delay run: step from 3 mV below the CM to 0.5 mV above the threshold, clock paused
-  let vs = off*1e-3 + 0.5e-3
-  set vstp = "$&vs"
-  alterparam vstart = -3m
-  alterparam vstop = $vstp
-  alterparam tramp = 1n
-  alterparam tset = 0.14u
-  alterparam npa = 3
-  alterparam tdb = 0.33u
+  * delay run (phase 0): find where VRAMP - VH passes the threshold + 0.5 mV, strobe once there
+  alterparam ph = 0
+  alterparam tk0 = $tk0s
+  alterparam tk1 = 5.4u
   reset
-  tran 0.1n 0.4u
-  * CMP and CMPF before the clock resumes, then the first edges after 0.32 us: job 1 CLK rises,
-  * 2 CLK falls, 3 CMP rises, 4 CMPF rises
+  tran 0.1n 5.5u 0 1n
+  let d_ = v(vramp) - v(vh) - off*1e-3 - 0.5e-3
+  let n_ = length(time)
+  let n1_ = n_ - 1
+  let n2_ = n_ - 2
+  let tb_ = time[1,$&n1_]
+  let hit_ = (d_[0,$&n2_] lt 0) and (d_[1,$&n1_] ge 0) and (tb_ ge $tk0s)
+  if vecmax(hit_) le 0
+    echo "the ramp does not pass the threshold at $tag"
+    quit 1
+  end
+  let tx = vecmin(tb_ + (1 - hit_)*1e3)
+  set txs = "$&tx"
+  alterparam tk1 = $txs
+  reset
+  tran 0.1n 5.5u 0 1n
+  let vth_ = v(vccd)[0]/2
+  let n_ = length(time)
+  let n1_ = n_ - 1
+  let n2_ = n_ - 2
+  let tb_ = time[1,$&n1_]
+  let y_ = v(sclk)
+  let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ ge $txs - 5n)
+  let ts = vecmin(tb_ + (1 - hit_)*1e3)
   let y_ = v(cmp)
-  let tq_ = 0.32u
-  let n_ = length(time)
-  let k_ = mean(time lt tq_)*n_
-  let km_ = k_ - 1
-  let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
-  let qpre = yq_
-  let y_ = v(cmpf)
-  let n_ = length(time)
-  let k_ = mean(time lt tq_)*n_
-  let km_ = k_ - 1
-  let yq_ = y_[$&km_] + (tq_ - time[$&km_])*(y_[$&k_] - y_[$&km_])/(time[$&k_] - time[$&km_])
-  let qfpre = yq_
-  foreach job 1 2 3 4
-    let td_ = 0.32u
-    set edge = 1
-    if $job = 1
-      set sig = "v(clk)"
-    end
-    if $job = 2
-      set sig = "v(clk)"
-      set edge = -1
-    end
-    if $job = 3
-      set sig = "v(cmp)"
-    end
-    if $job = 4
-      set sig = "v(cmpf)"
-    end
-    * first pair of time points after td_ that brackets the threshold in the given direction
-    let vh_ = $vh
-    let y_ = $sig
-    let n_ = length(time)
-    let n1_ = n_ - 1
-    let n2_ = n_ - 2
-    let ya_ = y_[0,$&n2_]
-    let yb_ = y_[1,$&n1_]
-    let tb_ = time[1,$&n1_]
-    if $edge > 0
-      let hit_ = (ya_ lt vh_) and (yb_ ge vh_) and (tb_ ge td_)
-    else
-      let hit_ = (ya_ gt vh_) and (yb_ le vh_) and (tb_ ge td_)
-    end
-    let tx_ = -1
-    if vecmax(hit_) > 0
-      let t1_ = vecmin(tb_ + (1 - hit_)*1e3)
-      let k_ = mean(time lt t1_)*n_
-      let km_ = k_ - 1
-      let tx_ = time[$&km_] + (vh_ - y_[$&km_])*(time[$&k_] - time[$&km_])/(y_[$&k_] - y_[$&km_])
-    end
-    if $job = 1
-      let tk2 = tx_
-    end
-    if $job = 2
-      let tkf2 = tx_
-    end
-    if $job = 3
-      let td2 = tx_
-    end
-    if $job = 4
-      let tdf2 = tx_
-    end
-  end
-  if td2 < 0 or tdf2 < 0 or tk2 < 0 or tkf2 < 0
-    echo "no decision after the step at $tag"
+  let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ ge ts)
+  if vecmax(hit_) le 0
+    echo "no decision at the delay strobe at $tag"
     quit 1
   end
-  let dly = (td2 - tk2)*1e9
-  let dlyf = (tdf2 - tkf2)*1e9
+  let tc = vecmin(tb_ + (1 - hit_)*1e3)
+  let k_ = mean(time lt ts)*n_
+  let q0 = v(cmp)[$&k_]
+  if q0 > vth_
+    echo "CMP already high before the delay strobe at $tag"
+    quit 1
+  end
+  let dly = (tc - ts)*1e9
   echo "delay_ns_$tag = $&dly"
-  echo "delayf_ns_$tag = $&dlyf"
-  if qpre > $vh or qfpre > $vh
-    echo "CMP or CMPF not low before the delay step at $tag"
-    quit 1
-  end
-  if dly > 40 or dly < 0 or dlyf > 40 or dlyf < 0
+  if dly > 40
     echo "no decision within one clock at $tag"
     quit 1
   end

@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=CLK}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 lab=VSSA}
 T {MI2: clock inverter pull-down} 1250 -45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=CLKB}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l15 lab=TL}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l16 lab=VDDA}
-T {MT: tail switch, on while CLK is high; W/L=2 limits the evaluation current to about 50 uA so the input pair runs at low Vov} 1650 -45 0 0 0.12 0.12 {}
+T {MT: tail switch, on while CLK is high; 2/0.15 pulls TL up at once, so DP/DM rise ahead of OP/OM and the cross-coupled pairs regenerate within 1.3 ns from 0.3 mV (a 1/0.5 tail left both outputs near 0.8 V until the reset for inputs of a few mV)} 1650 -45 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l17 lab=TL}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=INP}

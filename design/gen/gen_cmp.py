@@ -100,8 +100,9 @@ def latch(out):
     s.mim('CI2', 'DM', 'VSSA', 4, 4, 'CI2: matched to CI1')
     s.mos(PF, 'MI1', 'CLKB', 'CLK', 'VDDA', 'VDDA', 1, 0.15, 'MI1: clock inverter, drives tail and four resets')
     s.mos(NF, 'MI2', 'CLKB', 'CLK', 'VSSA', 'VSSA', 0.5, 0.15, 'MI2: clock inverter pull-down')
-    s.mos(PF, 'MT', 'TL', 'CLKB', 'VDDA', 'VDDA', 1, 0.5,
-          'MT: tail switch, on while CLK is high; W/L=2 limits the evaluation current to about 50 uA so the input pair runs at low Vov')
+    s.mos(PF, 'MT', 'TL', 'CLKB', 'VDDA', 'VDDA', 2, 0.15,
+          'MT: tail switch, on while CLK is high; 2/0.15 pulls TL up at once, so DP/DM rise ahead of OP/OM and the cross-coupled '
+          'pairs regenerate within 1.3 ns from 0.3 mV (a 1/0.5 tail left both outputs near 0.8 V until the reset for inputs of a few mV)')
     s.mos(PL, 'M1', 'DP', 'INP', 'TL', 'VDDA', 4, 0.35,
           'M1: input pair, lvt for the 0.25 V input CM; W/L=11 for Vov near 0.2-0.3 V; offset and noise are divided by the preamp gain')
     s.mos(PL, 'M2', 'DM', 'INM', 'TL', 'VDDA', 4, 0.35, 'M2: input pair, matched to M1')
