@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl test demo schematics edges plots clean
+.PHONY: all deps netlists rtl test demo schematics edges plots clean layout
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -71,3 +71,11 @@ plots:
 schematics:
 	cd design/gen && $(PYTHON) gen_vi.py ../shram_vi.sch && $(PYTHON) gen_ramp.py ../shram_ramp.sch \
 	  && $(PYTHON) gen_cmp.py ../shram_preamp.sch ../shram_latch.sch
+
+# Ramp core layout (Magic, layout/shram_ramp.tcl) into build/layout/, and its LVS netlist without the wire-load estimates Cw_*.
+layout: build/xschem/shram_ramp.spice
+	@mkdir -p build/lvs build/layout
+	grep -v '^Cw_' build/xschem/shram_ramp.spice > build/lvs/shram_ramp.spice
+	rm -f build/layout/shram_ramp.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/shram_ramp.tcl < /dev/null
+	@test -s build/layout/shram_ramp.gds || { echo "layout/shram_ramp.tcl wrote no GDS"; exit 1; }

@@ -1,0 +1,1021 @@
+# shram_ramp: layout of the SHRAM ramp core (SKY130, Magic).
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/shram_ramp.tcl
+#
+# Run from the project's root after `make netlists`.  Devices come from the kit's generators
+# (sky130::*_draw through magic::gencell_makecell); every wire, via, guard ring and label is painted
+# here.  Sizes are read from the schematic's netlist (build/xschem/shram_ramp.spice), so a device
+# drawn here is the one simulated.  Writes build/layout/shram_ramp.mag (its generated device cells
+# beside it) and build/layout/shram_ramp.gds.
+#
+# Floorplan (x right, y up; about 234 x 181 um):
+#   left, bottom    M0/leg array: 2 columns x 36 series-pair units (lvt PMOS 2/20 + 2/20), one n-well
+#   left, top       aux amp, bias, cascode MC, MODE8 switch, steering/reset switches and the local
+#                   drivers: an NMOS row, a channel of routing tracks, a PMOS row, and above them a
+#                   band with the poly resistors (RB, RXA, RXB) and the aux amp's CCA
+#   middle, bottom  trim array: 255 MIM units 4 x 4 um among dummy units (18 x 18 sites)
+#   middle, top     Cfix: six MIM plates 29.2 um, over one bottom plate
+#   right           bit lines B0..B7 up from the array to the bottom-plate switches MT0..MT7 and
+#                   the TRIM drivers
+#   VRAMP (m4) runs from the trim array's left edge up to a spine between the trim array and Cfix,
+#   and on up to the analog channel; a ptap ring (VSSA) goes round the whole cell.
+# Layers: m1 device contacts and short jogs; m2 vertical stubs and the M0 array's gate and drain
+# lines; m3 horizontal routing tracks and the MIM bottom plates; m4 the MIM top plates and VRAMP.
+
+if {[catch {
+
+set ROOT   [pwd]
+set LAYDIR $ROOT/build/layout
+set SPICE  $ROOT/build/xschem/shram_ramp.spice
+file mkdir $LAYDIR
+addpath $LAYDIR
+snap internal
+drc off
+suspendall
+
+# ------------------------------------------------------------------------------------------------
+# Geometry procedures (all coordinates in um; Magic's internal unit here is 5 nm)
+# ------------------------------------------------------------------------------------------------
+proc u {v} { return [expr {int(round($v * 200.0))}] }
+proc P {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+# A wire of width w from (x1,y1) to (x2,y2); horizontal or vertical.
+proc W {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} { P $layer [expr {$x1-$h}] [expr {min($y1,$y2)-$h}] [expr {$x1+$h}] [expr {max($y1,$y2)+$h}]
+    } else          { P $layer [expr {min($x1,$x2)-$h}] [expr {$y1-$h}] [expr {max($x1,$x2)+$h}] [expr {$y1+$h}] }
+}
+# Vias with their metal pads (sizes from the kit's Magic rules: via1 0.26, via2 0.28, via3 0.32
+# contact squares, plus the one-direction enclosure each needs).
+proc V1 {x y} {
+    P m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    P m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    P via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc V2 {x y} {
+    P m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    P m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+    P via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc V3 {x y} {
+    P m3 [expr {$x-0.19}] [expr {$y-0.16}] [expr {$x+0.19}] [expr {$y+0.16}]
+    P m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    P via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# Tap guard ring: a rectangle of tap diffusion (type n: ntap, p: ptap) with a contact row, li
+# and, where m1 = 1, a metal-1 strap.  (x1,y1)-(x2,y2) is the centre line of the ring.
+proc ring {type x1 y1 x2 y2 {m1 1}} {
+    if {$type eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    set hd 0.205; set hc 0.085
+    foreach {a b cc dd} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        P $d [expr {$a-$hd}] [expr {$b-$hd}] [expr {$cc+$hd}] [expr {$b+$hd}]
+    }
+    foreach {a b cc dd} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        P $d [expr {$a-$hd}] [expr {$b-$hd}] [expr {$a+$hd}] [expr {$dd+$hd}]
+    }
+    # contact rows stop 0.12 short of the corners (tap enclosure of the contact)
+    set e 0.25
+    P $c [expr {$x1+$e}] [expr {$y1-$hc}] [expr {$x2-$e}] [expr {$y1+$hc}]
+    P $c [expr {$x1+$e}] [expr {$y2-$hc}] [expr {$x2-$e}] [expr {$y2+$hc}]
+    P $c [expr {$x1-$hc}] [expr {$y1+$e}] [expr {$x1+$hc}] [expr {$y2-$e}]
+    P $c [expr {$x2-$hc}] [expr {$y1+$e}] [expr {$x2+$hc}] [expr {$y2-$e}]
+    set hl 0.165
+    P li [expr {$x1-$hl}] [expr {$y1-$hl}] [expr {$x2+$hl}] [expr {$y1+$hl}]
+    P li [expr {$x1-$hl}] [expr {$y2-$hl}] [expr {$x2+$hl}] [expr {$y2+$hl}]
+    P li [expr {$x1-$hl}] [expr {$y1-$hl}] [expr {$x1+$hl}] [expr {$y2+$hl}]
+    P li [expr {$x2-$hl}] [expr {$y1-$hl}] [expr {$x2+$hl}] [expr {$y2+$hl}]
+    if {$m1} {
+        foreach side {b t l r} { ringm1 $x1 $y1 $x2 $y2 $side }
+    }
+}
+# metal-1 strap (with a mcon row) on one side of a ring: b t l r
+proc ringm1 {x1 y1 x2 y2 side {from {}} {to {}}} {
+    set hm 0.17; set hv 0.085
+    switch $side {
+        b { set ya $y1; set yb $y1; set xa $x1; set xb $x2 }
+        t { set ya $y2; set yb $y2; set xa $x1; set xb $x2 }
+        l { set xa $x1; set xb $x1; set ya $y1; set yb $y2 }
+        r { set xa $x2; set xb $x2; set ya $y1; set yb $y2 }
+    }
+    if {$from ne ""} { if {$ya == $yb} { set xa $from; set xb $to } else { set ya $from; set yb $to } }
+    if {$ya == $yb} {
+        P m1 [expr {$xa-$hm}] [expr {$ya-$hm}] [expr {$xb+$hm}] [expr {$ya+$hm}]
+        P mcon [expr {$xa+0.45}] [expr {$ya-$hv}] [expr {$xb-0.45}] [expr {$ya+$hv}]
+    } else {
+        P m1 [expr {$xa-$hm}] [expr {$ya-$hm}] [expr {$xa+$hm}] [expr {$yb+$hm}]
+        P mcon [expr {$xa-$hv}] [expr {$ya+0.45}] [expr {$xa+$hv}] [expr {$yb-0.45}]
+    }
+}
+
+# A straight tap strip (li only) from x1 to x2 at height y, for latch-up distance inside arrays.
+proc tapstrip {type x1 x2 y} {
+    if {$type eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    P $d $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}]
+    P $c [expr {$x1+0.5}] [expr {$y-0.085}] [expr {$x2-0.5}] [expr {$y+0.085}]
+    P li $x1 [expr {$y-0.165}] $x2 [expr {$y+0.165}]
+}
+
+proc label_on {name layer x y {port -1}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    if {$port >= 0} {
+        port make $port
+        port use [expr {$name eq "VDDA" ? "power" : ($name eq "VSSA" ? "ground" : "signal")}]
+    }
+}
+
+# ------------------------------------------------------------------------------------------------
+# The schematic's devices: name -> {model W L} (X lines of the netlist, continuation lines joined)
+# ------------------------------------------------------------------------------------------------
+set f [open $SPICE]; set text [read $f]; close $f
+regsub -all {\n\+} $text { } text
+array set NET {}
+foreach line [split $text \n] {
+    if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+    set toks [regexp -all -inline {\S+} $rest]
+    set nets {}; set model {}; set prm [dict create]
+    foreach t $toks {
+        if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set prm [string tolower $k] $v
+        } elseif {[string match sky130_fd_pr__* $t]} { set model $t
+        } elseif {$model eq ""} { lappend nets $t }
+    }
+    set NET($name) [list $model $prm $nets]
+}
+proc model_of {name} { return [lindex $::NET($name) 0] }
+proc prm_of {name key} { return [dict get [lindex $::NET($name) 1] $key] }
+proc prm_or {name key def} { set d [lindex $::NET($name) 1]; return [expr {[dict exists $d $key] ? [dict get $d $key] : $def}] }
+proc nets_of {name} { return [lindex $::NET($name) 2] }
+if {![info exists NET(M0_00A)]} { error "no M0 devices in $SPICE: run make netlists first" }
+
+# ------------------------------------------------------------------------------------------------
+# Device cells from the kit's generators.  Each distinct parameter set is drawn once, saved to
+# build/layout, and its terminals are read back from the saved cell: the metal-1 (MOS, resistor)
+# or metal-3/metal-4 (MIM) shapes, merged where they touch.
+# ------------------------------------------------------------------------------------------------
+array set CELLTERMS {}
+proc shapes {cell layer} {
+    set f [open $::LAYDIR/$cell.mag]; set txt [read $f]; close $f
+    set gs {}; set on 0
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l eq $layer}]; continue }
+        if {$on && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} { lappend gs [list $a $b $c $d] }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set n [llength $gs]
+        for {set i 0} {$i < $n && !$changed} {incr i} {
+            for {set j [expr {$i+1}]} {$j < $n && !$changed} {incr j} {
+                lassign [lindex $gs $i] a b c d; lassign [lindex $gs $j] e f g h
+                if {$a <= $g && $e <= $c && $b <= $h && $f <= $d} {
+                    set m [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                    set gs [lreplace [lreplace $gs $j $j] $i $i $m]; set changed 1
+                }
+            }
+        }
+    }
+    return [lmap g $gs { lmap v $g { expr {$v / 200.0} } }]
+}
+proc makecell {gen args} {
+    set key [list $gen {*}$args]
+    if {[info exists ::CELLOF($key)]} { return $::CELLOF($key) }
+    set c [magic::gencell_makecell sky130::$gen {*}$args]
+    load $c; cd $::LAYDIR; save $c; cd $::ROOT
+    set ::CELLOF($key) $c
+    if {[string match *cap_mim* $gen]} {
+        set t(top) {}; set t(bot) {}
+        foreach g [shapes $c metal4] {
+            lassign $g a b cc d
+            if {($cc-$a) > 1.0} { set t(top) $g } else { set t(bot) $g }
+        }
+        set t(plate) [lindex [shapes $c metal3] 0]
+        set t(cap) [lindex [shapes $c mimcap] 0]
+    } elseif {[string match *res_* $gen]} {
+        set gs [lsort -real -index 1 [shapes $c metal1]]
+        set t(A) [lindex $gs 0]; set t(B) [lindex $gs end]
+    } else {
+        # MOS: the gate strips are the highest shapes (gate contacts on top) or the lowest
+        # (below); the source/drain contact columns are the others, left to right.
+        set gs [shapes $c metal1]
+        if {[dict get $args topc]} {
+            set ext [tcl::mathfunc::max {*}[lmap g $gs {lindex $g 3}]]; set idx 3
+        } else {
+            set ext [tcl::mathfunc::min {*}[lmap g $gs {lindex $g 1}]]; set idx 1
+        }
+        set gates {}; set cols {}
+        foreach g $gs {
+            if {[lindex $g $idx] == $ext} { lappend gates $g } else { lappend cols $g }
+        }
+        set gates [lsort -real -index 0 $gates]; set cols [lsort -real -index 0 $cols]
+        set t(G) [lindex $gates 0]; set t(G2) [lindex $gates end]
+        set t(S) [lindex $cols 0]; set t(M) [lindex $cols 1]; set t(D) [lindex $cols end]
+    }
+    set ::CELLTERMS($c) [array get t]
+    return $c
+}
+# Place cell c with its origin at (x,y); orientation 0, h (mirrored left-right), 90 (turned
+# clockwise: x' = y, y' = -x) or 270.  Records the
+# terminals of instance name in TERM(name,T) as absolute boxes.
+proc place {name c x y {orient 0}} {
+    load shram_ramp
+    set i [getcell $c $orient child 0 0 parent [u $x] [u $y]]
+    select cell $i
+    identify $name
+    select clear
+    foreach {k g} $::CELLTERMS($c) {
+        if {$g eq ""} continue
+        lassign $g a b cc d
+        switch $orient {
+            h   { set ::TERM($name,$k) [list [expr {$x-$cc}] [expr {$y+$b}] [expr {$x-$a}] [expr {$y+$d}]] }
+            90  { set ::TERM($name,$k) [list [expr {$x+$b}] [expr {$y-$cc}] [expr {$x+$d}] [expr {$y-$a}]] }
+            270 { set ::TERM($name,$k) [list [expr {$x-$d}] [expr {$y+$a}] [expr {$x-$b}] [expr {$y+$cc}]] }
+            default { set ::TERM($name,$k) [list [expr {$x+$a}] [expr {$y+$b}] [expr {$x+$cc}] [expr {$y+$d}]] }
+        }
+    }
+    set ::POS($name) [list $x $y]
+}
+proc T {name k} { return $::TERM($name,$k) }
+proc cx {b} { return [expr {([lindex $b 0]+[lindex $b 2])/2.0}] }
+proc cy {b} { return [expr {([lindex $b 1]+[lindex $b 3])/2.0}] }
+
+# A MOS device as the schematic has it: gate contacts on top (default) or below.
+# nf > 1 with parallel = 1: the schematic's W split over nf fingers (drains in between).
+proc mos {name {nf 1} {topc 1} {parallel 0}} {
+    set m [model_of $name]
+    set w [prm_of $name w]; set l [prm_of $name l]
+    if {$parallel} { set w [expr {$w / double($nf)}] }
+    return [makecell $m w $w l $l nf $nf m 1 guard 0 topc $topc botc [expr {1-$topc}]]
+}
+
+# MIM: the cell drawn with the kit's generator after the kit's own parameter check (which clamps
+# W and L at 30 um and only says so on stderr); the drawn plate is then measured and compared with
+# the netlist.  Any difference stops the script.
+proc mim {name} {
+    set w [prm_of $name w]; set l [prm_of $name l]
+    set prm [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
+    set prm [sky130::sky130_fd_pr__cap_mim_m3_1_check $prm]
+    set c [makecell sky130_fd_pr__cap_mim_m3_1 w [dict get $prm w] l [dict get $prm l]]
+    lassign [dict get $::CELLTERMS($c) cap] a b cc d
+    set dw [expr {$cc - $a}]; set dl [expr {$d - $b}]
+    if {abs($dw - $w) > 0.001 || abs($dl - $l) > 0.001} {
+        error "MIM $name: drawn $dw x $dl um, netlist W=$w L=$l"
+    }
+    set ::MIMCHECKED($name) 1
+    return $c
+}
+array set MIMCHECKED {}
+
+cellname create shram_ramp
+load shram_ramp
+
+# ================================================================================================
+# 1. M0 / leg array
+# ================================================================================================
+# One unit is the schematic's series pair (upper PMOS from VDDA to the inner node, lower from the
+# inner node to the drain), drawn as one two-finger device: the fingers share the middle diffusion,
+# which is the inner node, and their outer diffusions are VDDA (left) and the drain (right).
+# 2 columns x 36 units at 3.35 um pitch with an ntap strip between every two rows: every unit sees
+# the same taps above and below it, and no diffusion lies more than 15 um from a tap (the fingers
+# are 20 um long, so the ring alone would not do).  Column 1 is mirrored so that both columns'
+# drains face the channel between them (VR and X lines, m2) and their sources face the n-well ring,
+# whose metal 1 is the VDDA strap.  Gates: PG and G48 lines (m2) over each column.
+# Rows 0 and 35 are dummies (all terminals VDDA).  Common centroid: every group is point-symmetric
+# about the array centre, (col, row) -> (1-col, 35-row):
+#   PG  units (M0_00..15):  rows 2 6 10 14 21 25 29 33 in both columns
+#   legs (ML1..ML4):        rows 17 18 in both columns (the centre quad)
+#   G48 units (M0_16..63):  all other active rows
+set cx0 25.6
+set cx1 [expr {$cx0 + 46.18}]
+set ay0 8.0
+set apitch 3.35
+set PGROWS  {2 6 10 14 21 25 29 33}
+set LEGROWS {17 18}
+set unit [mos M0_00A 2]
+foreach n [concat [lmap i [lrange [lsort [array names NET M0_*A]] 0 end] {string range $i 0 end-1}] {ML1 ML2 ML3 ML4}] {
+    foreach s {A B} {
+        if {[model_of $n$s] ne "sky130_fd_pr__pfet_01v8_lvt" || [prm_of $n$s w] != 2 || [prm_of $n$s l] != 20} {
+            error "$n$s is not an lvt PMOS 2/20: the M0 unit cell no longer fits the schematic"
+        }
+    }
+}
+set xVRa [expr {$cx0 + 21.6}]
+set xX   [expr {$cx0 + 23.09}]
+set xVRb [expr {$cx0 + 24.58}]
+set xPG(0)  [expr {$cx0 - 14.0}]; set xG48(0) [expr {$cx0 - 7.0}]
+set xPG(1)  [expr {$cx1 + 14.0}]; set xG48(1) [expr {$cx1 + 7.0}]
+set ipg 0; set ig48 16; set ileg 1
+for {set col 0} {$col < 2} {incr col} {
+    set ux [expr {$col ? $cx1 : $cx0}]
+    set o  [expr {$col ? "h" : "0"}]
+    set sgn [expr {$col ? -1 : 1}]
+    for {set j 0} {$j < 36} {incr j} {
+        set uy [expr {$ay0 + $apitch * $j}]
+        if {$j == 0 || $j == 35} {
+            set name DUM_M0_${col}_$j; set grp DUM
+        } elseif {[lsearch $PGROWS $j] >= 0} {
+            set name [format M0_%02d $ipg]; incr ipg; set grp PG
+        } elseif {[lsearch $LEGROWS $j] >= 0} {
+            set name ML$ileg; incr ileg; set grp LEG
+        } else {
+            set name [format M0_%02d $ig48]; incr ig48; set grp G48
+        }
+        if {$grp ne "DUM"} {
+            # the unit as the schematic has it: A from VDDA to the inner node, B from there to
+            # the drain (VR, or X for a leg), both gates on the group's net
+            lassign [nets_of ${name}A] ad ag as; lassign [nets_of ${name}B] bd bg bs
+            set gn [expr {$grp eq "G48" ? "G48" : "PG"}]; set dn [expr {$grp eq "LEG" ? "X" : "VR"}]
+            if {$as ne "VDDA" || $ad ne $bs || $bd ne $dn || $ag ne $gn || $bg ne $gn} {
+                error "M0 array: $name is not a $gn unit to $dn in the schematic"
+            }
+        }
+        place $name $unit $ux $uy $o
+        # source (VDDA) to the ring strap, full contact height
+        set s [T $name S]
+        set xr [expr {$ux - $sgn * 21.3}]
+        P m1 $xr [lindex $s 1] [expr {$col ? [lindex $s 0] : [lindex $s 2]}] [lindex $s 3]
+        # the two gate strips joined over the shared diffusion
+        set g [T $name G]
+        P m1 [expr {$ux-0.2}] [lindex $g 1] [expr {$ux+0.2}] [lindex $g 3]
+        set gy [cy $g]
+        if {$grp eq "DUM"} {
+            # dummy: gates, inner node and drain all tied to VDDA
+            P m1 [expr {$ux-20.405}] [expr {$uy-1.18}] [expr {$ux+20.405}] [expr {$uy+1.255}]
+            continue
+        }
+        lappend UNITS($grp) [list $ux $uy]
+        if {$grp eq "G48"} { V1 $xG48($col) $gy; lappend GV(G48,$col) $gy } else { V1 $xPG($col) $gy; lappend GV(PG,$col) $gy }
+        # drain stub into the channel: VR on the line next to the column, legs to X
+        set d [T $name D]
+        set dy [expr {$uy - 0.18}]
+        if {$grp eq "LEG"} { set xt $xX } else { set xt [expr {$col ? $xVRb : $xVRa}] }
+        set xd [expr {$col ? [lindex $d 2] : [lindex $d 0]}]
+        P m1 $xd [expr {$dy-0.2}] [expr {$xt + $sgn*0.13}] [expr {$dy+0.2}]
+        V1 $xt $dy
+    }
+}
+# centroids of the three groups (they must coincide)
+foreach grp {PG G48 LEG} {
+    set sx 0; set sy 0; set n 0
+    foreach p $UNITS($grp) { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}]; incr n }
+    set CENT($grp) [list [expr {$sx/$n}] [expr {$sy/$n}] $n]
+    puts [format "M0 array centroid %-4s (%2d units): x = %.3f um, y = %.3f um" $grp $n [expr {$sx/$n}] [expr {$sy/$n}]]
+}
+foreach grp {G48 LEG} {
+    if {abs([lindex $CENT($grp) 0]-[lindex $CENT(PG) 0]) > 0.001 || abs([lindex $CENT($grp) 1]-[lindex $CENT(PG) 1]) > 0.001} {
+        error "M0 array: centroid of $grp differs from that of PG"
+    }
+}
+# n-well of the whole array and its ntap ring (VDDA): the ring's metal-1 is the source strap
+set ayb [expr {$ay0 - 2.0}]
+set ayt [expr {$ay0 + 35*$apitch + 2.0}]
+ring n [expr {$cx0-21.3}] $ayb [expr {$cx1+21.3}] $ayt
+for {set j 0} {$j < 35} {incr j} {
+    tapstrip n [expr {$cx0-21.3}] [expr {$cx1+21.3}] [expr {$ay0 + $apitch*$j + 1.63}]
+}
+P nwell [expr {$cx0-21.8}] [expr {$ayb-0.5}] [expr {$cx1+21.8}] [expr {$ayt+0.5}]
+# gate lines (m2) over the columns, drain lines in the channel; the two VR lines meet below row 0.
+# They leave the array at the top and run on, as stubs, to their tracks in the analog channel.
+set ATOP [expr {$ayt + 0.6}]
+foreach col {0 1} {
+    W m2 0.4 $xPG($col)  [tcl::mathfunc::min {*}$GV(PG,$col)]  $xPG($col)  $ATOP
+    W m2 0.4 $xG48($col) [tcl::mathfunc::min {*}$GV(G48,$col)] $xG48($col) $ATOP
+}
+W m2 0.5 $xVRa $ay0 $xVRa $ATOP
+W m2 0.5 $xVRb $ay0 $xVRb [expr {$ay0 + 34*$apitch}]
+W m2 0.5 $xVRa $ay0 $xVRb $ay0
+W m2 0.5 $xX [expr {$ay0 + 17*$apitch - 0.5}] $xX $ATOP
+
+# ================================================================================================
+# 2. Trim capacitor array: 255 MIM units 4 x 4 um (top plate VRAMP on m4, bottom plate Bi on m3)
+# ================================================================================================
+# 18 x 18 sites at 7.1 x 5.7 um: the kit's unit carries its bottom-plate contact on its right, and
+# a MIM plate must stay 1.34 um from any other net's metal 3, which sets the pitch.  The outer ring
+# of sites and one inner site are dummies (both plates VSSA).  Inner rows by bit (row 0 at the
+# bottom), point-symmetric about the array centre so every bit's centroid is the array's:
+#   B7: rows 0 2 4 6 9 11 13 15   B6: rows 1 5 10 14   B5: rows 3 12
+#   rows 7 and 8 mixed (B4 x 16, B3 x 8, B2 x 4, B1 x 2, B0, dummy), the one mirrored into the other
+# B0's single unit sits at a centre site and the dummy at its mirror image, so B0 alone is off the
+# centre by half a site diagonally.  The small bits sit next to the centre column: their tracks
+# (and so their bottom-plate parasitics, which stay on VRAMP while a bit is off and its plate
+# floats) are then as short as the symmetry allows.  Every unit is drawn alike: bottom plate to an m2 track under
+# its row through a via2 beside the plate, top plate to an m4 column stripe.
+set tx0 [expr {$cx1 + 21.8 + 9.0}]
+set ty0 8.0
+set tpx 7.1
+set tpy 5.7
+set cu [mim CU7_000]
+set MIXA {4 3 4 4 3 4 2 0 1 2 4 3 4 4 3 4}
+set MIXB {4 3 4 4 3 4 2 1 D 2 4 3 4 4 3 4}
+# track offsets in the two mixed rows; B3 and B1 run in metal 1, between the metal-2 tracks of
+# B4, B2 and B0, so that no two bit lines run side by side in one layer closer than 1.6 um
+array set TOFF {4 -1.6 3 -0.8 2 0.0 1 0.8 0 1.6 D 1.6}
+array set TLAY {4 m2 3 m1 2 m2 1 m1 0 m2 D m2}
+proc tbit {ri ci} {
+    if {[lsearch {0 2 4 6 9 11 13 15} $ri] >= 0} { return 7 }
+    if {[lsearch {1 5 10 14} $ri] >= 0} { return 6 }
+    if {[lsearch {3 12} $ri] >= 0} { return 5 }
+    if {$ri == 7} { return [lindex $::MIXA $ci] }
+    return [lindex $::MIXB $ci]
+}
+proc tux {c} { return [expr {$::tx0 + $::tpx * $c}] }
+proc tuy {r} { return [expr {$::ty0 + $::tpy * $r}] }
+for {set b 0} {$b < 8} {incr b} {
+    set CUN($b) 0; set xB($b) [expr {[tux 17] + 3.6 + 1.4*(7-$b)}]
+    set CUS($b) {0 0}
+}
+set ndum 0
+for {set r 0} {$r < 18} {incr r} {
+    for {set c 0} {$c < 18} {incr c} {
+        set ux [tux $c]; set uy [tuy $r]
+        if {$r == 0 || $r == 17 || $c == 0 || $c == 17} { set b D
+        } else { set b [tbit [expr {$r-1}] [expr {$c-1}]] }
+        if {$b eq "D"} {
+            place DUM_CU_${r}_$c $cu $ux $uy
+            incr ndum
+            # dummy: top plate strapped to its own bottom-plate contact (VSSA)
+            P m4 [expr {$ux+1.0}] [expr {$uy-0.4}] [expr {$ux+2.5}] [expr {$uy+0.4}]
+            if {$r > 0 && $r < 17 && $c > 0 && $c < 17} {
+                # the inner dummy's bottom plate goes out on its own track to the ring of dummies
+                set ty [expr {$uy + $TOFF(D)}]
+                V2 [expr {$ux+1.6}] $ty
+                V2 [expr {[tux 17]+1.6}] $ty
+                W m2 0.3 [expr {$ux+1.6}] $ty [expr {[tux 17]+1.6}] $ty
+            }
+            continue
+        }
+        set name [format CU%d_%03d $b $CUN($b)]
+        if {![info exists NET($name)]} { error "trim array: $name is not in the schematic" }
+        if {[lindex [nets_of $name] 1] ne "B$b"} { error "trim array: $name is not on B$b" }
+        mim $name
+        place $name $cu $ux $uy
+        incr CUN($b)
+        set CUS($b) [list [expr {[lindex $CUS($b) 0]+$ux}] [expr {[lindex $CUS($b) 1]+$uy}]]
+        set ri [expr {$r-1}]
+        set mixed [expr {$ri == 7 || $ri == 8}]
+        set ty [expr {$mixed ? $uy + $TOFF($b) : $uy}]
+        set lay [expr {$mixed ? $TLAY($b) : "m2"}]
+        V2 [expr {$ux+1.6}] $ty
+        if {$lay eq "m1"} { V1 [expr {$ux+1.6}] $ty }
+        # track extent: from the leftmost unit of this bit in the row to its bit line
+        if {![info exists TRK($r,$b)]} { set TRK($r,$b) [list [expr {$ux+1.6}] $ty $lay] }
+    }
+}
+for {set b 0} {$b < 8} {incr b} {
+    set want [expr {1 << $b}]
+    if {$CUN($b) != $want} { error "trim array: B$b has $CUN($b) units, the schematic $want" }
+    set TCENT($b) [list [expr {[lindex $CUS($b) 0]/$want}] [expr {[lindex $CUS($b) 1]/$want}]]
+    puts [format "trim array centroid B%d (%3d units): x = %.3f um, y = %.3f um" $b $want {*}$TCENT($b)]
+}
+puts [format "trim array centre: x = %.3f um, y = %.3f um; %d dummy units" [expr {([tux 0]+[tux 17])/2.0}] [expr {([tuy 0]+[tuy 17])/2.0}] $ndum]
+# bottom-plate tracks (m2, or m1) to the bit lines (m3) right of the array
+foreach key [array names TRK] {
+    lassign [split $key ,] r b
+    lassign $TRK($key) x0 ty lay
+    W $lay 0.3 $x0 $ty $xB($b) $ty
+    if {$lay eq "m1"} { V1 $xB($b) $ty }
+    V2 $xB($b) $ty
+    lappend BLY($b) $ty
+}
+for {set b 0} {$b < 8} {incr b} {
+    W m3 0.4 $xB($b) [tcl::mathfunc::min {*}$BLY($b)] $xB($b) [tcl::mathfunc::max {*}$BLY($b)]
+}
+# dummy ring: bottom plates joined in metal 3 (one polygon, VSSA)
+for {set c 0} {$c < 17} {incr c} {
+    foreach r {0 17} {
+        P m3 [expr {[tux $c]+2.9}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$c+1}]]-2.9}] [expr {[tuy $r]+1.0}]
+    }
+}
+for {set r 0} {$r < 17} {incr r} {
+    foreach c {0 17} {
+        P m3 [expr {[tux $c]-2.0}] [expr {[tuy $r]+2.1}] [expr {[tux $c]+0.5}] [expr {[tuy [expr {$r+1}]]-2.1}]
+    }
+}
+# top plates: one m4 stripe per inner column, joined by three bars in the row gaps, which leave
+# the array on the left to the VRAMP bus (between two dummies of the left column)
+set stripe_lo [expr {[tuy 1] - 1.805}]
+set stripe_hi [expr {[tuy 16] + 1.805}]
+set BARS {4 8 12}
+for {set c 1} {$c <= 16} {incr c} {
+    set ux [tux $c]
+    if {$c == 9} {
+        P m4 [expr {$ux-2.3}] $stripe_lo [expr {$ux+0.85}] [expr {[tuy 8] + 2.85 + 0.35}]
+        P m4 [expr {$ux-2.3}] [expr {[tuy 10] - 1.805}] [expr {$ux+0.85}] $stripe_hi
+    } else {
+        P m4 [expr {$ux-2.3}] $stripe_lo [expr {$ux+0.85}] $stripe_hi
+    }
+}
+set xVB0 [expr {$tx0 - 5.5}]; set xVB1 [expr {$tx0 - 3.5}]
+foreach r $BARS {
+    set yb [expr {[tuy $r] + $tpy/2.0}]
+    P m4 $xVB0 [expr {$yb-0.35}] [expr {[tux 16]+0.85}] [expr {$yb+0.35}]
+}
+
+# ================================================================================================
+# 3. Cfix: six MIM plates 29.2 um (top VRAMP, bottom VSSA) above the trim array
+# ================================================================================================
+# The plates share one metal-3 bottom plate (VSSA).  Their top plates join the VRAMP spine (m4)
+# that runs between the trim array and Cfix, which the trim array's bus also reaches.
+set cf [mim CF1]
+set fx0 [expr {$tx0 + 12.6}]
+set fy0 124.0
+set fpx 31.2
+set fpy 30.2
+set k 1
+foreach m {0 1} {
+    foreach i {0 1 2} {
+        set name CF$k
+        mim $name
+        place $name $cf [expr {$fx0 + $fpx*$i}] [expr {$fy0 + $fpy*$m}]
+        incr k
+    }
+}
+P m3 [expr {$fx0-15.53}] [expr {$fy0-14.8}] [expr {$fx0+2*$fpx+15.53}] [expr {$fy0+$fpy+14.8}]
+set ySP0 107.6; set ySP1 108.8
+P m4 $xVB0 [expr {[tuy 4]+$tpy/2.0-0.35}] $xVB1 $ySP1
+P m4 $xVB0 $ySP0 [expr {$fx0+2*$fpx+13.0}] $ySP1
+foreach i {0 1 2} {
+    set x [expr {$fx0 + $fpx*$i}]
+    P m4 [expr {$x-14.0}] $ySP0 [expr {$x+12.0}] [expr {$fy0-14.0}]
+    P m4 [expr {$x-14.0}] [expr {$fy0+14.0}] [expr {$x+12.0}] [expr {$fy0+$fpy-14.0}]
+}
+
+# ================================================================================================
+# 4. Aux amp, bias, cascode, switches and local drivers (above the M0 array)
+# ================================================================================================
+# Rows, bottom to top: NMOS row (gates on top) in a ptap ring; channel CB of m3 tracks, one net
+# each; PMOS row (gates below) in n-wells with ntap rings: the VDDA groups, the cascode MC in its
+# own well tied to X and MPBD in its own well tied to NRB; above them a band with the poly
+# resistors in a ptap ring and the aux amp's CCA.  Every device terminal reaches its net's track
+# by a vertical m2 stub (NMOS from below, PMOS and resistors from above); sources on a supply go
+# to their ring by metal 1.  Each inverter's NMOS and PMOS stand on one vertical line, so its
+# input and output stubs meet on their tracks.
+set STUBS {}
+array set TRX {}
+# CB tracks, bottom to top (a net per track): the supplies on the outside, next to the rings
+set CBNETS {VSSA IB_AUX ATAIL VBP VBPC F1 F2 D1 VC VR XS X Y VRAMP VZ PG G48 M8B M8D ENB EN RST RSTB RSTD MODE8 NRB VDDA}
+set yNr0 129.0
+set yNb  [expr {$yNr0 + 0.9}]
+set yNr1 [expr {$yNb + 5.35}]
+set yCB0 [expr {$yNr1 + 0.9}]
+set i 0
+foreach n $CBNETS {
+    set TRACKY($n) [expr {$yCB0 + 0.7*$i + ($i > 0 ? 0.25 : 0) + ($n eq "VDDA" ? 0.25 : 0)}]
+    incr i
+}
+set yPr0 [expr {$TRACKY(VDDA) + 0.9}]
+set yPt  [expr {$yPr0 + 5.6}]
+set yPr1 [expr {$yPt + 0.9}]
+
+proc stub {net x y1 y2 {w 0.26}} {
+    W m2 $w $x $y1 $x $y2
+    lappend ::STUBS [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}] $w]
+}
+# a pin at (x,y) on m2 (its via1 already there) joined to its net's CB track
+proc pin {net x y} {
+    if {![info exists ::TRACKY($net)]} { error "net $net has no track" }
+    set ty $::TRACKY($net)
+    stub $net $x $y $ty
+    V2 $x $ty
+    # a via2 of the same net close by: make them one via
+    if {[info exists ::V2AT($net)]} {
+        foreach x2 $::V2AT($net) {
+            if {abs($x2 - $x) < 0.7 && $x2 != $x} {
+                P via2 [expr {min($x,$x2)-0.14}] [expr {$ty-0.14}] [expr {max($x,$x2)+0.14}] [expr {$ty+0.14}]
+                P m2 [expr {min($x,$x2)-0.14}] [expr {$ty-0.185}] [expr {max($x,$x2)+0.14}] [expr {$ty+0.185}]
+            }
+        }
+    }
+    lappend ::V2AT($net) $x
+    if {[info exists ::TRX($net)]} {
+        lassign $::TRX($net) a b
+        set ::TRX($net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    } else { set ::TRX($net) [list $x $x] }
+}
+# Connect a placed MOS: type n (gate on top, ring below at yring) or p (gate below, ring above).
+# ringnet: the net of the ring (sources on it go there by metal 1).
+proc hookup {name type yring ringnet {nf 1}} {
+    lassign [nets_of $name] nd ng ns nb
+    # type n: gate on top, ring below; p: gate below, ring above
+    set sgn [expr {$type eq "n" ? 1 : -1}]
+    set l [prm_of $name l]
+    set g [T $name G]
+    if {$nf == 2} {
+        set g2 [T $name G2]
+        P m1 [lindex $g 2] [lindex $g 1] [lindex $g2 0] [lindex $g 3]
+    }
+    lassign $g gx1 gy1 gx2 gy2
+    set gout [expr {$type eq "n" ? $gy2 : $gy1}]
+    if {$l >= 0.9} {
+        set vx [cx $g]; set vy [expr {$gout + $sgn*0.16}]
+        P m1 [expr {$vx-0.13}] $gout [expr {$vx+0.13}] $vy
+    } else {
+        set s [T $name S]
+        set vx [expr {[lindex $s 0] - 0.42}]; set vy [expr {[cy $g] + $sgn*0.05}]
+        P m1 [expr {$vx-0.13}] $gy1 $gx1 $gy2
+    }
+    V1 $vx $vy
+    pin $ng $vx $vy
+    if {$nf == 2} { set cols [list S $ns M $nd D $ns] } else { set cols [list S $ns D $nd] }
+    foreach {k net} $cols {
+        set c [T $name $k]
+        lassign $c x1 y1 x2 y2
+        if {$net eq $ringnet} {
+            set xm [cx $c]
+            if {$type eq "n"} { P m1 [expr {$xm-0.13}] $yring [expr {$xm+0.13}] $y1
+            } else            { P m1 [expr {$xm-0.13}] $y2 [expr {$xm+0.13}] $yring }
+        } else {
+            # the via near the column's end towards the channel
+            if {$type eq "p"} { set y [expr {max([cy $c], $y2 - 0.2)}] } else { set y [expr {min([cy $c], $y1 + 0.2)}] }
+            V1 [cx $c] $y
+            pin $net [cx $c] $y
+        }
+    }
+}
+# extents of a device cell relative to its origin: {left right bottom top} of its m1
+proc cellext {c} {
+    set xs {}; set ys {}
+    foreach {k g} $::CELLTERMS($c) { if {$g ne ""} { lappend xs [lindex $g 0] [lindex $g 2]; lappend ys [lindex $g 1] [lindex $g 3] } }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+# The stubs a device at origin x would draw: {x net ylo yhi} (type n: up from the row, p: down)
+proc devstubs {name c x type ringnet} {
+    array set t $::CELLTERMS($c)
+    lassign [nets_of $name] nd ng ns nb
+    set l [prm_of $name l]
+    if {$l >= 0.9} { set gx [expr {$x + [cx $t(G)]}] } else { set gx [expr {$x + [lindex $t(S) 0] - 0.42}] }
+    set pins [list $gx $ng]
+    if {$t(M) ne "" && $t(M) ne $t(D)} {
+        lappend pins [expr {$x + [cx $t(S)]}] $ns [expr {$x + [cx $t(M)]}] $nd [expr {$x + [cx $t(D)]}] $ns
+    } else {
+        lappend pins [expr {$x + [cx $t(S)]}] $ns [expr {$x + [cx $t(D)]}] $nd
+    }
+    set out {}
+    foreach {px net} $pins {
+        if {$net eq $ringnet} continue
+        if {$type eq "n"} { lappend out [list $px $net $::yNb $::TRACKY($net)]
+        } else            { lappend out [list $px $net $::TRACKY($net) $::yPt] }
+    }
+    return $out
+}
+# does a stub {x net ylo yhi} (width 0.3) clash with one already drawn?
+proc clash {x net ylo yhi} {
+    foreach s $::STUBS {
+        lassign $s n2 x2 a b w2
+        if {$n2 eq $net} continue
+        if {abs($x - $x2) < (0.28 + max($w2,0.28))/2.0 + 0.16 && $ylo <= $b && $a <= $yhi} { return 1 }
+    }
+    return 0
+}
+# Next origin at or right of cursor where none of the device's stubs clashes.
+proc fit {name c cursor type ringnet} {
+    lassign [cellext $c] l r
+    set x [expr {$cursor - $l + ([prm_of $name l] < 0.9 ? 0.6 : 0.0)}]
+    while 1 {
+        set ok 1
+        foreach st [devstubs $name $c $x $type $ringnet] { if {[clash {*}$st]} { set ok 0; break } }
+        if {$ok} { return $x }
+        set x [expr {$x + 0.25}]
+    }
+}
+
+# ---- NMOS row ---------------------------------------------------------------------------------
+# bias mirror (MAB diode, MAT tail, MNB1/MNB2 cascode-bias legs) side by side; the input pair and
+# the folded-cascode mirror each side by side as pairs; then the MODE8 switch, the drivers, and
+# the ramp's steering and reset switches at the right end, next to the VRAMP bus.
+foreach {x net} [list $xPG(0) PG $xG48(0) G48 $xVRa VR $xX X $xG48(1) G48 $xPG(1) PG] {
+    pin $net $x $ATOP
+}
+set NROW {MAOFF MAB MNB1 MAT MNB2 MN1 MN2 MA1 MA2 MSWN IEN_N IR1_N IR2_N IM1_N IM2_N MS2 MS1 MRST}
+set cursor 6.0
+foreach n $NROW {
+    set c [mos $n 1 1]
+    lassign [cellext $c] l r b t
+    set x [fit $n $c $cursor n VSSA]
+    set sb [lindex [dict get $CELLTERMS($c) S] 1]
+    place $n $c $x [expr {$yNb - $sb}]
+    set DEVX($n) $x
+    hookup $n n $yNr0 VSSA
+    set cursor [expr {$x + $r + 1.3}]
+}
+set xN1 [expr {$cursor + 0.5}]
+ring p 3.6 $yNr0 $xN1 $yNr1
+
+# ---- PMOS row ---------------------------------------------------------------------------------
+# well groups left to right: MPBD (own well, NRB) | MPB MP1 MP2 MPC1 MPC2 MPUC (VDDA) | MC (own
+# well, X) | MSWP MPU48 and the drivers' PMOS (VDDA), each inverter's PMOS over its NMOS.
+proc prow {names cursor ringnet} {
+    set first 1
+    foreach n $names {
+        set nf [expr {$n eq "MPBD" ? 2 : 1}]
+        set c [mos $n $nf 0 1]
+        lassign [cellext $c] l r b t
+        if {[string match I*_P $n]} {
+            set x $::DEVX([string range $n 0 end-1]N)
+        } else {
+            set x [fit $n $c $cursor p $ringnet]
+        }
+        if {$first} { set x0 [expr {$x + $l - ([prm_of $n l] < 0.9 ? 0.6 : 0.0)}]; set first 0 }
+        set st [lindex [dict get $::CELLTERMS($c) S] 3]
+        place $n $c $x [expr {$::yPt - $st}]
+        set ::DEVX($n) $x
+        hookup $n p $::yPr1 $ringnet $nf
+        set cursor [expr {$x + $r + 1.3}]
+    }
+    return [list $x0 [expr {$cursor - 1.3}]]
+}
+# MPBD: its gate/drain width 8 um as two 4 um fingers (parallel, drains in the middle)
+lassign [prow {MPBD} 6.0 NRB] a b
+set WELL(MPBD) [list [expr {$a-1.2}] [expr {$b+1.2}]]
+lassign [prow {MPB MP1 MP2 MPC1 MPC2 MPUC} [expr {$b+5.0}] VDDA] a b
+set WELL(A) [list [expr {$a-1.2}] [expr {$b+1.2}]]
+lassign [prow {MC} [expr {$b+5.0}] X] a b
+set WELL(MC) [list [expr {$a-1.2}] [expr {$b+1.2}]]
+lassign [prow {IEN_P IR1_P IR2_P IM1_P IM2_P MSWP MPU48} [expr {$b+5.0}] VDDA] a b
+set WELL(B) [list [expr {$a-1.2}] [expr {$b+1.2}]]
+foreach w {MPBD A MC B} {
+    lassign $WELL($w) a b
+    ring n $a $yPr0 $b $yPr1
+    P nwell [expr {$a-0.5}] [expr {$yPr0-0.5}] [expr {$b+0.5}] [expr {$yPr1+0.5}]
+}
+# first x in [x0, x1] (0.1 um steps) where a stub of net from ylo to yhi clashes with none
+proc freex {net x0 x1 ylo yhi} {
+    for {set x $x0} {$x <= $x1} {set x [expr {$x + 0.1}]} {
+        if {![clash $x $net $ylo $yhi]} { return $x }
+    }
+    error "no free column for $net in $x0 .. $x1"
+}
+
+# ---- poly resistors and CCA (top band) ----------------------------------------------------------
+# RB (124 um of res_high_po 0.35) as four 31 um segments in series, snaking over four rows (LVS
+# merges series resistors back into the schematic's one); RXA and RXB (X - XM - XS) on a fifth
+# row.  All lie along x (cells turned by 90 degrees) in one ptap ring.  Their end stubs come down
+# through the PMOS row to the channel.
+set yRr0 [expr {$yPr1 + 1.3}]
+set ry {}
+for {set k 0} {$k < 5} {incr k} { lappend ry [expr {$yRr0 + 1.5 + 2.0*$k}] }
+set yRr1 [expr {[lindex $ry end] + 1.5}]
+set rl [expr {[prm_of RB l] / 4.0}]
+set rcell [makecell sky130_fd_pr__res_high_po_0p35 w [prm_or RB w 0.35] l $rl m 1 guard 0]
+set rxcell [makecell sky130_fd_pr__res_high_po_0p35 w [prm_or RXA w 0.35] l [prm_of RXA l] m 1 guard 0]
+if {[prm_of RXB l] != [prm_of RXA l]} { error "RXA and RXB differ: one cell no longer serves both" }
+# (turned by 90 degrees a cell's lower end A comes to the left; its origin sits at the middle)
+lassign [dict get $CELLTERMS($rcell) B] a b c d
+set rx0 [expr {5.0 + $d}]
+# rows from the top: RB segment 1 (its left end on VDDA) .. segment 4 (its left end on NRB)
+foreach k {1 2 3 4} {
+    place RB_$k $rcell $rx0 [lindex $ry [expr {5-$k}]] 90
+}
+# series joints: 1-2 on the right, 2-3 on the left, 3-4 on the right
+foreach {p q side} {1 2 B 2 3 A 3 4 B} {
+    set bp [T RB_$p $side]; set bq [T RB_$q $side]
+    set xm [cx $bp]
+    P m1 [expr {$xm-0.3}] [lindex $bq 1] [expr {$xm+0.3}] [lindex $bp 3]
+}
+proc respin {name side net {at 0.0}} {
+    set b [T $name $side]
+    set y [cy $b]
+    set x [freex $net [expr {[lindex $b 0]+0.2+$at}] [expr {[lindex $b 2]-0.2}] $::TRACKY($net) $y]
+    V1 $x $y
+    pin $net $x $y
+}
+respin RB_1 A VDDA
+respin RB_4 A NRB 1.0
+lassign [dict get $CELLTERMS($rxcell) B] a b c d
+set x [expr {[lindex [T RB_1 B] 2] + 2.0 + $d}]
+place RXA $rxcell $x [lindex $ry 0] 90
+set x [expr {[lindex [T RXA B] 2] + 1.5 + $d}]
+place RXB $rxcell $x [lindex $ry 0] 90
+set bA [T RXA B]; set bB [T RXB A]
+P m1 [lindex $bA 0] [lindex $bA 1] [lindex $bB 2] [lindex $bB 3]
+set XMAT [list [expr {([lindex $bA 2]+[lindex $bB 0])/2.0}] [cy $bA]]
+respin RXA A X
+respin RXB B XS
+set xRr1 [expr {[lindex [T RXB B] 2] + 1.5}]
+ring p 3.6 $yRr0 $xRr1 $yRr1
+
+# CCA (VC to VSSA) stands over the PMOS row's right end, just above the channel (whose metal-3
+# tracks keep 1.34 um from its plate) and next to Cfix: its bottom plate joins Cfix's (one metal-3
+# polygon, VSSA); its top plate goes down to the VC track through a via stack left of it, again
+# 1.34 um from the plate.
+set cca [mim CCA]
+lassign [dict get $CELLTERMS($cca) cap] ca cb cc cd
+set xcca [expr {$fx0 - 15.53 - 0.3 - [lindex [dict get $CELLTERMS($cca) plate] 2]}]
+set ycca [expr {$TRACKY(VDDA) + 0.4 + 1.5 - $cb}]
+place CCA $cca $xcca $ycca
+P m3 [lindex [T CCA plate] 2] [lindex [T CCA plate] 1] [expr {$fx0-15.53}] [expr {min([lindex [T CCA plate] 3], $fy0+$fpy+14.8)}]
+set yv [expr {$ycca - 6.0}]
+set xv [freex VC [expr {[lindex [T CCA cap] 0] - 6.0}] [expr {[lindex [T CCA cap] 0] - 1.6}] $TRACKY(VC) $yv]
+P m4 $xv [expr {$yv-0.5}] [expr {[lindex [T CCA top] 0] + 1.0}] [expr {$yv+0.5}]
+V3 $xv $yv
+V2 $xv $yv
+P m3 [expr {$xv-0.3}] [expr {$yv-0.3}] [expr {$xv+0.3}] [expr {$yv+0.3}]
+pin VC $xv $yv
+
+# ---- channel tracks and ring taps ---------------------------------------------------------------
+# the NMOS ring (VSSA) and the VDDA wells' rings reach their supply tracks at both ends; the
+# cascode's ring is X, MPBD's ring NRB.
+foreach {net yr x0 x1} [list VSSA $yNr1 4.0 12.0  VSSA $yNr1 [expr {$xN1-8.0}] [expr {$xN1-0.5}]] {
+    set x [freex $net $x0 $x1 $yr $TRACKY($net)]; V1 $x $yr; pin $net $x $yr
+}
+foreach {w net} {A VDDA B VDDA MC X MPBD NRB} {
+    lassign $WELL($w) a b
+    set x [freex $net [expr {$a+0.5}] [expr {$b-0.5}] $TRACKY($net) $yPr0]
+    V1 $x $yPr0; pin $net $x $yPr0
+    if {$net eq "VDDA"} {
+        set x [freex $net [expr {($a+$b)/2.0}] [expr {$b-0.5}] $TRACKY($net) $yPr0]
+        V1 $x $yPr0; pin $net $x $yPr0
+    }
+}
+# the M0 array's ring (VDDA) from its top side
+set x [freex VDDA [expr {$cx1+15.0}] [expr {$cx1+21.0}] $ayt $TRACKY(VDDA)]
+V1 $x $ayt; pin VDDA $x $ayt
+# VRAMP: the track meets the VRAMP bus (m4) coming up beside the M0 array
+P m4 $xVB0 $ySP1 $xVB1 [expr {$TRACKY(VRAMP)+0.5}]
+set x [expr {($xVB0+$xVB1)/2.0}]
+V3 $x $TRACKY(VRAMP)
+lassign $TRX(VRAMP) a b; set TRX(VRAMP) [list $a $x]
+
+# check: no two m2 stubs of different nets touch
+proc check_stubs {} {
+    set n [llength $::STUBS]; set bad 0
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $::STUBS $i] n1 x1 a1 b1 w1
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $::STUBS $j] n2 x2 a2 b2 w2
+            if {$n1 ne $n2 && abs($x1-$x2) < (max($w1,0.28)+max($w2,0.28))/2.0 + 0.14 && $a1 <= $b2 && $a2 <= $b1} {
+                puts "STUB CLASH $n1 x=$x1 ($a1..$b1) / $n2 x=$x2 ($a2..$b2)"; incr bad
+            }
+        }
+    }
+    if {$bad} { error "$bad m2 stub clashes" }
+}
+proc paint_tracks {} {
+    foreach net [array names ::TRX] {
+        lassign $::TRX($net) a b
+        set w [expr {$net eq "VDDA" || $net eq "VSSA" ? 0.8 : 0.34}]
+        W m3 $w [expr {$a-0.6}] $::TRACKY($net) [expr {$b+0.2}] $::TRACKY($net)
+    }
+}
+
+# ================================================================================================
+# 5. Bottom-plate switches MT0..MT7 and the TRIM drivers (right of the bit lines)
+# ================================================================================================
+# A bit whose switch is off leaves its bottom plate floating, so its bit line's parasitic stays in
+# series with its units on VRAMP: the small bits' lines must be short.  The switches therefore
+# stand beside the array's middle rows, where B0..B4 leave it, in eight slices 7 um apart, the
+# small bits in the middle (bottom to top: B7 B5 B3 B1 B0 B2 B4 B6), and the bit lines are 1.4 um
+# apart.  A slice: the drivers' PMOS (IT_i1, IT_i2) in one n-well column, their NMOS and the
+# switch MTi in one substrate column; gates on top, every stub goes up to the slice's four tracks
+# (TRIMi, TiB, TiD, Bi).  A tap strip under each slice (VDDA in the well, VSSA in the substrate)
+# takes the sources by metal 1.  Bi leaves its track at the left, crosses the other bit lines in
+# metal 2 and joins its own.  MT7 (4 um) is drawn as two 2 um fingers.
+set SLICEBITS {7 5 3 1 0 2 4 6}
+set xTP0 [expr {$xB(0) + 2.2}]
+set yTZ0 26.0
+set tzp 7.0
+set xTN0 [expr {$xTP0 + 9.0}]
+for {set k 0} {$k < 8} {incr k} {
+    set i [lindex $SLICEBITS $k]
+    set ys [expr {$yTZ0 + $tzp*$k}]
+    set TRACKY(TRIM$i) [expr {$ys + 4.0}]
+    set TRACKY(T${i}B) [expr {$ys + 4.7}]
+    set TRACKY(T${i}D) [expr {$ys + 5.4}]
+    set TRACKY(B$i)    [expr {$ys + 6.1}]
+    set ydev [expr {$ys + 0.75}]
+    # drivers' PMOS (gates on top, sources down to the VDDA strip)
+    set x [expr {$xTP0 + 2.2}]
+    foreach n [list IT${i}1_P IT${i}2_P] {
+        set c [mos $n 1 1]
+        set sb [lindex [dict get $CELLTERMS($c) S] 1]
+        place $n $c $x [expr {$ydev - $sb}]
+        hookup $n n $ys VDDA
+        set x [expr {$x + 3.2}]
+    }
+    set x [expr {$xTN0 + 2.2}]
+    foreach n [list MT$i IT${i}2_N IT${i}1_N] {
+        set nf [expr {[prm_of $n w] > 2.0 ? 2 : 1}]
+        set c [mos $n $nf 1 1]
+        set sb [lindex [dict get $CELLTERMS($c) S] 1]
+        place $n $c $x [expr {$ydev - $sb}]
+        hookup $n n $ys VSSA $nf
+        set x [expr {$x + 3.2}]
+    }
+}
+set xTP1 [expr {$xTP0 + 6.9}]
+set xTN1 [expr {$xTN0 + 10.4}]
+set yTZ1 [expr {$yTZ0 + 8*$tzp}]
+ring n $xTP0 $yTZ0 $xTP1 $yTZ1
+P nwell [expr {$xTP0-0.5}] [expr {$yTZ0-0.5}] [expr {$xTP1+0.5}] [expr {$yTZ1+0.5}]
+ring p $xTN0 $yTZ0 $xTN1 $yTZ1
+for {set k 1} {$k < 8} {incr k} {
+    set ys [expr {$yTZ0 + $tzp*$k}]
+    foreach {t a b} [list n $xTP0 $xTP1 p $xTN0 $xTN1] {
+        tapstrip $t $a $b $ys
+        ringm1 $a $ys $b $ys b
+    }
+}
+# bit lines: the slice's Bi track ends left of the slices in a via down to metal 2, which runs to
+# the bit line (m3) from the array; it must not meet a row track of another bit (also m2)
+set xjog [expr {$xB(0) + 1.4}]
+for {set b 0} {$b < 8} {incr b} {
+    set ty $TRACKY(B$b)
+    lassign $TRX(B$b) a c; set TRX(B$b) [list $xjog $c]
+    foreach key [array names TRK] {
+        lassign [split $key ,] r b2
+        set y2 [lindex $TRK($key) 1]
+        if {$b2 != $b && $xB($b2) > $xB($b) - 0.5 && abs($y2 - $ty) < 0.7} {
+            error "bit line B$b: its jog at y $ty meets row $r's B$b2 track"
+        }
+    }
+    V2 $xjog $ty
+    W m2 0.3 $xjog $ty $xB($b) $ty
+    V2 $xB($b) $ty
+    set BLY($b) [concat $BLY($b) $ty]
+    W m3 0.4 $xB($b) [tcl::mathfunc::min {*}$BLY($b)] $xB($b) [tcl::mathfunc::max {*}$BLY($b)]
+}
+
+# ================================================================================================
+# 6. Supplies, the ring round the cell, labels
+# ================================================================================================
+# VDDA: the channel's VDDA track (the VDDA wells, the M0 array's ring, RB) and, for the drivers'
+# well, a metal-3 line along the top of the cell, entered from the analog PMOS well B, which comes
+# down the right edge in metal 2.
+set ytop [expr {max($yRr1 + 1.5, [lindex [T CCA cap] 3] + 1.34 + 0.6)}]
+lassign $WELL(B) a b
+set x [freex VDDA [expr {$xRr1 + 0.8}] [expr {$b - 0.5}] $yPr1 $ytop]
+V1 $x $yPr1; stub VDDA $x $yPr1 $ytop; V2 $x $ytop
+set xt [expr {$xTP0 + 1.0}]
+W m3 0.8 $x $ytop $xt $ytop
+V2 $xt $ytop; W m2 0.8 $xt $yTZ1 $xt $ytop; V1 $xt $yTZ1
+# VSSA: the ring round the cell (ptap, metal 1), tied to the substrate rings beside it and to
+# the one metal-3 polygon of the MIM bottom plates (trim dummies, Cfix, CCA)
+set ox0 1.5; set oy0 1.5
+set ox1 [expr {$xTN1 + 2.0}]
+set oy1 [expr {$ytop + 1.5}]
+ring p $ox0 $oy0 $ox1 $oy1
+foreach {yy} [list [expr {($yNr0+$yNr1)/2.0}] [expr {($yRr0+$yRr1)/2.0}]] {
+    P m1 $ox0 [expr {$yy-0.3}] 3.6 [expr {$yy+0.3}]
+}
+foreach yy [list [expr {$yTZ0 + 0.5*$tzp}] [expr {$yTZ0 + 7.5*$tzp}]] {
+    P m1 $xTN1 [expr {$yy-0.3}] $ox1 [expr {$yy+0.3}]
+}
+# trim dummies' top row to Cfix (under the VRAMP spine), bottom row down to the ring
+foreach c {2 8 14} {
+    P m3 [expr {[tux $c]-1.0}] [expr {[tuy 17]+2.0}] [expr {[tux $c]+1.0}] [expr {$fy0-14.6}]
+}
+foreach c {0 4 8 12 16} {
+    set x [tux $c]
+    P m3 [expr {$x-1.0}] [expr {$oy0-0.2}] [expr {$x+1.0}] [expr {[tuy 0]-2.0}]
+    foreach dx {-0.5 0.5} { V2 [expr {$x+$dx}] $oy0; V1 [expr {$x+$dx}] $oy0 }
+}
+
+check_stubs
+paint_tracks
+
+# ---- labels: ports in the schematic's order, then the inner nets the benches probe ----------
+set PORTS {VDDA VSSA EN PG VR VZ IB_AUX RST MODE8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VRAMP}
+set k 1
+foreach p $PORTS {
+    if {$p eq "VSSA"} {
+        label_on VSSA m1 [expr {$ox0 + 5.0}] [expr {$oy0 + 0.14}] $k
+    } else {
+        lassign $TRX($p) a b
+        label_on $p m3 [expr {$a - 0.45}] $TRACKY($p) $k
+    }
+    incr k
+}
+foreach n {X XS VC Y G48 ATAIL F1 F2 D1} {
+    lassign $TRX($n) a b
+    label_on $n m3 [expr {$a - 0.45}] $TRACKY($n)
+}
+label_on XM m1 {*}$XMAT
+for {set b 0} {$b < 8} {incr b} {
+    label_on B$b m3 $xB($b) [expr {[tcl::mathfunc::min {*}$BLY($b)] + 0.5}]
+}
+
+# ================================================================================================
+# 7. Checks and output
+# ================================================================================================
+load shram_ramp
+resumeall
+select top cell
+set bb [box values]
+set cw [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}]
+set ch [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}]
+puts [format "shram_ramp: %.2f x %.2f um; %d MIM plates checked against the netlist" $cw $ch [array size MIMCHECKED]]
+cd $LAYDIR
+save shram_ramp
+gds write shram_ramp.gds
+cd $ROOT
+puts "wrote $LAYDIR/shram_ramp.mag and shram_ramp.gds"
+
+} msg]} {
+    puts stderr "layout/shram_ramp.tcl: $msg"
+    exit 1
+}
+exit 0
