@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl test demo schematics edges plots clean
+.PHONY: all deps netlists rtl test demo edges plots clean
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -64,10 +64,3 @@ edges: deps netlists rtl
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plot_ramp.py build/signoff/shram/spec docs/plots/ramp_bow.png
-
-# shram_vi, shram_ramp, shram_preamp and shram_latch are typed out from device lists by short scripts
-# (design/gen, one writer schgen.py); shram_bias and shram_th are hand-written.
-# tests/test_generated.py checks that the committed files are current.
-schematics:
-	cd design/gen && $(PYTHON) gen_vi.py ../shram_vi.sch && $(PYTHON) gen_ramp.py ../shram_ramp.sch \
-	  && $(PYTHON) gen_cmp.py ../shram_preamp.sch ../shram_latch.sch
