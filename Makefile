@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl test demo schematics edges plots clean layout
+.PHONY: all deps netlists rtl test demo edges plots clean layout
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -67,17 +67,10 @@ plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plot_ramp.py build/signoff/shram/spec docs/plots/ramp_bow.png
 
-# shram_vi, shram_ramp, shram_preamp and shram_latch are typed out from device lists by short scripts
-# (design/gen, one writer schgen.py); shram_bias and shram_th are hand-written.
-# tests/test_generated.py checks that the committed files are current.
-schematics:
-	cd design/gen && $(PYTHON) gen_vi.py ../shram_vi.sch && $(PYTHON) gen_ramp.py ../shram_ramp.sch \
-	  && $(PYTHON) gen_cmp.py ../shram_preamp.sch ../shram_latch.sch
-
-# Ramp core layout (Magic, layout/shram_ramp.tcl) into build/layout/, and its LVS netlist without the wire-load estimates Cw_*.
+# Ramp core layout (Magic, layout/shram_ramp.tcl) into build/layout/; Magic exits 0 even when the
+# script fails, so the rule checks that a fresh GDS was written.
 layout: build/xschem/shram_ramp.spice
-	@mkdir -p build/lvs build/layout
-	grep -v '^Cw_' build/xschem/shram_ramp.spice > build/lvs/shram_ramp.spice
+	@mkdir -p build/layout
 	rm -f build/layout/shram_ramp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/shram_ramp.tcl < /dev/null
 	@test -s build/layout/shram_ramp.gds || { echo "layout/shram_ramp.tcl wrote no GDS"; exit 1; }
