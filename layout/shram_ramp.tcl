@@ -137,6 +137,16 @@ regsub -all {\n\+} $text { } text
 array set NET {}
 foreach line [split $text \n] {
     if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+    # the schematic's vector instances, by the unit names used below: M0A/M0B[15:0] (gate PG) are
+    # units M0_00..15, M0C/M0D[47:0] (gate G48) units M0_16..63, upper device A, lower B; MLA/MLB[3:0]
+    # legs ML1..4; CF[5:0] plates CF1..6; CUb[k] trim unit CUb_k
+    if {[regexp {^M0([AB])\[(\d+)\]$} $name -> ab i]} { set name [format M0_%02d%s $i $ab]
+    } elseif {[regexp {^M0([CD])\[(\d+)\]$} $name -> cd i]} {
+        set name [format M0_%02d%s [expr {16 + $i}] [expr {$cd eq "C" ? "A" : "B"}]]
+    } elseif {[regexp {^ML([AB])\[(\d+)\]$} $name -> ab i]} { set name ML[expr {$i + 1}]$ab
+    } elseif {[regexp {^CF\[(\d+)\]$} $name -> i]} { set name CF[expr {$i + 1}]
+    } elseif {[regexp {^CU(\d)\[(\d+)\]$} $name -> b i]} { set name [format CU%d_%03d $b $i]
+    } elseif {$name eq "CU0"} { set name CU0_000 }
     set toks [regexp -all -inline {\S+} $rest]
     set nets {}; set model {}; set prm [dict create]
     foreach t $toks {
