@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {shram_latch: PMOS-input StrongARM (evaluates while CLK is high) and NOR SR latch holding Q through reset; Q = 1 when INP > INM} -1000 -840 0 0 0.5 0.5 {}
+T {shram_latch: PMOS-input StrongARM (evaluates while CLK is high), buffered by minimum inverters into a NAND SR latch
+that holds Q through reset; Q = 1 when INP > INM (OM wins)} -1000 -880 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -1000 -720 0 1 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -1000 300 0 1 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -1000 -280 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -1000 -640 0 0 {name=p4 lab=INM}
 C {devices/ipin.sym} -1000 -420 0 0 {name=p5 lab=CLK}
-C {devices/opin.sym} 1640 40 0 0 {name=p6 lab=Q}
+C {devices/opin.sym} 1760 70 0 0 {name=p6 lab=Q}
 T {clock inverter} -880 -580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} -840 -460 0 0 {name=MI1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -840 -380 0 0 {name=MI2 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -27,7 +28,7 @@ C {devices/lab_wire.sym} -560 -420 0 0 {name=l3 lab=CLKB}
 T {MI1: clock inverter, drives tail and four resets
 MI2: clock inverter pull-down} -780 -540 0 0 0.16 0.16 {}
 T {StrongARM} -120 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} -20 -420 0 0 {name=MT L=0.5 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -20 -420 0 0 {name=MT L=0.15 W=2 body=VDDA nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 0 -450 0 -470 {}
 C {devices/lab_pin.sym} 0 -470 0 1 {name=l4 lab=VDDA}
 N 0 -390 0 -350 {}
@@ -35,9 +36,12 @@ N -160 -350 0 -350 {}
 N 0 -350 160 -350 {}
 C {devices/lab_wire.sym} -100 -350 0 0 {name=l5 lab=TL}
 T {MT: tail switch, on while CLK is high;
-W/L=2 limits the evaluation current
-to about 50 uA so the input pair runs
-at low Vov} 110 -480 0 0 0.16 0.16 {}
+2/0.15 pulls TL up at once, so DP/DM
+rise ahead of OP/OM and the cross-coupled
+pairs regenerate within 1.3 ns from
+0.3 mV at the latch input (a 1/0.5 tail
+left both outputs near 0.8 V until the
+reset for inputs of a few mV)} 110 -500 0 0 0.16 0.16 {}
 C {devices/capa.sym} 0 -320 0 0 {name=Cw2 m=1 value=1f}
 N 0 -290 0 -270 {}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l6 lab=VSSA}
@@ -120,8 +124,8 @@ N 700 -10 700 -180 {}
 C {devices/capa.sym} -40 130 0 0 {name=Cw1 m=1 value=1f}
 N -40 160 -40 180 {}
 C {devices/lab_pin.sym} -40 180 0 1 {name=l16 lab=VSSA}
-T {Cw1..Cw9: estimated wire loads (clock line, tail,
-integration nodes, latch outputs, SR nodes, dummy output)} 40 200 0 0 0.16 0.16 {}
+T {Cw1..Cw11: estimated wire loads (clock line, tail, integration nodes,
+latch outputs, buffered outputs, SR nodes, dummy output)} 40 200 0 0 0.16 0.16 {}
 N 160 -210 300 -210 {}
 N 300 -210 430 -210 {}
 N 430 -210 620 -210 {}
@@ -140,7 +144,7 @@ C {devices/lab_pin.sym} 620 -130 0 0 {name=l20 lab=VSSA}
 N 660 -180 700 -180 {}
 N 160 -80 300 -80 {}
 N 300 -80 620 -80 {}
-N 620 -80 860 -80 {}
+N 620 -80 800 -80 {}
 C {devices/lab_wire.sym} 260 -80 0 0 {name=l21 lab=OM}
 C {devices/capa.sym} 300 -50 0 0 {name=Cw6 m=1 value=1f}
 N 300 -20 300 0 {}
@@ -151,109 +155,152 @@ N 620 20 620 40 {}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l23 lab=VSSA}
 N 660 -10 700 -10 {}
 N 120 0 120 70 {}
-N 120 70 820 70 {}
-T {NOR SR latch: Q holds the decision through reset} 820 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -460 0 0 {name=MP3 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 980 -490 980 -510 {}
-C {devices/lab_pin.sym} 980 -510 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -370 0 1 {name=MP4 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 980 -430 980 -400 {}
-C {devices/lab_pin.sym} 980 -415 0 0 {name=l25 lab=N2}
-N 980 -340 980 -315 {}
-N 980 -315 980 -290 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 -260 0 0 {name=MN3 L=0.15 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 980 -230 980 -210 {}
-C {devices/lab_pin.sym} 980 -210 0 1 {name=l26 lab=VSSA}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 -260 0 1 {name=MN4 L=0.15 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1180 -230 1180 -210 {}
-C {devices/lab_pin.sym} 1180 -210 0 0 {name=l27 lab=VSSA}
-N 980 -315 1180 -315 {}
-N 1180 -315 1180 -290 {}
-N 1180 -315 1300 -315 {}
-C {devices/lab_wire.sym} 1080 -315 0 0 {name=l28 lab=QB}
-N 860 -80 860 -260 {}
-N 860 -260 860 -460 {}
-N 860 -460 940 -460 {}
-N 860 -260 940 -260 {}
-T {MP3, MP4: NOR SR latch, QB side: series PMOS
-MN3: OM high clears QB, sets QI
-MN4: hold} 1080 -500 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -40 0 0 {name=MP1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 980 -70 980 -90 {}
-C {devices/lab_pin.sym} 980 -90 0 1 {name=l29 lab=VDDA}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 70 0 1 {name=MP2 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 980 -10 980 40 {}
-C {devices/lab_pin.sym} 980 15 0 0 {name=l30 lab=N1}
-N 980 100 980 125 {}
-N 980 125 980 150 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 180 0 0 {name=MN1 L=0.15 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 980 210 980 230 {}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l31 lab=VSSA}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 180 0 1 {name=MN2 L=0.15 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1180 210 1180 230 {}
-C {devices/lab_pin.sym} 1180 230 0 0 {name=l32 lab=VSSA}
-N 980 125 1180 125 {}
-N 1180 125 1180 150 {}
-N 1180 125 1260 125 {}
-C {devices/lab_wire.sym} 1080 125 0 0 {name=l33 lab=QI}
-N 820 -40 820 70 {}
-N 820 70 820 180 {}
-N 820 -40 940 -40 {}
-N 820 180 940 180 {}
-T {MP1, MP2: NOR SR latch, Q side: series PMOS
-MN1: OP high resets QI
-MN2: hold} 1080 250 0 0 0.16 0.16 {}
-N 1260 125 1260 -260 {}
-N 1260 -260 1260 -370 {}
-N 1260 -370 1260 -430 {}
-N 1220 -260 1260 -260 {}
-N 1020 -370 1260 -370 {}
-N 1300 -315 1300 40 {}
-N 1300 40 1300 70 {}
-N 1300 70 1300 180 {}
-N 1300 180 1300 260 {}
-N 1020 70 1300 70 {}
-N 1220 180 1300 180 {}
-C {devices/capa.sym} 1300 290 0 0 {name=Cw8 m=1 value=1f}
-N 1300 320 1300 340 {}
-C {devices/lab_pin.sym} 1300 340 0 1 {name=l34 lab=VSSA}
-N 1260 -430 1340 -430 {}
-N 1340 -430 1420 -430 {}
-C {devices/capa.sym} 1340 -400 0 0 {name=Cw7 m=1 value=1f}
-N 1340 -370 1340 -350 {}
-C {devices/lab_pin.sym} 1340 -350 0 1 {name=l35 lab=VSSA}
-T {output inverter} 1420 -130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1440 -10 0 0 {name=MO1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1460 -40 1460 -60 {}
-C {devices/lab_pin.sym} 1460 -60 0 1 {name=l36 lab=VDDA}
-C {sky130_fd_pr/nfet3_01v8.sym} 1440 90 0 0 {name=MO2 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1460 120 1460 140 {}
-C {devices/lab_pin.sym} 1460 140 0 1 {name=l37 lab=VSSA}
-N 1420 -10 1420 40 {}
-N 1420 40 1420 90 {}
-N 1300 40 1420 40 {}
-N 1460 20 1460 40 {}
-N 1460 40 1460 60 {}
-N 1460 40 1640 40 {}
-T {MO1: output inverter from QB, drives
-a flip-flop D input and wire
-MO2: output inverter pull-down} 1420 170 0 0 0.16 0.16 {}
-T {dummy inverter} 1420 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1440 -480 0 0 {name=MD1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1460 -510 1460 -530 {}
-C {devices/lab_pin.sym} 1460 -530 0 1 {name=l38 lab=VDDA}
-C {sky130_fd_pr/nfet3_01v8.sym} 1440 -380 0 0 {name=MD2 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1460 -350 1460 -330 {}
-C {devices/lab_pin.sym} 1460 -330 0 1 {name=l39 lab=VSSA}
-N 1420 -480 1420 -430 {}
-N 1420 -430 1420 -380 {}
-N 1460 -450 1460 -430 {}
-N 1460 -430 1460 -410 {}
-N 1460 -430 1600 -430 {}
-C {devices/lab_wire.sym} 1560 -430 0 0 {name=l40 lab=QD}
-C {devices/capa.sym} 1600 -400 0 0 {name=Cw9 m=1 value=0.5f}
-N 1600 -370 1600 -350 {}
-C {devices/lab_pin.sym} 1600 -350 0 1 {name=l41 lab=VSSA}
-T {MD1: dummy inverter on QI, loads it as
-MO1 MO2 load QB
-MD2: dummy inverter pull-down} 1420 -300 0 0 0.16 0.16 {}
+N 120 70 860 70 {}
+N 800 -80 800 -510 {}
+N 800 -510 860 -510 {}
+T {input buffers} 840 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 -560 0 0 {name=MB3 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 900 -590 900 -610 {}
+C {devices/lab_pin.sym} 900 -610 0 1 {name=l24 lab=VDDA}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 -460 0 0 {name=MB4 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 900 -430 900 -410 {}
+C {devices/lab_pin.sym} 900 -410 0 1 {name=l25 lab=VSSA}
+N 860 -560 860 -510 {}
+N 860 -510 860 -460 {}
+N 900 -530 900 -510 {}
+N 900 -510 900 -490 {}
+N 900 -510 1000 -510 {}
+N 1000 -510 1080 -510 {}
+C {devices/lab_wire.sym} 1050 -510 0 0 {name=l26 lab=OMB}
+C {devices/capa.sym} 1000 -480 0 0 {name=Cw8 m=1 value=1f}
+N 1000 -450 1000 -430 {}
+C {devices/lab_pin.sym} 1000 -430 0 1 {name=l27 lab=VSSA}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 20 0 0 {name=MB1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 900 -10 900 -30 {}
+C {devices/lab_pin.sym} 900 -30 0 1 {name=l28 lab=VDDA}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 120 0 0 {name=MB2 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 900 150 900 170 {}
+C {devices/lab_pin.sym} 900 170 0 1 {name=l29 lab=VSSA}
+N 860 20 860 70 {}
+N 860 70 860 120 {}
+N 900 50 900 70 {}
+N 900 70 900 90 {}
+N 900 70 1000 70 {}
+N 1000 70 1080 70 {}
+C {devices/lab_wire.sym} 1050 70 0 0 {name=l30 lab=OPB}
+C {devices/capa.sym} 1000 100 0 0 {name=Cw7 m=1 value=1f}
+N 1000 130 1000 150 {}
+C {devices/lab_pin.sym} 1000 150 0 1 {name=l31 lab=VSSA}
+T {MB1..MB4: the SR latch's gates loaded OP/OM by its
+stored state, and the Miller kick of its falling output
+turned the next decision the other way (decisions
+alternated within +-20 mV at the latch input); minimum
+inverters isolate OP/OM, both start high in every strobe
+MB1, MB3: 1/0.15 and MB2, MB4: 0.5/0.15, minimum size
+as the rest of the digital part} 840 -210 0 0 0.16 0.16 {}
+T {NAND SR latch: Q holds the decision through reset} 1080 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -560 0 0 {name=MS1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1120 -590 1120 -610 {}
+C {devices/lab_pin.sym} 1120 -610 0 1 {name=l32 lab=VDDA}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -560 0 1 {name=MS2 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1280 -590 1280 -610 {}
+C {devices/lab_pin.sym} 1280 -610 0 1 {name=l33 lab=VDDA}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -460 0 0 {name=MS3 L=0.15 W=1 body=VSSA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1140 -370 0 1 {name=MS4 L=0.15 W=1 body=VSSA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 -340 1120 -320 {}
+C {devices/lab_pin.sym} 1120 -320 0 1 {name=l34 lab=VSSA}
+N 1120 -430 1120 -400 {}
+C {devices/lab_pin.sym} 1120 -415 0 1 {name=l35 lab=NS1}
+N 1080 -560 1080 -510 {}
+N 1080 -510 1080 -460 {}
+N 1120 -530 1120 -510 {}
+N 1120 -510 1120 -490 {}
+N 1120 -510 1280 -510 {}
+N 1280 -530 1280 -510 {}
+N 1320 -560 1340 -560 {}
+N 1340 -560 1340 -370 {}
+N 1160 -370 1340 -370 {}
+N 1280 -510 1420 -510 {}
+N 1420 -510 1500 -510 {}
+N 1500 -510 1560 -510 {}
+C {devices/lab_wire.sym} 1460 -510 0 0 {name=l36 lab=QN1}
+C {devices/capa.sym} 1500 -480 0 0 {name=Cw9 m=1 value=1f}
+N 1500 -450 1500 -430 {}
+C {devices/lab_pin.sym} 1500 -430 0 1 {name=l37 lab=VSSA}
+T {MS1..MS4: QN1 = NAND(OMB, QN2);
+OMB low (OM won) sets QN1 high,
+so QN2 low and Q = 1; 1/0.15 both:
+the series pair MS3, MS4 pulls down
+about as one 0.5/0.15 NMOS} 1150 -300 0 0 0.16 0.16 {}
+N 1420 -510 1420 -100 {}
+N 1420 -100 1340 -100 {}
+N 1340 -100 1340 20 {}
+N 1460 70 1460 -240 {}
+N 1460 -240 1340 -240 {}
+N 1340 -240 1340 -370 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 20 0 0 {name=MS5 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1120 -10 1120 -30 {}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l38 lab=VDDA}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 20 0 1 {name=MS6 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1280 -10 1280 -30 {}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l39 lab=VDDA}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 120 0 0 {name=MS7 L=0.15 W=1 body=VSSA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1140 210 0 1 {name=MS8 L=0.15 W=1 body=VSSA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 240 1120 260 {}
+C {devices/lab_pin.sym} 1120 260 0 1 {name=l40 lab=VSSA}
+N 1120 150 1120 180 {}
+C {devices/lab_pin.sym} 1120 165 0 1 {name=l41 lab=NS2}
+N 1080 20 1080 70 {}
+N 1080 70 1080 120 {}
+N 1120 50 1120 70 {}
+N 1120 70 1120 90 {}
+N 1120 70 1280 70 {}
+N 1280 50 1280 70 {}
+N 1320 20 1340 20 {}
+N 1340 20 1340 210 {}
+N 1160 210 1340 210 {}
+N 1280 70 1460 70 {}
+N 1460 70 1500 70 {}
+N 1500 70 1560 70 {}
+C {devices/lab_wire.sym} 1530 70 0 0 {name=l42 lab=QN2}
+C {devices/capa.sym} 1500 100 0 0 {name=Cw10 m=1 value=1f}
+N 1500 130 1500 150 {}
+C {devices/lab_pin.sym} 1500 150 0 1 {name=l43 lab=VSSA}
+T {MS5..MS8: QN2 = NAND(OPB, QN1); OPB low
+(OP won) sets QN2 high, so Q = 0
+1/0.15 both, as MS1..MS4} 1150 285 0 0 0.16 0.16 {}
+T {dummy inverter} 1540 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1580 -560 0 0 {name=MD1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1600 -590 1600 -610 {}
+C {devices/lab_pin.sym} 1600 -610 0 1 {name=l44 lab=VDDA}
+C {sky130_fd_pr/nfet3_01v8.sym} 1580 -460 0 0 {name=MD2 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1600 -430 1600 -410 {}
+C {devices/lab_pin.sym} 1600 -410 0 1 {name=l45 lab=VSSA}
+N 1560 -560 1560 -510 {}
+N 1560 -510 1560 -460 {}
+N 1600 -530 1600 -510 {}
+N 1600 -510 1600 -490 {}
+N 1600 -510 1680 -510 {}
+C {devices/lab_wire.sym} 1640 -510 0 0 {name=l46 lab=QD}
+C {devices/capa.sym} 1680 -480 0 0 {name=Cw11 m=1 value=0.5f}
+N 1680 -450 1680 -430 {}
+C {devices/lab_pin.sym} 1680 -430 0 1 {name=l47 lab=VSSA}
+T {MD1: dummy inverter on QN1, loads it
+as MO1, MO2 load QN2
+MD2: dummy inverter pull-down} 1540 -380 0 0 0.16 0.16 {}
+T {output inverter} 1540 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1580 20 0 0 {name=MO1 L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1600 -10 1600 -30 {}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l48 lab=VDDA}
+C {sky130_fd_pr/nfet3_01v8.sym} 1580 120 0 0 {name=MO2 L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1600 150 1600 170 {}
+C {devices/lab_pin.sym} 1600 170 0 1 {name=l49 lab=VSSA}
+N 1560 20 1560 70 {}
+N 1560 70 1560 120 {}
+N 1600 50 1600 70 {}
+N 1600 70 1600 90 {}
+N 1600 70 1760 70 {}
+T {MO1: output inverter, Q = NOT QN2
+(Q = 1 when OM wins), drives a
+flip-flop D input and wire
+MO2: output inverter pull-down} 1540 200 0 0 0.16 0.16 {}

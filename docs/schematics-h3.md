@@ -101,3 +101,36 @@ the eight trim driver slices are the rows below, their TkD lines stepping up to 
 BENCH --corner tt` for rc_loop (phase margin 78.1 deg in 10-bit, 82.1 deg in 8-bit), slope and cmp: all
 rows met on the schematic. ramp_bow gives no value, with the old and the new netlist alike: the bench
 reads `@m.xramp.xml1`, a device that does not exist since the legs became series pairs.
+
+## shram_latch: faster tail, buffered NAND SR latch
+
+Two faults seen in simulation changed the circuit (not a redraw). MT went from 1/0.5 to 2/0.15: the
+1/0.5 tail left both outputs near 0.8 V until the reset for inputs of a few mV; 2/0.15 pulls TL up at
+once, so the cross-coupled pairs regenerate within 1.3 ns from 0.3 mV. The NOR SR latch (MP1..MP4,
+MN1..MN4; QI, QB, N1, N2) loaded OP/OM with its gates by its stored state, and the Miller kick of its
+falling output turned the next decision the other way (decisions alternated within ±20 mV). It is
+replaced by minimum inverters MB1/MB2 (OP to OPB) and MB3/MB4 (OM to OMB), whose outputs both start
+high in every strobe, and a NAND SR latch on them: MS1..MS4 give QN1 = NAND(OMB, QN2), MS5..MS8 give
+QN2 = NAND(OPB, QN1) (series nodes NS1, NS2; all 1/0.15); MO1/MO2 give Q = NOT QN2, the dummy MD1/MD2
+(QD = NOT QN1) loads the other node equally. Q = 1 when OM wins (INP > INM), as before. Wire loads
+Cw7..Cw9 on QI, QB, QD dropped; Cw7 OPB 1 fF, Cw8 OMB 1 fF, Cw9 QN1 1 fF, Cw10 QN2 1 fF, Cw11 QD
+0.5 fF. Drawn right of the StrongARM: OM rises to the upper row (MB3/MB4, QN1 NAND, dummy inverter),
+OP runs to the lower row (MB1/MB2, QN2 NAND, output inverter, Q at the right edge); QN1 and QN2 cross
+once between the rows. The `.subckt` line is unchanged.
+
+After `make netlists`, netgen against a reference SPICE netlist of the new circuit:
+
+    sky130_fd_pr__pfet_01v8 (12)           |sky130_fd_pr__pfet_01v8 (12)
+    sky130_fd_pr__nfet_01v8 (15)           |sky130_fd_pr__nfet_01v8 (15)
+    c (11)                                 |c (11)
+    sky130_fd_pr__pfet_01v8_lvt (2)        |sky130_fd_pr__pfet_01v8_lvt (2)
+    sky130_fd_pr__cap_mim_m3_1 (2)         |sky130_fd_pr__cap_mim_m3_1 (2)
+    Number of devices: 42                  |Number of devices: 42
+    Number of nets: 19                     |Number of nets: 19
+    Final result: Circuits match uniquely.
+
+The sorted device lines agree in nets, model, W, L, nf, ad, as, pd, ps; the only difference is the
+`m=1` that xschem's capacitor symbol writes on Cw7..Cw11 (as on Cw1..Cw6). Also run: `python3 -m
+pytest -q tests` (36 passed) and a scratch transient of the latch alone (tt, 27 C, CM 0.25 V, 40 ns
+strobes, ±0.3, ±5 and ±20 mV in changing order): all 14 decisions right and held through the reset,
+CLK to Q 1.1-1.2 ns at 0.3 mV. The cmp, conversion and signoff runs were not repeated with this latch.
