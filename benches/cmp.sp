@@ -8,9 +8,11 @@
 * SCLK (the gated strobe) comes through a kit buffer; CMP loads a kit negative-edge flip-flop on SCLK.
 * Figures, for each CM (tag cm010, cm035, cm060):
 *   offset_mv   the comparator's threshold in VRAMP - VH at the strobe, lag included: in each ramp run
-*               the trip strobe gives an interval (its VRAMP - VH minus the ramp's travel in the clock
-*               before, that value]; eight runs whose reset opens 5 ns apart meet the strobe grid at
-*               eight phases, and their intervals are intersected (to about 0.06 mV)
+*               the trip strobe gives an interval (VRAMP - VH at the strobe before, VRAMP - VH at the
+*               trip strobe]; eight runs whose reset opens 5 ns apart meet the strobe grid at eight
+*               phases, and their intervals are intersected (to about 0.06 mV).  The first run strobes
+*               from the ramp's start, as a conversion does; the other seven from 12 clocks before the
+*               first run's trip, which saves time and changes no decision (VH is measured as it is)
 *   vh_pull_mv  how far VH moves from 0.2 us after hold until the trip strobe (the preamp's input
 *               charge and the strobes' kickback), which the converter sees as an offset too
 *   delay_ns    SCLK rising to CMP rising (50 %) when the strobe comes with VRAMP - VH 0.5 mV past the
@@ -19,10 +21,10 @@
 * pair's Vdsat is 0.11 V or less at every CI corner) or if a ramp run does not trip.
 .include $ROOT/netlist/shram_cmp.spice
 .include $ROOT/build/kitcells.spice
-.param cm=0.35 ph=0 tk0=10u tk1=11u
+.param cm=0.35 ph=0 tsk0=1.22u tk0=10u tk1=11u
 .param tsmp=1.0u trst={1.2u + ph*5n}
-* strobes: from 1.22 us every clock until tk0, then (delay run) one strobe at tk1
-.param nst={floor((tk0 - 1.22u)/40n)}
+* strobes: from tsk0 (on the grid 1.22 us + k * 40 ns) every clock until tk0, then (delay run) one at tk1
+.param nst={floor((tk0 - tsk0)/40n)}
 
 Vdda vdda 0 {vdd}
 Vssa vssa 0 0
@@ -57,8 +59,8 @@ Xbt3 lo_s vssa vssa vccd vccd trim3 sky130_fd_sc_hd__buf_2
 Xbt2 lo_s vssa vssa vccd vccd trim2 sky130_fd_sc_hd__buf_2
 Xbt1 lo_s vssa vssa vccd vccd trim1 sky130_fd_sc_hd__buf_2
 Xbt0 lo_s vssa vssa vccd vccd trim0 sky130_fd_sc_hd__buf_2
-* SCLK: 25 MHz strobes with 0.2 ns edges from 1.22 us (nst of them), then one at tk1; kit buffer
-Vsa sk_a sk_m pulse(0 {vccd} 1.22u 0.2n 0.2n 19.8n 40n {nst})
+* SCLK: 25 MHz strobes with 0.2 ns edges from tsk0 (nst of them), then one at tk1; kit buffer
+Vsa sk_a sk_m pulse(0 {vccd} {tsk0} 0.2n 0.2n 19.8n 40n {nst})
 Vsb sk_m 0 pulse(0 {vccd} {tk1} 0.2n 0.2n 19.8n 40n 1)
 Xbsk sk_a vssa vssa vccd vccd sclk sky130_fd_sc_hd__buf_4
 
@@ -74,10 +76,16 @@ Cw_pg pg vssa 8f
 Cw_vr vr vssa 8f
 * CMP's load: the controller's capture flip-flop
 Xffc sclk cmp vccd vssa vssa vccd vccd ffc_q sky130_fd_sc_hd__dfrtn_1
+* VRAMP - VH as a node for the measures (drives nothing)
+Bdiff dvh 0 v = v(vramp) - v(vh)
 
+* The latch decides from a few mV at its input within a nanosecond: at ngspice's default reltol
+* (1e-3) the decisions for inputs under about 6 mV at the latch (0.5 mV at the comparator's input)
+* were numerical noise; 1e-4 resolves them (docs/design-notes.md)
+.option reltol=1e-4
 .control
 set num_threads=1
-save v(vramp) v(vh) v(sclk) v(cmp) v(vccd) v(xcmp.xpre.tail) v(xcmp.po) v(xcmp.mo)
+save v(vramp) v(vh) v(sclk) v(cmp) v(vccd) v(dvh) v(xcmp.xpre.tail) v(xcmp.po) v(xcmp.mo)
 foreach c 0.10 0.35 0.60
   if $c = 0.10
     set tag = cm010
@@ -89,44 +97,32 @@ foreach c 0.10 0.35 0.60
     set tag = cm060
   end
   alterparam cm = $c
+  alterparam tsk0 = 1.22u
   alterparam tk0 = 10u
   alterparam tk1 = 11u
   set lo = -1
   set hi = 1
+  set tend = 5.5u
+  set tskv = 1.22e-6
   foreach ph 0 1 2 3 4 5 6 7
     alterparam ph = $ph
     reset
-    tran 0.1n 5.5u 0 1n
-    let vth_ = v(vccd)[0]/2
-    * the trip: CMP rises (at the latch's decision) after the reset opened
-    let y_ = v(cmp)
-    let n_ = length(time)
-    let n1_ = n_ - 1
-    let n2_ = n_ - 2
-    let tb_ = time[1,$&n1_]
-    let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ ge 1.25u)
-    if vecmax(hit_) le 0
-      echo "no trip in ramp run $ph at $tag"
+    tran 0.1n $tend 0 10n
+    meas tran vhalf find v(vccd) at=1u
+    let vth_ = vhalf/2
+    * the trip: CMP rises after the ramp starts; the strobe that decided is the last one before it
+    meas tran tcmp when v(cmp)=$&vth_ rise=1 td=1.25u
+    let tsk0v = $tskv
+    let nk = floor((tcmp - tsk0v)/40n)
+    let tkg = tsk0v + nk*40n - 5n
+    meas tran tk when v(sclk)=$&vth_ rise=1 td=$&tkg
+    if tk < 1.5u or tk > tcmp
+      echo "trip too early or strobe not found in ramp run $ph at $tag"
       quit 1
     end
-    let tcmp = vecmin(tb_ + (1 - hit_)*1e3)
-    * the strobe that made the decision: the last SCLK rising edge before the trip
-    let y_ = v(sclk)
-    let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ le tcmp)
-    let tk = vecmax(tb_*hit_)
-    if tk < 1.5u
-      echo "trip too early in ramp run $ph at $tag"
-      quit 1
-    end
-    * VRAMP - VH at that strobe and at the one before (linear interpolation)
-    let d_ = v(vramp) - v(vh)
-    let k_ = mean(time lt tk)*n_
-    let km_ = k_ - 1
-    let vd = d_[$&km_] + (tk - time[$&km_])*(d_[$&k_] - d_[$&km_])/(time[$&k_] - time[$&km_])
     let tkp = tk - 40n
-    let k_ = mean(time lt tkp)*n_
-    let km_ = k_ - 1
-    let vdp = d_[$&km_] + (tkp - time[$&km_])*(d_[$&k_] - d_[$&km_])/(time[$&k_] - time[$&km_])
+    meas tran vd find v(dvh) at=$&tk
+    meas tran vdp find v(dvh) at=$&tkp
     let vdm = vd*1e3
     let vdpm = vdp*1e3
     echo "ramp run $ph at $tag: VRAMP - VH at the trip strobe $&vdm mV, at the strobe before $&vdpm mV"
@@ -138,23 +134,31 @@ foreach c 0.10 0.35 0.60
     end
     if $ph = 0
       * hold-node pull: VH at the trip strobe against VH 0.2 us after hold
-      let th_ = 1.2u
-      let k_ = mean(time lt th_)*n_
-      let vh0 = v(vh)[$&k_]
-      let k_ = mean(time lt tk)*n_
-      let vh1 = v(vh)[$&k_]
+      meas tran vh0 find v(vh) at=1.2u
+      meas tran vh1 find v(vh) at=$&tk
       let pull = (vh1 - vh0)*1e3
       echo "vh_pull_mv_$tag = $&pull"
       * headroom of the preamp at the trip (review D3)
-      let vsd1 = v(xcmp.xpre.tail)[$&k_] - v(xcmp.mo)[$&k_]
-      let vsd2 = v(xcmp.xpre.tail)[$&k_] - v(xcmp.po)[$&k_]
-      let vsdt = v(vdda)[0] - v(xcmp.xpre.tail)[$&k_]
+      meas tran vtl find v(xcmp.xpre.tail) at=$&tk
+      meas tran vpo find v(xcmp.po) at=$&tk
+      meas tran vmo find v(xcmp.mo) at=$&tk
+      meas tran vdd_ find v(vdda) at=$&tk
+      let vsd1 = vtl - vmo
+      let vsd2 = vtl - vpo
+      let vsdt = vdd_ - vtl
       echo "op $tag at the trip: pair Vsd $&vsd1 $&vsd2 V, tail Vsd $&vsdt V"
       if vsd1 < 0.15 or vsd2 < 0.15 or vsdt < 0.15
         echo "op $tag: input pair or tail not saturated"
         quit 1
       end
-      * the strobe for the delay run: 3 clocks of no strobes before it
+      * later runs strobe from 12 clocks before this trip and stop 10 clocks after it
+      let ts_ = tk - 12*40n - 0.1n
+      set tsks = "$&ts_"
+      let te_ = tk + 10*40n
+      set tend = "$&te_"
+      alterparam tsk0 = $tsks
+      set tskv = "$&ts_"
+      * the delay run: strobes stop 5 clocks before the trip
       let tk0n = tk - 200n
       set tk0s = "$&tk0n"
     end
@@ -163,53 +167,36 @@ foreach c 0.10 0.35 0.60
     echo "ramp runs disagree at $tag"
     quit 1
   end
-  let off = ($lo + $hi)/2*1e3
-  echo "offset_mv_$tag = $&off"
-  * delay run (phase 0): find where VRAMP - VH passes the threshold + 0.5 mV, strobe once there
+  let offv = ($lo + $hi)/2
+  let offm = offv*1e3
+  echo "offset_mv_$tag = $&offm"
+  * (vectors live in the plot of their run: carry the figures over in variables)
+  let lvl = offv + 0.5e-3
+  set lvls = "$&lvl"
+  * delay run (phase 0): find where VRAMP - VH passes the threshold + 0.5 mV, then strobe once there
   alterparam ph = 0
   alterparam tk0 = $tk0s
-  alterparam tk1 = 5.4u
+  alterparam tk1 = 6u
   reset
-  tran 0.1n 5.5u 0 1n
-  let d_ = v(vramp) - v(vh) - off*1e-3 - 0.5e-3
-  let n_ = length(time)
-  let n1_ = n_ - 1
-  let n2_ = n_ - 2
-  let tb_ = time[1,$&n1_]
-  let hit_ = (d_[0,$&n2_] lt 0) and (d_[1,$&n1_] ge 0) and (tb_ ge $tk0s)
-  if vecmax(hit_) le 0
-    echo "the ramp does not pass the threshold at $tag"
-    quit 1
-  end
-  let tx = vecmin(tb_ + (1 - hit_)*1e3)
+  tran 0.1n $tend 0 10n
+  meas tran tx when v(dvh)=$lvls rise=1 td=$tk0s
   set txs = "$&tx"
   alterparam tk1 = $txs
   reset
-  tran 0.1n 5.5u 0 1n
-  let vth_ = v(vccd)[0]/2
-  let n_ = length(time)
-  let n1_ = n_ - 1
-  let n2_ = n_ - 2
-  let tb_ = time[1,$&n1_]
-  let y_ = v(sclk)
-  let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ ge $txs - 5n)
-  let ts = vecmin(tb_ + (1 - hit_)*1e3)
-  let y_ = v(cmp)
-  let hit_ = (y_[0,$&n2_] lt vth_) and (y_[1,$&n1_] ge vth_) and (tb_ ge ts)
-  if vecmax(hit_) le 0
-    echo "no decision at the delay strobe at $tag"
-    quit 1
-  end
-  let tc = vecmin(tb_ + (1 - hit_)*1e3)
-  let k_ = mean(time lt ts)*n_
-  let q0 = v(cmp)[$&k_]
+  tran 0.1n $tend 0 10n
+  meas tran vhalf find v(vccd) at=1u
+  let vth_ = vhalf/2
+  let txm = $txs - 2n
+  meas tran ts when v(sclk)=$&vth_ rise=1 td=$&txm
+  meas tran q0 find v(cmp) at=$&txm
+  meas tran tc when v(cmp)=$&vth_ rise=1 td=$&txm
   if q0 > vth_
     echo "CMP already high before the delay strobe at $tag"
     quit 1
   end
   let dly = (tc - ts)*1e9
   echo "delay_ns_$tag = $&dly"
-  if dly > 40
+  if dly > 40 or dly < 0
     echo "no decision within one clock at $tag"
     quit 1
   end
