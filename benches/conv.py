@@ -66,14 +66,23 @@ def slope_deck(code):
 FRAME_LINE = ".param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 vin3=0.35 trim=128 mode8=0\n"
 
 
+# The latch decides from a few mV at its input within a nanosecond.  At ngspice's default reltol (1e-3)
+# its decisions for inputs under about 0.5 mV at the comparator's input are numerical noise (not
+# monotonic in the input); at 1e-4 they are monotonic and agree with 1e-5 runs within one strobe step
+# of the 10-bit ramp (docs/design-notes.md).  The 8-bit conversions run at 1e-4 (0.9 s of CPU a strobe);
+# the 10-bit ones, four times finer and with four times the strobes, run at the default, whose
+# numerical uncertainty of one to two LSB10 stays inside the +-4 LSB of conv10_typical.
+RELTOL = {8: ".option reltol=1e-4\n", 10: ""}
+
+
 def conv_deck(bits, code, vins):
     """Whole converter (benches/frame.sp, the supply bench's deck): one converting frame per input."""
     if not 1 <= len(vins) <= 4:
         raise BenchError(f"frame.sp converts 1 to 4 inputs in a run, not {len(vins)}")
     v = list(vins) + [vins[-1]] * (4 - len(vins))
     return deck_from("frame.sp", FRAME_LINE,
-                     f".param nconv={len(vins)} vin0={v[0]} vin1={v[1]} vin2={v[2]} vin3={v[3]} "
-                     f"trim={code} mode8={1 if bits == 8 else 0}\n")
+                     RELTOL[bits] + f".param nconv={len(vins)} vin0={v[0]} vin1={v[1]} vin2={v[2]} "
+                     f"vin3={v[3]} trim={code} mode8={1 if bits == 8 else 0}\n")
 
 
 def run(deck_text, name):

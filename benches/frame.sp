@@ -98,10 +98,6 @@ xdut vdda 0 vin vfs vz vref sclk en smp selfs rst mode8
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp shram_analog
 
 .tran 10n {tstop}
-* The latch decides from a few mV at its input within a nanosecond: at ngspice's default reltol
-* (1e-3) the decisions for inputs under about 6 mV at the latch (0.5 mV at the comparator's input)
-* were numerical noise; 1e-4 resolves them (docs/design-notes.md)
-.option reltol=1e-4
 .control
 save v(vccd) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(ovr) v(unr)
 + i(vdda) v(xdut.pg)

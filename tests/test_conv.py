@@ -49,3 +49,10 @@ def test_conv_deck_takes_one_to_four_inputs(monkeypatch):
     for bad in ([], [0.1] * 5):
         with pytest.raises(conv.BenchError):
             conv.conv_deck(10, 128, bad)
+
+
+def test_8bit_decks_run_at_the_tighter_reltol(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    assert ".option reltol=1e-4\n.param nconv=" in conv.conv_deck(8, 100, [0.35])
+    assert "reltol" not in conv.conv_deck(10, 100, [0.35])
