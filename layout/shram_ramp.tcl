@@ -8,19 +8,21 @@
 # drawn here is the one simulated.  Writes build/layout/shram_ramp.mag (its generated device cells
 # beside it) and build/layout/shram_ramp.gds.
 #
-# Floorplan (x right, y up; about 234 x 181 um):
+# Floorplan (x right, y up; about 262 x 181 um):
 #   left, bottom    M0/leg array: 2 columns x 36 series-pair units (lvt PMOS 2/20 + 2/20), one n-well
 #   left, top       aux amp, bias, cascode MC, MODE8 switch, steering/reset switches and the local
 #                   drivers: an NMOS row, a channel of routing tracks, a PMOS row, and above them a
 #                   band with the poly resistors (RB, RXA, RXB) and the aux amp's CCA
-#   middle, bottom  trim array: 255 MIM units 4 x 4 um among dummy units (18 x 18 sites)
+#   middle, bottom  trim array: 255 MIM units 4 x 4 um among dummy units (19 x 18 sites): B3..B7
+#                   common-centroid in a 16 x 16 block, B0..B2 in the column next to the switches
 #   middle, top     Cfix: six MIM plates 29.2 um, over one bottom plate
-#   right           bit lines B0..B7 up from the array to the bottom-plate switches MT0..MT7 and
-#                   the TRIM drivers
+#   right           bit lines B3..B7 from the array to the bottom-plate switches MT0..MT7 and the
+#                   TRIM drivers; B0..B2 straight from the array's edge column to their switches
 #   VRAMP (m4) runs from the trim array's left edge up to a spine between the trim array and Cfix,
 #   and on up to the analog channel; a ptap ring (VSSA) goes round the whole cell.
-# Layers: m1 device contacts and short jogs; m2 vertical stubs and the M0 array's gate and drain
-# lines; m3 horizontal routing tracks and the MIM bottom plates; m4 the MIM top plates and VRAMP.
+# Layers: m1 device contacts, short jogs and the trim array's mixed-row tracks; m2 vertical stubs,
+# the M0 array's gate and drain lines and the trim array's row tracks; m3 horizontal routing tracks,
+# the bit lines and the MIM bottom plates; m4 the MIM top plates and VRAMP.
 
 if {[catch {
 
@@ -403,29 +405,49 @@ W m2 0.5 $xX [expr {$ay0 + 17*$apitch - 0.5}] $xX $ATOP
 # ================================================================================================
 # 2. Trim capacitor array: 255 MIM units 4 x 4 um (top plate VRAMP on m4, bottom plate Bi on m3)
 # ================================================================================================
-# 18 x 18 sites at 7.1 x 5.7 um: the kit's unit carries its bottom-plate contact on its right, and
+# 19 x 18 sites at 7.1 x 5.7 um: the kit's unit carries its bottom-plate contact on its right, and
 # a MIM plate must stay 1.34 um from any other net's metal 3, which sets the pitch.  The outer ring
-# of sites and one inner site are dummies (both plates VSSA).  Inner rows by bit (row 0 at the
-# bottom), point-symmetric about the array centre so every bit's centroid is the array's:
+# of sites is dummies (both plates VSSA).  Inside it: a 16 x 16 block (site columns 1..16) for
+# B3..B7, and one edge column (site column 17), next to the switches, for B0..B2.
+# B3..B7 are point-symmetric about the block's centre, so their centroids coincide; inner rows by
+# bit (row 0 at the bottom):
 #   B7: rows 0 2 4 6 9 11 13 15   B6: rows 1 5 10 14   B5: rows 3 12
-#   rows 7 and 8 mixed (B4 x 16, B3 x 8, B2 x 4, B1 x 2, B0, dummy), the one mirrored into the other
-# B0's single unit sits at a centre site and the dummy at its mirror image, so B0 alone is off the
-# centre by half a site diagonally.  The small bits sit next to the centre column: their tracks
-# (and so their bottom-plate parasitics, which stay on VRAMP while a bit is off and its plate
-# floats) are then as short as the symmetry allows.  Every unit is drawn alike: bottom plate to an m2 track under
-# its row through a via2 beside the plate, top plate to an m4 column stripe.
+#   rows 7 and 8: D D D D 4 4 4 4 4 4 4 4 3 3 3 3 and its mirror image (D: dummy)
+# An off bit's bottom plate floats, so its track's parasitic stays in series with its units on
+# VRAMP.  A track runs from the bit's leftmost unit in the row to the bit lines at the right; a
+# block of k units and its mirror image in the other row need 16 + k sites of track between them
+# wherever they stand, of which 16 - k run under other plates, so in rows 7 and 8 each bit stands
+# in one block a row (B4 8, B3 4), and their tracks run in metal 1, further from the plates above
+# than metal 2.  The dummies at the row ends join the ring of dummies in metal 3: no track.
+# B0..B2 (7 units, 0.2 % of the array) give up the common centroid: they stand in the edge column
+# beside their switches, B2 in site rows 1..4, B1 in 5..6, B0 in 7, each bit's plates joined in
+# metal 3 and taken by one straight metal-2 track at its switch slice's height to the switch, so
+# their bit lines are a few um long.  The edge column's other sites are dummies.
 set tx0 [expr {$cx1 + 21.8 + 9.0}]
 set ty0 8.0
 set tpx 7.1
 set tpy 5.7
+set NC 19
+set NR 18
+set EDGEC 17
 set cu [mim CU7_000]
-set MIXA {4 3 4 4 3 4 2 0 1 2 4 3 4 4 3 4}
-set MIXB {4 3 4 4 3 4 2 1 D 2 4 3 4 4 3 4}
-# track offsets in the two mixed rows; B3 and B1 run in metal 1, between the metal-2 tracks of
-# B4, B2 and B0, so that no two bit lines run side by side in one layer closer than 1.6 um
-array set TOFF {4 -1.6 3 -0.8 2 0.0 1 0.8 0 1.6 D 1.6}
-array set TLAY {4 m2 3 m1 2 m2 1 m1 0 m2 D m2}
-proc tbit {ri ci} {
+set MIXA {D D D D 4 4 4 4 4 4 4 4 3 3 3 3}
+set MIXB {3 3 3 3 4 4 4 4 4 4 4 4 D D D D}
+array set EDGEBIT {1 2 2 2 3 2 4 2 5 1 6 1 7 0}
+# track offsets (from the row's centre) and layers in the two mixed rows (extracted, metal 1
+# instead of metal 2 took B3's line from 37.7 to 32.9 fF and B4's from 42.6 to 38.3 fF)
+array set TOFF {4 -0.8 3 0.8}
+array set TLAY {4 m1 3 m1}
+# The switch slices (section 5), bottom to top, and their pitch: each slice's Bi track lies at
+# yTZ0 + 6.5 + tzp*k, which is where B0..B2 leave the edge column.
+set SLICEBITS {2 1 0 4 3 7 5 6}
+set yTZ0 25.85
+set tzp 7.0
+for {set k 0} {$k < 8} {incr k} { set YB([lindex $SLICEBITS $k]) [expr {$yTZ0 + 6.5 + $tzp*$k}] }
+proc tbit {r c} {
+    if {$r == 0 || $r == $::NR-1 || $c == 0 || $c == $::NC-1} { return D }
+    if {$c == $::EDGEC} { return [expr {[info exists ::EDGEBIT($r)] ? $::EDGEBIT($r) : "D"}] }
+    set ri [expr {$r-1}]; set ci [expr {$c-1}]
     if {[lsearch {0 2 4 6 9 11 13 15} $ri] >= 0} { return 7 }
     if {[lsearch {1 5 10 14} $ri] >= 0} { return 6 }
     if {[lsearch {3 12} $ri] >= 0} { return 5 }
@@ -434,28 +456,23 @@ proc tbit {ri ci} {
 }
 proc tux {c} { return [expr {$::tx0 + $::tpx * $c}] }
 proc tuy {r} { return [expr {$::ty0 + $::tpy * $r}] }
+proc isring {r c} { return [expr {$r == 0 || $r == $::NR-1 || $c == 0 || $c == $::NC-1}] }
+# bit lines of B3..B7 (m3), right of the array, B7 nearest
 for {set b 0} {$b < 8} {incr b} {
-    set CUN($b) 0; set xB($b) [expr {[tux 17] + 3.6 + 1.4*(7-$b)}]
-    set CUS($b) {0 0}
+    set CUN($b) 0; set CUS($b) {0 0}
+    if {$b >= 3} { set xB($b) [expr {[tux [expr {$NC-1}]] + 3.6 + 1.4*(7-$b)}] }
 }
 set ndum 0
-for {set r 0} {$r < 18} {incr r} {
-    for {set c 0} {$c < 18} {incr c} {
+for {set r 0} {$r < $NR} {incr r} {
+    for {set c 0} {$c < $NC} {incr c} {
         set ux [tux $c]; set uy [tuy $r]
-        if {$r == 0 || $r == 17 || $c == 0 || $c == 17} { set b D
-        } else { set b [tbit [expr {$r-1}] [expr {$c-1}]] }
+        set b [tbit $r $c]
+        set BIT($r,$c) $b
         if {$b eq "D"} {
             place DUM_CU_${r}_$c $cu $ux $uy
             incr ndum
             # dummy: top plate strapped to its own bottom-plate contact (VSSA)
             P m4 [expr {$ux+1.0}] [expr {$uy-0.4}] [expr {$ux+2.5}] [expr {$uy+0.4}]
-            if {$r > 0 && $r < 17 && $c > 0 && $c < 17} {
-                # the inner dummy's bottom plate goes out on its own track to the ring of dummies
-                set ty [expr {$uy + $TOFF(D)}]
-                V2 [expr {$ux+1.6}] $ty
-                V2 [expr {[tux 17]+1.6}] $ty
-                W m2 0.3 [expr {$ux+1.6}] $ty [expr {[tux 17]+1.6}] $ty
-            }
             continue
         }
         set name [format CU%d_%03d $b $CUN($b)]
@@ -465,6 +482,7 @@ for {set r 0} {$r < 18} {incr r} {
         place $name $cu $ux $uy
         incr CUN($b)
         set CUS($b) [list [expr {[lindex $CUS($b) 0]+$ux}] [expr {[lindex $CUS($b) 1]+$uy}]]
+        if {$c == $EDGEC} { lappend EROWS($b) $r; continue }
         set ri [expr {$r-1}]
         set mixed [expr {$ri == 7 || $ri == 8}]
         set ty [expr {$mixed ? $uy + $TOFF($b) : $uy}]
@@ -475,13 +493,17 @@ for {set r 0} {$r < 18} {incr r} {
         if {![info exists TRK($r,$b)]} { set TRK($r,$b) [list [expr {$ux+1.6}] $ty $lay] }
     }
 }
+set bcx [expr {([tux 1]+[tux 16])/2.0}]; set bcy [expr {([tuy 1]+[tuy 16])/2.0}]
 for {set b 0} {$b < 8} {incr b} {
     set want [expr {1 << $b}]
     if {$CUN($b) != $want} { error "trim array: B$b has $CUN($b) units, the schematic $want" }
     set TCENT($b) [list [expr {[lindex $CUS($b) 0]/$want}] [expr {[lindex $CUS($b) 1]/$want}]]
     puts [format "trim array centroid B%d (%3d units): x = %.3f um, y = %.3f um" $b $want {*}$TCENT($b)]
+    if {$b >= 3 && (abs([lindex $TCENT($b) 0]-$bcx) > 0.001 || abs([lindex $TCENT($b) 1]-$bcy) > 0.001)} {
+        error "trim array: B$b's centroid is off the block's centre"
+    }
 }
-puts [format "trim array centre: x = %.3f um, y = %.3f um; %d dummy units" [expr {([tux 0]+[tux 17])/2.0}] [expr {([tuy 0]+[tuy 17])/2.0}] $ndum]
+puts [format "trim array: B3..B7 block centre x = %.3f um, y = %.3f um; %d dummy units" $bcx $bcy $ndum]
 # bottom-plate tracks (m2, or m1) to the bit lines (m3) right of the array
 foreach key [array names TRK] {
     lassign [split $key ,] r b
@@ -491,38 +513,95 @@ foreach key [array names TRK] {
     V2 $xB($b) $ty
     lappend BLY($b) $ty
 }
-for {set b 0} {$b < 8} {incr b} {
+for {set b 3} {$b < 8} {incr b} {
     W m3 0.4 $xB($b) [tcl::mathfunc::min {*}$BLY($b)] $xB($b) [tcl::mathfunc::max {*}$BLY($b)]
 }
+# B0..B2 in the edge column: each bit's plates joined in metal 3 on their right side (in the gaps
+# between rows, clear of the plates' own MIM), and one via at its slice's track height, on its
+# own metal 3 and clear of the row tracks that pass under the column (at each row's centre).
+set ex [tux $EDGEC]
+for {set b 0} {$b < 3} {incr b} {
+    set rs [lsort -integer $EROWS($b)]
+    set r0 [lindex $rs 0]; set r1 [lindex $rs end]
+    if {$r1 - $r0 + 1 != [llength $rs]} { error "edge column: B$b's rows are not contiguous" }
+    for {set r $r0} {$r < $r1} {incr r} {
+        P m3 [expr {$ex+1.4}] [expr {[tuy $r]+2.0}] [expr {$ex+2.93}] [expr {[tuy [expr {$r+1}]]-2.0}]
+    }
+    set y $YB($b)
+    if {$y - 0.17 < [tuy $r0] - 2.2 || $y + 0.17 > [tuy $r1] + 2.2} { error "edge column: B$b's track at $y misses its plates" }
+    for {set r 1} {$r < $NR-1} {incr r} {
+        if {abs($y - [tuy $r]) < 0.8} { error "edge column: B$b's track at $y meets row $r's track" }
+    }
+    V2 [expr {$ex+1.6}] $y
+    set EXT($b) [expr {$ex+1.6}]
+}
+# dummies inside the ring: bottom plates joined in metal 3 to a neighbouring dummy of the same
+# row, and so to the ring of dummies (checked: every one reaches it)
+for {set r 1} {$r < $NR-1} {incr r} {
+    for {set c 1} {$c < $NC-1} {incr c} {
+        if {$BIT($r,$c) ne "D"} continue
+        foreach c2 [list [expr {$c-1}] [expr {$c+1}]] {
+            if {$BIT($r,$c2) ne "D"} continue
+            set a [expr {min($c,$c2)}]
+            P m3 [expr {[tux $a]+2.8}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$a+1}]]-2.8}] [expr {[tuy $r]+1.0}]
+        }
+    }
+}
+for {set r 1} {$r < $NR-1} {incr r} {
+    foreach dir {1 -1} {
+        for {set c [expr {$dir > 0 ? 1 : $NC-2}]} {$c >= 1 && $c <= $NC-2} {incr c $dir} {
+            if {$BIT($r,$c) ne "D"} break
+            set OKD($r,$c) 1
+        }
+    }
+    for {set c 1} {$c < $NC-1} {incr c} {
+        if {$BIT($r,$c) eq "D" && ![info exists OKD($r,$c)]} { error "trim array: dummy at row $r, column $c reaches no ring" }
+    }
+}
 # dummy ring: bottom plates joined in metal 3 (one polygon, VSSA)
-for {set c 0} {$c < 17} {incr c} {
-    foreach r {0 17} {
+for {set c 0} {$c < $NC-1} {incr c} {
+    foreach r [list 0 [expr {$NR-1}]] {
         P m3 [expr {[tux $c]+2.9}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$c+1}]]-2.9}] [expr {[tuy $r]+1.0}]
     }
 }
-for {set r 0} {$r < 17} {incr r} {
-    foreach c {0 17} {
+for {set r 0} {$r < $NR-1} {incr r} {
+    foreach c [list 0 [expr {$NC-1}]] {
         P m3 [expr {[tux $c]-2.0}] [expr {[tuy $r]+2.1}] [expr {[tux $c]+0.5}] [expr {[tuy [expr {$r+1}]]-2.1}]
     }
 }
-# top plates: one m4 stripe per inner column, joined by three bars in the row gaps, which leave
-# the array on the left to the VRAMP bus (between two dummies of the left column)
-set stripe_lo [expr {[tuy 1] - 1.805}]
-set stripe_hi [expr {[tuy 16] + 1.805}]
+# top plates: one m4 stripe per inner column over each run of active sites, joined by three bars
+# in the row gaps, which leave the array on the left to the VRAMP bus (between two dummies of the
+# left column); a run that ends at a bar's gap reaches into it
 set BARS {4 8 12}
-for {set c 1} {$c <= 16} {incr c} {
+for {set c 1} {$c < $NC-1} {incr c} {
     set ux [tux $c]
-    if {$c == 9} {
-        P m4 [expr {$ux-2.3}] $stripe_lo [expr {$ux+0.85}] [expr {[tuy 8] + 2.85 + 0.35}]
-        P m4 [expr {$ux-2.3}] [expr {[tuy 10] - 1.805}] [expr {$ux+0.85}] $stripe_hi
-    } else {
-        P m4 [expr {$ux-2.3}] $stripe_lo [expr {$ux+0.85}] $stripe_hi
+    set runs {}; set s -1
+    for {set r 1} {$r <= $NR-1} {incr r} {
+        set act [expr {$r < $NR-1 && $BIT($r,$c) ne "D"}]
+        if {$act && $s < 0} { set s $r }
+        if {!$act && $s >= 0} { lappend runs [list $s [expr {$r-1}]]; set s -1 }
+    }
+    foreach run $runs {
+        lassign $run s e
+        set lo [expr {[tuy $s] - 1.805}]; set hi [expr {[tuy $e] + 1.805}]
+        set ok 0
+        foreach br $BARS {
+            if {$s <= $br && $br < $e} { set ok 1 }
+        }
+        if {!$ok} {
+            foreach br $BARS {
+                if {$br == $e} { set hi [expr {[tuy $e] + 3.2}]; set ok 1; break }
+                if {$br == $s - 1} { set lo [expr {[tuy $br] + 2.5}]; set ok 1; break }
+            }
+        }
+        if {!$ok} { error "trim array: column $c, rows $s..$e reach no VRAMP bar" }
+        P m4 [expr {$ux-2.3}] $lo [expr {$ux+0.85}] $hi
     }
 }
 set xVB0 [expr {$tx0 - 5.5}]; set xVB1 [expr {$tx0 - 3.5}]
 foreach r $BARS {
     set yb [expr {[tuy $r] + $tpy/2.0}]
-    P m4 $xVB0 [expr {$yb-0.35}] [expr {[tux 16]+0.85}] [expr {$yb+0.35}]
+    P m4 $xVB0 [expr {$yb-0.35}] [expr {[tux [expr {$NC-2}]]+0.85}] [expr {$yb+0.35}]
 }
 
 # ================================================================================================
@@ -876,36 +955,29 @@ proc paint_tracks {} {
 # 5. Bottom-plate switches MT0..MT7 and the TRIM drivers (right of the bit lines)
 # ================================================================================================
 # A bit whose switch is off leaves its bottom plate floating, so its bit line's parasitic stays in
-# series with its units on VRAMP: the small bits' lines must be short.  The switches therefore
-# stand beside the array's middle rows, where B0..B4 leave it, in eight slices 7 um apart, the
-# small bits in the middle (bottom to top: B7 B5 B3 B1 B0 B2 B4 B6), and the bit lines are 1.4 um
-# apart.  A slice: the drivers' PMOS (IT_i1, IT_i2) in one n-well column, their NMOS and the
-# switch MTi in one substrate column; gates on top, every stub goes up to the slice's four tracks
-# (TRIMi, TiB, TiD, Bi).  A tap strip under each slice (VDDA in the well, VSSA in the substrate)
-# takes the sources by metal 1.  Bi leaves its track at the left, crosses the other bit lines in
-# metal 2 and joins its own.  MT7 (4 um) is drawn as two 2 um fingers.
-set SLICEBITS {7 5 3 1 0 2 4 6}
-set xTP0 [expr {$xB(0) + 2.2}]
-set yTZ0 26.0
-set tzp 7.0
-set xTN0 [expr {$xTP0 + 9.0}]
+# series with its units on VRAMP: the small bits' lines must be short.  Eight slices 7 um apart,
+# bottom to top B2 B1 B0 B4 B3 B7 B5 B6 (SLICEBITS, section 2): B0..B2's slices stand at the
+# heights where their tracks leave the edge column, B3 and B4 beside the mixed rows.  A slice: the
+# switch MTi and the drivers' NMOS (IT_i2, IT_i1) in one substrate column next to the bit lines,
+# so that Bi's own track is short, and the drivers' PMOS in one n-well column right of it; gates
+# on top, every stub goes up to the slice's four tracks (TRIMi, TiB, TiD, Bi).  A tap strip under
+# each slice (VSSA in the substrate, VDDA in the well) takes the sources by metal 1.  B3..B7 leave
+# their tracks at the left and cross the other bit lines in metal 2 to their own; B0..B2 come
+# straight from the edge column in metal 2.  MT7 (4 um) is drawn as two 2 um fingers.
+set xjog [expr {$xB(3) + 1.4}]
+set xTN0 [expr {$xjog + 0.8}]
+set xTN1 [expr {$xTN0 + 10.4}]
+set xTP0 [expr {$xTN1 + 2.1}]
+set xTP1 [expr {$xTP0 + 6.9}]
 for {set k 0} {$k < 8} {incr k} {
     set i [lindex $SLICEBITS $k]
     set ys [expr {$yTZ0 + $tzp*$k}]
     set TRACKY(TRIM$i) [expr {$ys + 4.0}]
     set TRACKY(T${i}B) [expr {$ys + 4.7}]
     set TRACKY(T${i}D) [expr {$ys + 5.4}]
-    set TRACKY(B$i)    [expr {$ys + 6.1}]
+    set TRACKY(B$i)    [expr {$ys + 6.5}]
+    if {abs($TRACKY(B$i) - $YB($i)) > 0.001} { error "slice B$i: track height differs from section 2" }
     set ydev [expr {$ys + 0.75}]
-    # drivers' PMOS (gates on top, sources down to the VDDA strip)
-    set x [expr {$xTP0 + 2.2}]
-    foreach n [list IT${i}1_P IT${i}2_P] {
-        set c [mos $n 1 1]
-        set sb [lindex [dict get $CELLTERMS($c) S] 1]
-        place $n $c $x [expr {$ydev - $sb}]
-        hookup $n n $ys VDDA
-        set x [expr {$x + 3.2}]
-    }
     set x [expr {$xTN0 + 2.2}]
     foreach n [list MT$i IT${i}2_N IT${i}1_N] {
         set nf [expr {[prm_of $n w] > 2.0 ? 2 : 1}]
@@ -915,34 +987,45 @@ for {set k 0} {$k < 8} {incr k} {
         hookup $n n $ys VSSA $nf
         set x [expr {$x + 3.2}]
     }
+    # drivers' PMOS (gates on top, sources down to the VDDA strip)
+    set x [expr {$xTP0 + 2.2}]
+    foreach n [list IT${i}2_P IT${i}1_P] {
+        set c [mos $n 1 1]
+        set sb [lindex [dict get $CELLTERMS($c) S] 1]
+        place $n $c $x [expr {$ydev - $sb}]
+        hookup $n n $ys VDDA
+        set x [expr {$x + 3.2}]
+    }
 }
-set xTP1 [expr {$xTP0 + 6.9}]
-set xTN1 [expr {$xTN0 + 10.4}]
 set yTZ1 [expr {$yTZ0 + 8*$tzp}]
+ring p $xTN0 $yTZ0 $xTN1 $yTZ1
 ring n $xTP0 $yTZ0 $xTP1 $yTZ1
 P nwell [expr {$xTP0-0.5}] [expr {$yTZ0-0.5}] [expr {$xTP1+0.5}] [expr {$yTZ1+0.5}]
-ring p $xTN0 $yTZ0 $xTN1 $yTZ1
 for {set k 1} {$k < 8} {incr k} {
     set ys [expr {$yTZ0 + $tzp*$k}]
-    foreach {t a b} [list n $xTP0 $xTP1 p $xTN0 $xTN1] {
+    foreach {t a b} [list p $xTN0 $xTN1 n $xTP0 $xTP1] {
         tapstrip $t $a $b $ys
         ringm1 $a $ys $b $ys b
     }
 }
-# bit lines: the slice's Bi track ends left of the slices in a via down to metal 2, which runs to
-# the bit line (m3) from the array; it must not meet a row track of another bit (also m2)
-set xjog [expr {$xB(0) + 1.4}]
+# bit lines: B3..B7's slice tracks end left of the slices in a via down to metal 2, which runs to
+# the bit line (m3) from the array; B0..B2's metal-2 tracks run from the edge column to that via.
+# No jog or track may meet a row track of another bit (also m2).
 for {set b 0} {$b < 8} {incr b} {
     set ty $TRACKY(B$b)
     lassign $TRX(B$b) a c; set TRX(B$b) [list $xjog $c]
     foreach key [array names TRK] {
         lassign [split $key ,] r b2
         set y2 [lindex $TRK($key) 1]
-        if {$b2 != $b && $xB($b2) > $xB($b) - 0.5 && abs($y2 - $ty) < 0.7} {
-            error "bit line B$b: its jog at y $ty meets row $r's B$b2 track"
+        if {$b2 != $b && ($b < 3 || $xB($b2) > $xB($b) - 0.5) && abs($y2 - $ty) < 0.7} {
+            error "bit line B$b: its track at y $ty meets row $r's B$b2 track"
         }
     }
     V2 $xjog $ty
+    if {$b < 3} {
+        W m2 0.3 $EXT($b) $ty $xjog $ty
+        continue
+    }
     W m2 0.3 $xjog $ty $xB($b) $ty
     V2 $xB($b) $ty
     set BLY($b) [concat $BLY($b) $ty]
@@ -965,14 +1048,15 @@ V2 $xt $ytop; W m2 0.8 $xt $yTZ1 $xt $ytop; V1 $xt $yTZ1
 # VSSA: the ring round the cell (ptap, metal 1), tied to the substrate rings beside it and to
 # the one metal-3 polygon of the MIM bottom plates (trim dummies, Cfix, CCA)
 set ox0 1.5; set oy0 1.5
-set ox1 [expr {$xTN1 + 2.0}]
+set ox1 [expr {$xTP1 + 2.0}]
 set oy1 [expr {$ytop + 1.5}]
 ring p $ox0 $oy0 $ox1 $oy1
 foreach {yy} [list [expr {($yNr0+$yNr1)/2.0}] [expr {($yRr0+$yRr1)/2.0}]] {
     P m1 $ox0 [expr {$yy-0.3}] 3.6 [expr {$yy+0.3}]
 }
-foreach yy [list [expr {$yTZ0 + 0.5*$tzp}] [expr {$yTZ0 + 7.5*$tzp}]] {
-    P m1 $xTN1 [expr {$yy-0.3}] $ox1 [expr {$yy+0.3}]
+# the switches' substrate ring down to the cell's ring (the drivers' well lies right of it)
+foreach xx [list [expr {$xTN0 + 1.0}] [expr {$xTN1 - 1.0}]] {
+    P m1 [expr {$xx-0.3}] $oy0 [expr {$xx+0.3}] $yTZ0
 }
 # trim dummies' top row to Cfix (under the VRAMP spine), bottom row down to the ring
 foreach c {2 8 14} {
@@ -1005,6 +1089,7 @@ foreach n {X XS VC Y G48 ATAIL F1 F2 D1} {
 }
 label_on XM m1 {*}$XMAT
 for {set b 0} {$b < 8} {incr b} {
+    if {$b < 3} { label_on B$b m3 [expr {$xjog - 0.45}] $TRACKY(B$b); continue }
     label_on B$b m3 $xB($b) [expr {[tcl::mathfunc::min {*}$BLY($b)] + 0.5}]
 }
 

@@ -4,12 +4,12 @@
 (`magic::gencell_makecell` on `sky130::*_draw`) place the devices, and the script paints every wire,
 via, guard ring and label.  Device sizes are read from the schematic's netlist
 (`build/xschem/shram_ramp.spice`), and so are the nets each terminal is wired to.  `make layout` runs
-it headless and writes `build/layout/shram_ramp.mag` (with the generated device cells beside it),
-`build/layout/shram_ramp.gds`, and `build/lvs/shram_ramp.spice` (the schematic without the wire-load
-estimates `Cw_*`, which the drawn wiring replaces).  Plot: `docs/plots/shram_ramp_layout.png`
-(`$PYTHON_EXE layout/plot_layout.py`).
+it headless and writes `build/layout/shram_ramp.mag` (with the generated device cells beside it)
+and `build/layout/shram_ramp.gds`.  The schematic has no wire-load capacitors, so
+`signoff/shram_ramp.toml` compares the layout with `build/xschem/shram_ramp.spice` itself.  Plot:
+`docs/plots/shram_ramp_layout.png` (`$PYTHON_EXE layout/plot_layout.py`).
 
-Cell: **259.4 x 181.4 um** (47 049 um², signoff's `shram_ramp.area_um2`).
+Cell: **262.3 x 181.4 um** (47 575 um², signoff's `shram_ramp.area_um2`).
 
 ## Floorplan
 
@@ -20,12 +20,12 @@ Cell: **259.4 x 181.4 um** (47 049 um², signoff's `shram_ramp.area_um2`).
        | channel: 27 m3 tracks (one net each)              | Cfix: 6 x 29.2 um MIM (2 rows)   |
        | NMOS row: bias mirror, MN1/2, MA1/2, MSWN, drivers' NMOS, MS2 MS1 MRST                |
  y 127 +-------------------------------+---+ VRAMP spine (m4) ---------------------+         |
-       | M0/leg array                  | V |  trim array: 18 x 18 MIM sites       bit  TRIM  |
-       | 2 columns x 36 units          | R |  (255 units 4 x 4 um, 69 dummies)    lines drivers|
-       | lvt PMOS 2/20 + 2/20 series   | A |                                      B0..B7 + MT0..7|
-       | n-well, ntap ring + strips    | M |                                            |      |
+       | M0/leg array                  | V |  trim array: 19 x 18 MIM sites    B3..B7  MT0..7 |
+       | 2 columns x 36 units          | R |  B3..B7: 16 x 16 block            bit     + TRIM |
+       | lvt PMOS 2/20 + 2/20 series   | A |  B0..B2: edge column (right)      lines   drivers|
+       | n-well, ntap ring + strips    | M |  (255 units 4 x 4 um, 87 dummies)                 |
  y 0   +-------------------------------+-P-+--------------------------------------------------+
-        x 0                         x 94 x 100                                    x 237      x 259
+        x 0                         x 94 x 100                                    x 240      x 262
 ```
 
 - **M0/leg array** (left, bottom; 92 x 122 um).  One unit is the schematic's series pair, drawn as
@@ -46,13 +46,17 @@ Cell: **259.4 x 181.4 um** (47 049 um², signoff's `shram_ramp.area_um2`).
 - **Trim array** (middle, bottom), **Cfix** above it (six plates over one bottom plate, VSSA), and
   **VRAMP** in m4: the array's top plates join a bus at its left edge, which runs up to a spine
   between the array and Cfix and on up to the channel's VRAMP track (MS1, MRST).
-- **Bottom-plate switches and TRIM drivers** (right), beside the array's middle rows where the
-  small bits leave it: eight slices, bottom to top B7 B5 B3 B1 B0 B2 B4 B6.
+- **Bottom-plate switches and TRIM drivers** (right): eight slices 7 um apart, bottom to top
+  B2 B1 B0 B4 B3 B7 B5 B6; B0..B2's slices stand where their tracks leave the array's edge
+  column, B3 and B4 beside the mixed rows.  In each slice the switch MTi and the drivers' NMOS
+  stand in the substrate column next to the bit lines, the drivers' PMOS in an n-well column right
+  of it, so each Bi's own track in the slice is a few um long.
 - A ptap ring (VSSA, metal 1) goes round the whole cell; the substrate rings and the MIM bottom
   plates' metal-3 polygon (trim dummies, Cfix, CCA) are tied to it.
 
-Layers: m1 device contacts and short jogs; m2 vertical stubs and the M0 array's lines; m3 routing
-tracks and MIM bottom plates; m4 MIM top plates and VRAMP.  No m5.
+Layers: m1 device contacts, short jogs and the trim array's mixed-row tracks; m2 vertical stubs, the
+M0 array's lines and the trim array's row tracks; m3 routing tracks, bit lines and MIM bottom plates;
+m4 MIM top plates and VRAMP.  No m5.
 
 ## M0 / leg pattern
 
@@ -76,27 +80,59 @@ M0 array centroid LEG  ( 4 units): x = 48.690 um, y = 66.625 um
 
 ## Capacitor pattern
 
-18 x 18 sites at 7.1 x 5.7 um; the ring of sites and one inner site are dummies (both plates
-VSSA, their top plates strapped to their own bottom-plate contacts).  The pitch is set by the MIM
-rule that a plate keeps 1.34 um from any other net's metal 3 (capm.11), with the kit unit's
-bottom-plate contact on its right.  Inner rows by bit (row 0 at the bottom):
+19 x 18 sites at 7.1 x 5.7 um.  The pitch is set by the MIM rule that a plate keeps 1.34 um from any
+other net's metal 3 (capm.11), with the kit unit's bottom-plate contact on its right.  The ring of
+sites is dummies (both plates VSSA, their top plates strapped to their own bottom-plate contacts).
+Inside the ring: a 16 x 16 block for B3..B7 and, on its right, one edge column for B0..B2, next to
+their switches.
+
+**B3..B7, common centroid.**  Inner rows of the block by bit (row 0 at the bottom):
 
 | bit | units | inner rows |
 |---|---|---|
 | B7 | 128 | 0 2 4 6 9 11 13 15 |
 | B6 | 64 | 1 5 10 14 |
 | B5 | 32 | 3 12 |
-| B4, B3, B2, B1, B0 | 16, 8, 4, 2, 1 | 7 and 8: `4 3 4 4 3 4 2 0 1 2 4 3 4 4 3 4` and its mirror image, B0 -> dummy |
+| B4, B3 | 16, 8 | 7: `D D D D 4 4 4 4 4 4 4 4 3 3 3 3`, 8: its mirror image (D: dummy) |
 
-Every bit is point-symmetric about the array centre except B0, whose single unit sits at a
-centre site with the dummy at its mirror image: B0's centroid is half a site off diagonally
-(printed: B1..B7 at x = 162.930, y = 56.450 um, the array centre; B0 at 159.380, 53.600 um).
-Each unit's bottom plate goes through a via2 beside the plate to a track under its row (m2; in the
-two mixed rows B3 and B1 run in m1 between the m2 tracks of B4, B2 and B0), and the tracks end on
-the bit lines (m3) right of the array, 1.4 um apart.  Top plates: one m4 stripe per inner column,
-joined by three bars in the row gaps, which leave the array on the left to the VRAMP bus.
-The script measures every MIM plate it draws against the netlist's W and L (262: 255 units, Cfix
-CF1..CF6, CCA) after the kit's own parameter check, and stops on any difference.
+Every bit is point-symmetric about the block's centre.  Each unit's bottom plate goes through a via2
+beside the plate to a track under its row (m2 in the plain rows; m1 in rows 7 and 8, B4 0.8 um below
+the row's centre, B3 0.8 um above), and the tracks end on the bit lines (m3) right of the array,
+1.4 um apart, B7 nearest.  A track runs from the bit's leftmost unit in its row to the bit line, so a
+block of k units and its mirror image need 16 + k sites of track wherever they stand, 16 - k of them
+under other bits' or dummies' plates: in rows 7 and 8 each bit therefore stands in one block a row
+(B4 8, B3 4), and the 8 dummies stand at the row ends, where their bottom plates join the ring of
+dummies in metal 3 (no track).  Metal 1 instead of metal 2 in those two rows took B3's line from 37.7
+to 32.9 fF and B4's from 42.6 to 38.3 fF (extracted).
+
+**B0..B2, beside their switches.**  They give up the common centroid (7 units, 0.2 % of the array):
+B2 in site rows 1-4 of the edge column, B1 in 5-6, B0 in 7; the column's other nine sites are
+dummies, joined to the ring in metal 3.  A bit's plates are joined in metal 3 on their right side,
+and one straight m2 track at its slice's height (B2 32.35 um, B1 39.35 um, B0 46.35 um) takes it
+under the ring of dummies and across the B3..B7 bit lines to its switch: 16 um of track.
+
+Top plates: one m4 stripe per inner column over each run of active sites, joined by three bars in
+row gaps (4, 8, 12), which leave the array on the left to the VRAMP bus.  The script checks every
+unit against the schematic, that every run reaches a bar and every dummy inside the ring reaches the
+ring, and that B0..B2's tracks keep 0.8 um from the row tracks that pass under the edge column; it
+measures every MIM plate it draws against the netlist's W and L (262: 255 units, Cfix CF1..CF6, CCA)
+after the kit's own parameter check, and stops on any difference.  Centroids printed (`make layout`):
+
+```
+trim array centroid B0 (  1 units): x = 223.280 um, y = 47.900 um
+trim array centroid B1 (  2 units): x = 223.280 um, y = 39.350 um
+trim array centroid B2 (  4 units): x = 223.280 um, y = 22.250 um
+trim array centroid B3 (  8 units): x = 162.930 um, y = 56.450 um
+trim array centroid B4 ( 16 units): x = 162.930 um, y = 56.450 um
+trim array centroid B5 ( 32 units): x = 162.930 um, y = 56.450 um
+trim array centroid B6 ( 64 units): x = 162.930 um, y = 56.450 um
+trim array centroid B7 (128 units): x = 162.930 um, y = 56.450 um
+trim array: B3..B7 block centre x = 162.930 um, y = 56.450 um; 87 dummy units
+```
+
+B0..B2 sit 60 um right of the block's centre.  A gradient of 1 % across the array (135 um) would
+move their 7 units by about 0.45 % of their own capacitance, 0.03 of a unit in all: nothing against
+the parasitic effects below.
 
 ## Results (commands run, all from the project's root)
 
@@ -107,16 +143,16 @@ signoff extract signoff/shram_ramp.toml shram_ramp         # build/extracted/shr
 signoff run signoff/shram_ramp.toml --only faults
 ```
 
-- DRC: Magic's full rules **0**, KLayout's deck **0** ("no violation").
+- DRC: Magic's full rules **0** ("No errors found"), KLayout's deck **0** ("no violation").
 - LVS: **match**, "474 devices and 18 ports match" (the dummies are dropped as shorted).
-- PEX: 4436 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance).
+- PEX: 4379 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance).
 - Not run: the spec group (ramp_bow on the extracted core).
 
 Extracted wiring capacitance (sum of the `Cw` elements on the net, fF; the largest partners):
 
 | net | total | largest parts | schematic estimate |
 |---|---|---|---|
-| VRAMP | 1142 | VSSA 543, B7 291, B6 146, B5 79, ... | 20 |
+| VRAMP | 1146 | VSSA 550, B7 291, B6 146, B5 79, ... | 20 |
 | X | 24.3 | VSSA 7.9, VR 6.2, VDDA 4.7 | 20 |
 | PG | 391 | VDDA 264, G48 105 | 30 |
 | G48 | 778 | VDDA 632, PG 105 | 30 |
@@ -124,22 +160,102 @@ Extracted wiring capacitance (sum of the `Cw` elements on the net, fF; the large
 | VC | 64.2 | VSSA 48.8 | 3 |
 
 PG and G48 are against the M0 gates' own capacitance (tens of pF), so their wiring hardly counts.
-Most of VRAMP's is not wiring: Magic extracts, beside each MIM device, a capacitance between its
-two plates.  The kit's cell extracted alone gives 74.9 fF beside its device for a 29.2 um plate
-(0.088 fF/um² of plate, 4.4 % of the plate's 1.71 pF) and 1.74 fF for a 4 um unit (5.4 %); its
-size matches a metal-4 to metal-3 overlap counted across the plate.  This is why VRAMP-VSSA (Cfix)
-and VRAMP-Bi (units) scale with the plate areas.  At code 128 the extracted core carries some
-0.85 pF more on VRAMP than the schematic (about 6 % of C(128)), so its simulated slope will be
-lower by about as much.
+Most of VRAMP's is not wiring (next section).  At code 128 (off bits floating, as in the network
+figure below) the extracted core carries 1.09 pF more on VRAMP than the schematic's 14.8 pF (7.4 %;
+1.10 pF before): about 0.67 pF of Magic's plate-to-plate term (Cfix and B7) and 0.42 pF of wiring
+and off bits' lines.  Its simulated slope will be lower by about as much (not simulated).
+
+## MIM plates: the device and Magic's extra term
+
+Between a MIM's two plates the extracted netlist holds two things.  The MIM **device**
+(`sky130_fd_pr__cap_mim_m3_1 w=4 l=4`) is the kit's model: 34.62 fF for a unit at tt (2.00 fF/um²
+on 3.975 um squared after m3_dw, plus 0.19 fF/um of edge).  Beside it Magic puts a **`Cw` element
+between the same two nets**: extracting the kit's 4 um unit cell alone gives 1.744 fF there (5.0 %
+of the device; an earlier extraction of the 29.2 um plate gave 74.9 fF, 4.4 %).  That is about what
+Magic's metal-4 to metal-3 overlap (84 aF/um² over the unit's 13 um² of top-plate metal 4, 1.09 fF)
+and part of its fringe give: Magic counts metal 4 over the bottom plate through the MIM's own top
+plate, which lies between them on the metal-4 net.  The model's edge term already covers the
+plate's fringe, so this term is counted twice; the weights below are given with and without it.
+VRAMP-Bi in the extraction is therefore n x 1.744 fF of that term plus the real wiring coupling
+(top-plate stripes and bars over the bit's tracks).
+
+## Trim bit lines and step linearity
+
+An off bit's bottom plate floats: its line's capacitance to everything but VRAMP stays in series
+with its units.  From `build/extracted/shram_ramp.spice`, for each bit: C(Bi-rest) = the sum of Bi's
+`Cw` elements to every net but VRAMP; on = units (34.62 fF each) + C(VRAMP-Bi) (Bi held at VSSA);
+off = on in series with C(Bi-rest) (Bi floating); w = on - off.  (A short script computed this; it is
+not part of the project.)
+
+C(Bi-rest), fF, before (the previous layout: B0..B4 in two mixed rows at the array's centre, tracks
+across the whole array) and now:
+
+| bit | units | before | now | largest parts now |
+|---|---|---|---|---|
+| B0 | 1 | 18.2 | **5.7** | VSSA 3.2, B7 1.2, T0D 0.4, B1 0.4 |
+| B1 | 2 | 30.9 | **7.4** | VSSA 3.8, B6 1.1, B7 1.1, T1D 0.4 |
+| B2 | 4 | 42.1 | **11.2** | VSSA 6.1, B7 1.9, B5 1.3, B6 0.9 |
+| B3 | 8 | 54.9 | **32.9** | VSSA 21.1, B4 8.1, B7 3.0 |
+| B4 | 16 | 67.3 | **38.3** | VSSA 23.9, B3 8.1, B7 5.2 |
+| B5 | 32 | 64.4 | 64.5 | VSSA 35.9, B7 22.9, B6 3.1 |
+| B6 | 64 | 123.2 | 125.9 | VSSA 68.8, B7 51.0, B5 3.1 |
+| B7 | 128 | 237.0 | 244.7 | VSSA 157.8, B6 51.0, B5 22.9 |
+
+Each unit's own bottom plate has 1.36 fF to the substrate (the kit cell extracted alone), so B0's
+5.7 fF is its plate, 16 um of m2 track, the row track of B7 that passes under its plate, and the
+slice's few um of m3.  C(VRAMP-Bi) now: B0 1.92 (1.74 of Magic's term + 0.17 wiring), B1 4.27,
+B2 8.37, B3 19.1, B4 39.4, B5 79.1, B6 146.3, B7 290.8 fF.
+
+Weights w_i / (2^i x 34.62 fF):
+
+| bit | before, with Magic's term | now, with | now, without |
+|---|---|---|---|
+| B0 | 0.726 | 0.913 | 0.864 |
+| B1 | 0.757 | 0.965 | 0.915 |
+| B2 | 0.835 | 0.985 | 0.935 |
+| B3 | 0.906 | 0.962 | 0.912 |
+| B4 | 0.962 | 1.006 | 0.956 |
+| B5 | 1.016 | 1.016 | 0.966 |
+| B6 | 1.013 | 1.012 | 0.962 |
+| B7 | 1.015 | 1.013 | 0.963 |
+
+Code steps from C(code) = the sum of each bit's on or off capacitance, in average steps over 0..255:
+
+| | before | now, with Magic's term | now, without |
+|---|---|---|---|
+| largest step error | +3.32 (127 -> 128) | +0.92 (95 -> 96) | +0.96 (95 -> 96) |
+| step 127 -> 128 | 4.32 | 1.79 | 1.82 |
+| smallest step | 0.73 | 0.90 | 0.90 |
+| largest INL, end points | 2.83 | 0.72 | 0.75 |
+
+What is left is B3 (5 % short of the large bits: its far block's track runs 14 sites under other
+plates, which the symmetry requires) and the three small bits (B2 3 %, B1 5 %, B0 10 % short, mostly
+their plates' own capacitance to the substrate); B4..B7 agree within 1 %.  Two further figures,
+computed from the same extraction:
+- The off switches' own drain (ngspice, tt, at 0.3 V): 0.36 fF for MT0..MT4, 0.83, 1.64, 2.86 fF for
+  MT5..MT7.  Added to C(Bi-rest), the largest step error becomes +0.94 (with Magic's term) and +0.98
+  (without).
+- The bits also couple to each other (B6-B7 51 fF, B5-B7 23 fF, B3-B4 8 fF, from plates in
+  neighbouring rows and tracks under other bits), and two off bits float together, so a bit's loss
+  depends on its neighbours' states.  Solved as the whole capacitance network (off bits floating,
+  every other net AC ground), the largest step error is +1.05 (31 -> 32; steps 0.60 to 2.05, INL
+  2.8) now, against +1.48 (31 -> 32; steps 0.71 to 2.48, INL 3.4) before (with Magic's term; without
+  it +1.10 and +1.54).  The sum-of-bits figure above is the one the bit lines set; the rest is the
+  coupling between bits.  Grouping the rows by bit (B7 in four adjacent rows at each end) was tried
+  (network, without Magic's term): INL 1.6 against 3.0, but the largest step error +1.32 against
+  +1.10, so the interleaved rows stay.
+
+Not simulated: a slope or conversion run on the extracted core; these are capacitance estimates.
 
 ## Planted fault
 
 `tests/faults/layout_cascode_well.patch` (in `signoff/shram_ramp.toml`, `build = "make layout"`,
 `fails = "lvs"`): the stub that ties the cascode MC's n-well ring to its net goes to the VDDA track
 instead of X; MC's source is strapped to that ring, so X and VDDA become one net.  Applied with
-`patch -p1` in a copy of the project, `make layout` built and LVS failed there ("port VDDA also has
-1 pfet_01v8_lvt body, 1 pfet_01v8_lvt source/drain; unmatched nets ... x"); `signoff run ... --only
-faults` reports it caught (PASS).
+`patch -p1` in a copy of the project (it applies 86 lines further down the script than its header
+says), `make layout` built and LVS failed there ("port VDDA also has 1 pfet_01v8_lvt body,
+1 pfet_01v8_lvt source/drain; unmatched nets ... x"); `signoff run ... --only faults` reports it
+caught (PASS).
 
 ## Failures met while drawing (symptom, cause, fix)
 
@@ -178,12 +294,11 @@ faults` reports it caught (PASS).
   26 fF (B0), 48 fF (B1), 64 fF (B2) of parasitic capacitance against 32, 64 and 128 fF of units.
   Cause: an off bit's bottom plate floats, so its line's parasitic stays in series with its units on
   VRAMP; the switches stood above the array, so B0..B4 ran half the array's width and then 60 to
-  110 um up to them, 0.8 um from each other.  Fix: the switches and drivers moved beside the
-  array's middle rows, the bit lines 1.4 um apart, the small bits next to the centre column, and
-  B3/B1 in metal 1 between the other tracks.  Now B0 18.2, B1 30.9, B2 42.1, B3 54.9, B4 67.3 fF; B5..B7
-  are about 6 % of their weight (mostly each plate's own metal 3 to the substrate, which only scales
-  the trim).  What remains is open: an estimate from these capacitances (not simulated) puts the
-  127 -> 128 trim step at about 4.5 average steps (the small bits lose 20 to 40 % of their step).
-  Within the layout, only giving up the common centroid of B0..B2 (moving their 7 units beside the
-  switches) would shorten their lines much further; in the circuit, an off bit's bottom plate held
-  at a defined potential would remove the effect.  The choice is the schematic's.
+  110 um up to them, 0.8 um from each other.  First fix: the switches and drivers moved beside the
+  array's middle rows, the bit lines 1.4 um apart: B0 18.2, B1 30.9, B2 42.1, B3 54.9, B4 67.3 fF,
+  still an estimated 127 -> 128 step of 4.3 to 4.5 average steps.  Fix: B0..B2 left the common
+  centroid for an edge column beside their switches (one straight track each), B3 and B4 stand in
+  one block a row with their tracks in metal 1, and the switch in each slice moved next to the bit
+  lines: B0 5.7, B1 7.4, B2 11.2, B3 32.9, B4 38.3 fF, largest step error +0.92 average steps (sum
+  of bits) or +1.05 (whole network).  In the circuit, an off bit's bottom plate held at a defined
+  potential would remove the effect altogether; that choice is the schematic's.
