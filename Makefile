@@ -45,13 +45,13 @@ deps:
 # Tests: the measurement code's own tests, then the sign-off of every configuration in signoff/.
 # Only SIGNOFF PASS is signed off; OPEN means every failure is listed in signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: deps netlists rtl
+test: deps netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 # One 10-bit conversion of 0.35 V at tt on transistors (trim 128, uncalibrated): prints the code.
-demo: deps netlists rtl
+demo: deps netlists rtl layout
 	signoff sim signoff/shram.toml supply --corner tt --at mode8=0
 
 # Review D6/D7: conversions at and beyond the range ends at tt, recorded in docs/edges.md (outside

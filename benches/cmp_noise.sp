@@ -1,6 +1,6 @@
 * shram_cmp input-referred noise: an estimate from .noise, since ngspice devices are silent in
 * transient and it has no periodic noise analysis.
-* Preamp: .noise of shram_preamp at input CM 0.35 V, loaded by the two shram_latch inputs (in reset,
+* Preamp: .noise of shram_preamp at input CM 0.35 V, loaded by the shram_latch input (in reset,
 * CLK low) and the 4 fF wire loads of shram_cmp; INM through 50 Ohm onto the 3.3 pF MIM hold
 * capacitor, INP through 50 Ohm.  The differential output noise is integrated from 1 Hz to 1 GHz
 * (the preamp's own pole, about 5 MHz, bounds it) and referred to the input by the low-frequency
@@ -36,7 +36,6 @@ XDVI ib_vi ib_vi 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XDAUX ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRE vdda 0 inp inm po mo ib_pre shram_preamp
 XL1 vdda 0 po mo clk q1 shram_latch
-XL2 vdda 0 po mo clk q2 shram_latch
 Cw_po po 0 4f
 Cw_mo mo 0 4f
 .control

@@ -384,7 +384,7 @@ N 1390 -760 800 -760 {}
 C {devices/lab_wire.sym} 1000 -760 0 0 {name=l67 lab=RSTD}
 T {IR1: RST to RSTB (gate of the ramp-side steering switch)
 IR2: RSTB to RSTD (dump switch and reset switch)} 1060 -1040 0 0 0.16 0.16 {}
-T {capacitor: Cfix 6 plates 29.2x29.2 um + 8-bit binary array of 4x4 um units (bit i = 2^i units) with bottom-plate switches} 1400 -820 0 0 0.3 0.3 {}
+T {capacitor: Cfix 6 plates 28.5x28.5 um + 8-bit binary array of 4x4 um units (bit i = 2^i units) with bottom-plate switches} 1400 -820 0 0 0.3 0.3 {}
 N 980 -600 1360 -600 {}
 N 1360 -600 1560 -600 {}
 N 1560 -600 1740 -600 {}
@@ -396,11 +396,13 @@ N 2460 -600 2640 -600 {}
 N 2640 -600 2820 -600 {}
 N 2820 -600 3000 -600 {}
 C {devices/lab_wire.sym} 1300 -600 0 0 {name=l70 lab=VRAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -570 0 0 {name=CF[5:0] model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -570 0 0 {name=CF[5:0] model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
 N 1360 -540 1360 -520 {}
 C {devices/lab_pin.sym} 1360 -520 0 1 {name=l71 lab=VSSA}
-T {CF: Cfix plates, 6 x 1.72 pF = 0.70 C(128);
-large plates keep the edge term under 0.5%} 1320 -700 0 0 0.16 0.16 {}
+T {CF: Cfix plates, 6 x 1.65 pF = 0.68 C(128): 28.5 um, so that with the
+drawn core's wiring on VRAMP (about 0.3 pF at code 128, extracted) the slope
+at code 128 lies about 19 % slow at ss_cold and 19 % fast at ff_hot
+(docs/design-notes.md); large plates keep the edge term under 0.5%} 1320 -700 0 0 0.16 0.16 {}
 T {CU: trim unit 4x4 um (~34.4 fF), 128 of them = 0.30 C(128);
 bank k = 2^k units between VRAMP and its bottom plate Bk
 MT0..MT7: bottom-plate switches, W 0.42 (MT0..MT4), 1, 2, 4 / L 0.5:
