@@ -226,11 +226,17 @@ def main(argv):
     elif kind == "slope":        # FILE: t vramp at trim 128, 10-bit range
         t, (v,) = read_wrdata(path, 1)
         print(f"err_pct = {slope_err_pct(t, v, 10):.6g}")
-    elif kind == "pm":           # FILE: f re(T) im(T)
-        f, (re, im) = read_wrdata(path, 2)
-        pm, fc = phase_margin(f, re, im)
-        print(f"pm_deg = {pm:.5g}")
-        print(f"fc_hz = {fc:.5g}")
+    elif kind == "pm":           # FILE [FILE ...]: f re(T) im(T), one loop each; one file prints pm_deg
+        pms = []                 # and fc_hz, several print each (suffixed by the file's name) and the worst
+        for name in argv[2:]:
+            f, (re, im) = read_wrdata(os.path.join(_run_dir(), name), 2)
+            pm, fc = phase_margin(f, re, im)
+            pms.append(pm)
+            tag = "" if len(argv) == 3 else "_" + os.path.splitext(os.path.basename(name))[0]
+            if tag:
+                print(f"pm_deg{tag} = {pm:.5g}")
+            print(f"fc_hz{tag} = {fc:.5g}")
+        print(f"pm_deg = {min(pms):.5g}")
     elif kind == "settle":       # FILE: t i ; argv[3]: event time in s, or a file in the run folder holding it
         if len(argv) < 4:
             raise MeasureError("settle needs the event time")

@@ -245,3 +245,20 @@ def test_bow_post_prints_each_ramp_and_the_worst_in_both_orders(tmp_path):
         assert float(figs["bow_pct_fs_a"]) < worst / 2
     p = _post(tmp_path, "bow", "a.dat", "missing.dat")
     assert p.returncode != 0 and "bow_pct_fs =" not in p.stdout
+
+
+def test_pm_post_prints_each_loop_and_the_worst_in_both_orders(tmp_path):
+    f = np.logspace(0, 9, 2000)
+    for name, poles in (("one.dat", [10.0]), ("two.dat", [10.0, 1e5])):    # 90 deg and about 52 deg
+        T = loop(f, 1e4, poles)
+        (tmp_path / name).write_text("".join(f"{a:.9e} {b:.9e} {c:.9e}\n" for a, b, c in zip(f, T.real, T.imag)))
+    for order in (("one.dat", "two.dat"), ("two.dat", "one.dat")):
+        p = _post(tmp_path, "pm", *order)
+        assert p.returncode == 0
+        figs = dict(line.split(" = ") for line in p.stdout.splitlines())
+        assert 45 < float(figs["pm_deg"]) < 60
+        assert float(figs["pm_deg_one"]) == pytest.approx(90, abs=0.5)
+    p = _post(tmp_path, "pm", "one.dat")
+    assert p.stdout.splitlines()[0].startswith("fc_hz = ") and "pm_deg = 9" in p.stdout
+    p = _post(tmp_path, "pm", "one.dat", "missing.dat")
+    assert p.returncode != 0 and "pm_deg =" not in p.stdout
