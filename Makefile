@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl test demo edges plots clean layout
+.PHONY: all deps netlists rtl test demo edges plots clean layout mismatch crossings
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -74,3 +74,33 @@ layout: build/xschem/shram_ramp.spice
 	rm -f build/layout/shram_ramp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/shram_ramp.tcl < /dev/null
 	@test -s build/layout/shram_ramp.gds || { echo "layout/shram_ramp.tcl wrote no GDS"; exit 1; }
+
+# Fixed-seed mismatch records (outside CI; records/shram_records.toml, typical corner, ramp core extracted):
+# the M0 K-of-4K ratio and the comparator offset over 40 seeds, and conv8 over 10 seeds with each die's
+# trim code found in the same ngspice run as its conversions (review F7, F8).  Written to docs/mismatch.md,
+# failures too.
+REC := $(PYTHON) benches/record_samples.py
+mismatch: deps netlists rtl layout
+	signoff sim records/shram_records.toml m0_ratio cmp_offset conv8_mc --out build/records/mismatch \
+	  > build/records_mismatch.txt 2>&1; tail -n 12 build/records_mismatch.txt
+	{ echo "# Mismatch records"; echo; \
+	  echo "Made by \`make mismatch\` (records/shram_records.toml): \`signoff sim\` at tt with fixed-seed mismatch,"; \
+	  echo "ramp core extracted from its layout, other blocks schematic. Limits are the budgets of architecture"; \
+	  echo "section 4 and the conv8_codes row; they gate nothing in CI. Summary as signoff wrote it:"; echo; \
+	  cat build/records/mismatch/spec/table.md; echo; \
+	  echo "## M0 K-of-4K ratio error (%), each seed"; echo; $(REC) build/records/mismatch/spec/m0_ratio ratio_err_pct; echo; \
+	  echo "## Comparator offset at CM 0.35 V (mV), each seed"; echo; $(REC) build/records/mismatch/spec/cmp_offset offset_mv; echo; \
+	  echo "## conv8 with each die's own trim code: code and error (LSB8) at 0.15, 0.35, 0.55 V"; echo; \
+	  $(REC) build/records/mismatch/spec/conv8_mc trim_code code_f0 code_f1 code_f2; } > docs/mismatch.md
+
+# Crossings (outside CI; records/shram_crossings.toml): each block's shortest bench at the corners beyond
+# the CI three (ss -40 C res/cap low, ff 105 C 1.62 V, ff 105 C 1.98 V res/cap high, VCCD/VDDA 1.62/1.98 V
+# both ways).  Written to docs/crossings.md, failures too.
+crossings: deps netlists rtl layout
+	signoff sim records/shram_crossings.toml startup vi_loop rc_loop slope ramp_bow th cm_loop cmp_offset \
+	  --out build/records/crossings > build/records_crossings.txt 2>&1; tail -n 20 build/records_crossings.txt
+	{ echo "# Crossings"; echo; \
+	  echo "Made by \`make crossings\` (records/shram_crossings.toml): each block's shortest bench at the crossings"; \
+	  echo "the specification's ranges allow beyond the CI corners; ramp core extracted from its layout, other"; \
+	  echo "blocks schematic. Summary as signoff wrote it (limits of the locked and project rows):"; echo; \
+	  cat build/records/crossings/spec/table.md; } > docs/crossings.md
