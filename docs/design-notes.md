@@ -139,3 +139,93 @@ outside signoff.
   slope of 48.8 V/ms, plus the quantisation of the trim code; 0.35 V sits exactly on a code edge.
   Fix: not yet; the way forward is a faster preamp (smaller output caps within the noise budget) or a
   lag that is taken out of the 8-bit frame. The row stands in signoff/pending with its figure.
+
+## Review repairs (F1-F12): circuits
+
+Figures in this part come from `signoff sim signoff/shram.toml BENCH --corner C` runs of the schematic
+netlists before the ramp core was drawn, and of the extracted core after, each marked; where a note
+gives a seed count or a quantity no bench prints, from scratch ngspice runs of the same netlists with
+signoff's start-up settings.
+
+- **M0 K-of-4K ratio over its budget (F8).** Symptom: σ 0.42 % over 40 seeds with 2/20 units (scratch
+  runs of bias + V-to-I + ramp core, VRAMP held at 0.35 V, MODE8 low then high); wider units gained
+  little: 3/20 0.38 %, 4/20 0.34 %. Cause: a wider unit runs nearer weak inversion, where gm/Id and so
+  the current's sensitivity to ΔVt grow as its area does; L 20 is the longest lvt bin. Fix: each unit
+  (M0 and the four legs) is two 2/20 lvt PMOS in series: 0.27 % over the same 40 seeds. Cost: 43 pF on PG
+  and a slower M0 (next note).
+- **V-to-I phase margin fell with the series units.** Symptom: vi_loop 51.3° at ff_hot in the 10-bit
+  range (schematic). Cause: twice the gate capacitance on PG and a quarter of M0's f_T. Fix: Cc from one
+  46 µm plate (4.3 pF) to five 26.5 µm plates (7.1 pF, also F4), then RZ 150 µm and RD1/RD2 100 µm
+  (the first-stage gm lower): 69.3-96.8° over the CI corners and both ranges (schematic).
+- **PG still settling when the first 8-bit frame converts.** Symptom: PG moved 0.21 mV during the first
+  converting frame after the range switch (frame bench, tt; 0.2 % of the 8-bit ramp current) with RZ
+  250 µm. Cause: the pole-zero doublet of RZ·Cc (1.8 µs) left a slow tail after the 0.21 V step of PG.
+  Fix: RZ 150 µm, RD 100 µm (a settle sweep of five candidates, scratch runs): 0.02 mV over that frame.
+- **The latch decided late or never (F2, F3).** Symptom: with one latch strobed by SCLK the cmp bench
+  stopped with "ramp runs disagree"; decisions flipped at random within ±20 mV at the latch input.
+  Cause 1: the 1/0.5 tail switch let DP/DM and OP/OM rise together; both outputs sat near 0.8 V, with
+  current through both sides, until the reset for inputs of a few mV (the second latch of the first cut
+  had hidden this). Fix: tail 2/0.15, which pulls TL up at once: decision in 1.3 ns from 0.3 mV at the
+  latch input. Cause 2: the NOR SR latch loaded OP and OM with gates whose Miller kick depended on the
+  stored state, so the next decision went the other way. Fix: minimum inverters on OP and OM and a NAND
+  SR latch on their outputs (both start high in every strobe). Latch alone, scratch runs: right at ±0.3,
+  ±5, ±20 mV in changing order.
+- **Latch decisions were numerical noise at the default tolerance.** Symptom: with the repaired latch
+  and a ramp input, decisions were not monotonic in the input within about ±6 mV at the latch (±0.5 mV
+  at the comparator's input), and the threshold moved by one or two strobe steps between integration
+  methods. Cause: the decision rests on millivolts between DP and DM that build up in a fraction of a
+  nanosecond on a 1.8 V swing; at reltol 1e-3 the integration error is of that size. Runs at reltol 1e-5
+  (with a 0.2 ns step limit) settle the threshold; 1e-4 gives monotonic decisions that agree with them
+  within one strobe step (0.47 mV of 10-bit ramp) in the two windows compared. Fix: the comparator
+  bench and the 8-bit conversions run at reltol 1e-4 (about 1.5-2 times the CPU); the 10-bit
+  conversions and the supply bench keep the default to stay within CI's time (a 10-bit conversion of
+  0.55 V strobes about 925 times, 0.5 s of CPU a strobe at the default), with one to two LSB10 of
+  numerical uncertainty in conv10 against its ±4 LSB.
+- **The comparator's offset varies with the level at ff_hot.** Figure (cmp bench, schematic):
+  0.14 mV at CM 0.1 V, 0.28 mV at 0.6 V at ff_hot; 0.27 to 0.34 mV at ss_cold; 0.27 to 0.33 mV at tt
+  (the preamp's lag, 0.3 mV at the 10-bit slope, is most of it). The 0.14 mV spread is twice the
+  73 µV (0.15 LSB10) the INL budget allows offset against level; it is listed and goes into the model.
+- **Comparator mismatch offset.** The offset over 40 seeds (docs/mismatch.md) is several mV σ: the
+  small input pair (24/0.5, chosen for the bow) and the latch. Offsets are quoted before calibration
+  and the 10-bit calibration takes out a constant one; in the 8-bit range it shows as a code offset.
+  Listed against its 1 mV budget.
+
+## Review repairs: benches and tools
+
+- **d_osc clock broke the co-simulation.** Symptom: "time reversal in Icarus Shim VPI" once the strobes
+  started. Cause: a d_osc clock schedules its events ahead of the analog steps; when the solver rejects
+  a step after a clock event, the Icarus shim cannot go back. Fix: the controller's clock is a pulse
+  source taken into the digital domain by a bridge, whose events come only at accepted time points.
+- **A frame's flags read the wrong vector.** Symptom: "out of interval" for the second frame's OVR.
+  Cause: `let ovr = ...` in the first loop pass made a vector that hid the node v(ovr). Fix: other names.
+- **Vectors do not cross runs.** Symptom: the cmp bench's offset and level were "invalid" after the
+  next `tran`. Cause: a `let` vector lives in its run's plot. Fix: figures carried in variables.
+- **`$tag.dat` in a control file name** read `tag.dat` as a variable: the CM-loop files have no suffix.
+- **Loops opened by altering a resistor (F5).** Fix: the Tian probe's 0 V source sits across the
+  series resistor between two labelled nets (X-XM, VR-VRM, VCS-VCSG); a resistor across an ideal
+  source changes no node voltage and carries no AC current in the current injection, so the return
+  ratio is that of the open resistor: cascode loop 70.02° against 70.05° with RXA altered open
+  (ff_hot, schematic), V-to-I equal.
+- **cmp_offset's window too narrow for mismatch.** Symptom: no trip in ±4 mV at two seeds. Cause:
+  offsets of several mV. Fix: ±15 mV.
+
+## Review repairs: the drawn ramp core
+
+- **Magic counts a MIM's plate coupling twice.** Symptom: the extracted slope at code 128 was 6.5 %
+  below the schematic's at tt; ss_cold fell to -25.4 % (row ±24 %). Cause: 1.09 pF more on VRAMP, of which
+  about 0.67 pF is Magic's own capacitor between a MIM's two plates beside the MIM device (1.744 fF on
+  a lone 4 µm kit unit, 74.9 fF on a 29.2 µm plate: metal 4 over the bottom plate counted through the
+  device's top plate), the rest real wiring. Fix: Cfix plates 28.5 µm (from 29.2), which centres the
+  slope between the extremes in both views: extracted (Magic, with the double count) -22.97 % at ss_cold,
+  -7.16 % at tt, +13.89 % at ff_hot; without the double count about -19.4 %, -2.9 %, +19.1 %
+  (extracted figure times 1.0455, the MIM share of C(128)). The double count stays in every extracted
+  figure; the design is centred on the physical value, not on it.
+- **Small trim bits lost weight.** Symptom: from the extraction, B0-B2 weighed 65-85 % of their units.
+  Cause: an off bit's bottom plate floats, so its line's capacitance to ground sits in series with its
+  units. Fix: B0-B2 (7 units) beside their switches with short lines; largest trim step error from about
+  +3.3 to +1.0 average steps (capacitance estimate, docs/layout-notes.md). Holding an off bottom plate
+  at a fixed voltage would remove the effect; not done.
+- **The ramp's start dominates the extracted bow.** Figure (ramp_bow, extracted, tt): 0.066 % FS
+  against 0.029 % on the schematic; the largest residual is a 0.37 mV step within the first 0.3 µs
+  after RST opens (reset and steering switches' charge and the switch drivers' coupling onto VRAMP),
+  the curvature itself stays within ±0.03 mV. Not mended; its figure goes into the model.
