@@ -55,10 +55,10 @@ demo: deps netlists rtl layout
 	signoff sim signoff/shram.toml supply --corner tt --at mode8=0
 
 # Review D6/D7: conversions at and beyond the range ends at tt, recorded in docs/edges.md (outside
-# CI: whole-converter runs; the 10-bit range at 0.09 and 0.62 V, the 8-bit range also at 0.10 and 0.60 V).
+# CI: whole-converter runs; each range at 0.09 V, just above 0.1 V, just below 0.6 V and at 0.62 V).
 edges: deps netlists rtl
-	SHRAM_VINS="0.09 0.62" signoff sim signoff/shram.toml conv10 --corner tt > build/edges10.txt 2>&1 & \
-	SHRAM_VINS="0.09 0.10 0.60 0.62" signoff sim signoff/shram.toml conv8 --corner tt > build/edges8.txt 2>&1 & \
+	SHRAM_VINS="0.09 0.1002 0.5998 0.62" signoff sim signoff/shram.toml conv10 --corner tt --out build/signoff/edges10 > build/edges10.txt 2>&1 & \
+	SHRAM_VINS="0.09 0.1005 0.599 0.62" signoff sim signoff/shram.toml conv8 --corner tt --out build/signoff/edges8 > build/edges8.txt 2>&1 & \
 	wait
 	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
 

@@ -4,7 +4,9 @@
 Reads the output of `signoff sim signoff/shram.toml convN --corner tt` run with SHRAM_VINS set to
 the inputs below, one file a range, and writes a markdown table to stdout with the
 code, OVR and UNR of each input against what the architecture's conventions ask:
-0.09 V -> code 0 and UNR; 0.62 V -> code 2^N - 1 and OVR.  The inputs on the range ends, 0.10 and
+0.09 V -> code 0 and UNR; 0.62 V -> code 2^N - 1 and OVR; an input just inside the range (less than
+one LSB above 0.1 V or below 0.6 V) -> its code within 4 and neither flag (UNR flags only an input
+below 0.1 V, OVR only one above 0.6 V).  The inputs on the range ends, 0.10 and
 0.60 V, sit on a comparator decision: 0.10 V must give a code within 4 of 0 and no OVR, 0.60 V a code
 within 4 of 2^N - 1 and no UNR; their other flag may go either way.
 Exits non-zero when a figure is missing or an input misses what it asks.
@@ -16,7 +18,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import V_HI, V_LO, lsb  # noqa: E402  the range and LSB conventions, one source
 
-VINS = {10: (0.09, 0.62), 8: (0.09, 0.10, 0.60, 0.62)}   # the inputs `make edges` asks for
+VINS = {10: (0.09, 0.1002, 0.5998, 0.62), 8: (0.09, 0.1005, 0.599, 0.62)}   # the inputs `make edges` asks for
 
 
 def judge(vin, bits, code, ovr, unr):

@@ -14,10 +14,12 @@ def out(bits, figs):
 
 
 GOOD10 = {"vin_090mv_code": 0, "vin_090mv_ovr": 0, "vin_090mv_unr": 1,
+          "vin_100mv_code": 0, "vin_100mv_ovr": 0, "vin_100mv_unr": 0,
+          "vin_600mv_code": 1023, "vin_600mv_ovr": 0, "vin_600mv_unr": 0,
           "vin_620mv_code": 1023, "vin_620mv_ovr": 1, "vin_620mv_unr": 0}
 GOOD8 = {"vin_090mv_code": 0, "vin_090mv_ovr": 0, "vin_090mv_unr": 1,
          "vin_100mv_code": 1, "vin_100mv_ovr": 0, "vin_100mv_unr": 0,
-         "vin_600mv_code": 255, "vin_600mv_ovr": 1, "vin_600mv_unr": 0,
+         "vin_599mv_code": 255, "vin_599mv_ovr": 0, "vin_599mv_unr": 0,
          "vin_620mv_code": 255, "vin_620mv_ovr": 1, "vin_620mv_unr": 0}
 
 
@@ -31,7 +33,7 @@ def run(tmp_path, f10, f8):
 def test_known_good_record_passes(tmp_path):
     p = run(tmp_path, GOOD10, GOOD8)
     assert p.returncode == 0, p.stderr
-    assert p.stdout.count("as asked") == 6
+    assert p.stdout.count("as asked") == 8
 
 
 def test_below_range_must_flag_unr():
@@ -58,3 +60,13 @@ def test_missing_figure_fails(tmp_path):
     p = run(tmp_path, bad, GOOD8)
     assert p.returncode == 1
     assert "no figures" in p.stderr
+
+
+def test_in_range_input_next_to_full_scale_must_not_flag_ovr(tmp_path):
+    # an input 0.5 LSB8 below 0.6 V that reads 255 with OVR set (the first circuit's fault) is missed
+    bad = dict(GOOD8, vin_599mv_ovr=1)
+    p = run(tmp_path, GOOD10, bad)
+    assert p.returncode == 1 and "MISSED" in p.stdout
+    bad = dict(GOOD10, vin_100mv_unr=1)
+    p = run(tmp_path, bad, GOOD8)
+    assert p.returncode == 1 and "MISSED" in p.stdout
