@@ -103,4 +103,10 @@ crossings: deps netlists rtl layout
 	  echo "Made by \`make crossings\` (records/shram_crossings.toml): each block's shortest bench at the crossings"; \
 	  echo "the specification's ranges allow beyond the CI corners; ramp core extracted from its layout, other"; \
 	  echo "blocks schematic. Summary as signoff wrote it (limits of the locked and project rows):"; echo; \
-	  cat build/records/crossings/spec/table.md; } > docs/crossings.md
+	  cat build/records/crossings/spec/table.md; echo; \
+	  echo "signoff sim words every row \"on the schematic\"; the runs hold the ramp core as Magic extracted it."; echo; \
+	  echo "Corners: ss_cold_rclow = ss, 1.62 V, -40 C, res/cap low; ff_hot_162 = ff, 1.62 V, 105 C, res/cap low;"; \
+	  echo "ff_hot_rchigh = ff, 1.98 V, 105 C, res/cap high; tt_vccd162_vdda198 and tt_vccd198_vdda162 = tt, 27 C"; \
+	  echo "with the logic supply VCCD and the analog supply VDDA at the two ends (review F12)."; echo; \
+	  echo "## Uncalibrated slope (%) at each crossing"; echo; $(REC) build/records/crossings/spec/slope err_pct; echo; \
+	  echo "## V-to-I phase margin (deg)"; echo; $(REC) build/records/crossings/spec/vi_loop pm_deg; } > docs/crossings.md

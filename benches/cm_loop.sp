@@ -6,7 +6,7 @@
 * at 0 V AC in the current injection, carries no AC current, so the probe measures the loop as if RCS
 * were open; no device is altered (review F5).
 * The preamp is loaded as in the macro: the latch's inputs (in reset, strobe low) and the 4 fF wires;
-* INM through 50 Ohm onto the hold capacitor's value (three 25.9 um MIM plates, as in shram_th), INP
+* INM through 50 Ohm onto the hold capacitor's value (three 29.9 um MIM plates, as in shram_th), INP
 * through 50 Ohm; IB_PRE from shram_bias (EN high through a kit buffer).
 * cm_loop_cm010, _cm035, _cm060 hold (f, re T, im T) for measure.py pm (the worst printed).
 .include $ROOT/build/kitcells.spice
@@ -18,9 +18,9 @@ Vck ck0 0 0
 Xckb ck0 0 0 vccd vccd sclk sky130_fd_sc_hd__buf_2
 Vh hsrc 0 {cm}
 Rh hsrc inm 50
-XCH1 inm 0 sky130_fd_pr__cap_mim_m3_1 W=25.9 L=25.9 MF=1
-XCH2 inm 0 sky130_fd_pr__cap_mim_m3_1 W=25.9 L=25.9 MF=1
-XCH3 inm 0 sky130_fd_pr__cap_mim_m3_1 W=25.9 L=25.9 MF=1
+XCH1 inm 0 sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9 MF=1
+XCH2 inm 0 sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9 MF=1
+XCH3 inm 0 sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9 MF=1
 Vr rsrc 0 {cm}
 Rr rsrc inp 50
 * bias: shram_bias, enabled; IB_VI and IB_AUX into NMOS diodes as in shram_vi and shram_ramp

@@ -1,6 +1,6 @@
 * cmp_offset: the comparator's input offset for the mismatch record (make mismatch; review F8), at
 * input CM 0.35 V.  shram_cmp with IB_PRE from shram_bias; INM held at the CM through 50 Ohm onto the
-* hold capacitor's value (three 25.9 um MIM plates as in shram_th); INP ramps from 15 mV below to 15 mV
+* hold capacitor's value (three 29.9 um MIM plates as in shram_th); INP ramps from 15 mV below to 15 mV
 * above at the 10-bit slope (12.2 V/ms) through 50 Ohm; strobes (SCLK) every 40 ns through a kit
 * buffer, CMP loads a kit flip-flop.  The offset is VRAMP - VH at the trip strobe less half the ramp's
 * travel in one clock (0.24 mV), the preamp's lag included, to within +-0.24 mV.
@@ -11,9 +11,9 @@ Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
 Vh hsrc 0 0.35
 Rh hsrc inm 50
-XCH1 inm 0 sky130_fd_pr__cap_mim_m3_1 W=25.9 L=25.9 MF=1
-XCH2 inm 0 sky130_fd_pr__cap_mim_m3_1 W=25.9 L=25.9 MF=1
-XCH3 inm 0 sky130_fd_pr__cap_mim_m3_1 W=25.9 L=25.9 MF=1
+XCH1 inm 0 sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9 MF=1
+XCH2 inm 0 sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9 MF=1
+XCH3 inm 0 sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9 MF=1
 Vr rsrc 0 pwl(0 0.335 0.2u 0.335 2.6587u 0.365)
 Rr rsrc inp 50
 Ven eni 0 {vccd}

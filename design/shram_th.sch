@@ -6,7 +6,7 @@ S {}
 E {}
 T {shram_th: input mux and track-and-hold} 0 -960 0 0 0.5 0.5 {}
 T {Input mux (VIN when SELFS=0, VFS when SELFS=1), sampling transmission gate with half-size dummies clocked in antiphase,
-MIM hold capacitor VH -> VSSA (three 25.9 x 25.9 um cap_mim_m3_1 plates, ~4.07 pF: kT/C 32 uV rms; 20 kOhm x 4.1 pF settles 0.25 LSB8 in 0.6 us of the 1.12 us track).
+MIM hold capacitor VH -> VSSA (three 29.9 x 29.9 um cap_mim_m3_1 plates, ~5.4 pF: kT/C 28 uV rms; 20 kOhm x 5.4 pF settles within 0.25 LSB10 in the 1.12 us 8-bit track).
 SMP high = track, SMP low = hold.  SMPB and SELB from local inverters on VDDA.
 Signals span 0.1-0.6 V: the NMOS halves carry the signal at every corner; the lvt PMOS halves help at the top of the range.
 Sampling switch kept small (W/L = 1/0.15) so its signal-dependent channel charge (~0.6 fC over the range) stays below 0.1 LSB10 on the hold cap after the dummies.
@@ -115,12 +115,14 @@ top plate (the route
 to the preamp is in
 shram_analog)} 1110 420 0 0 0.2 0.2 {}
 N 1240 180 1240 300 {lab=VH}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 330 0 0 {name=CH1,CH2,CH3 model=cap_mim_m3_1 W=25.9 L=25.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 330 0 0 {name=CH1,CH2,CH3 model=cap_mim_m3_1 W=29.9 L=29.9 MF=1 spiceprefix=X}
 N 1240 360 1240 600 {lab=VSSA}
-T {CH1..3: hold capacitor, three 25.9 x 25.9 um MIM plates
-in parallel (~4.07 pF; plates at most 30 um): kT/C 32 uV
+T {CH1..3: hold capacitor, three 29.9 x 29.9 um MIM plates
+in parallel (~5.4 pF; plates at most 30 um): kT/C 28 uV
 (budget 40, needs >= 3.3 pF); <= 7 pF for the 8-bit track;
-top plate VH, bottom plate on VSSA} 1240 60 0 0 0.2 0.2 {}
+large, because every strobe's kickback through the preamp's
+INM device moves VH (about 1.4 uV a strobe with 4.1 pF:
+a 10-bit gain error of 0.34 %); top plate VH, bottom on VSSA} 1240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 700 -520 0 0 {name=MI1P L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 -400 0 0 {name=MI1N L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -550 720 -570 {lab=VDDA}
