@@ -5,8 +5,10 @@ Run by signoff as a command bench (`python3 benches/conv.py 8` or `10`), once pe
 $SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST.
 
 1. Slope decks: the ramp path alone (bias, V-to-I, ramp core, VRAMP loaded by the preamp) in the
-   10-bit range at trim codes 0, 128 and 255.  1/slope is linear in the code, so the code whose
-   slope is nominal follows (measure.code_from_slopes).  Calibration is never run on transistors
+   10-bit range at trim codes 0, 128 and 255.  1/slope is nearly linear in the code, so the code whose
+   slope is nominal follows (measure.code_from_slopes); the deck runs again at that code and at one
+   Newton step from it, and the code whose slope lies nearest nominal is taken (measure.next_code,
+   nearest_code).  Calibration is never run on transistors
    here (review D11): it takes too long for CI.
 2. One conversion run: the whole macro (netlist/shram_analog.spice) driven by the controller
    (rtl/shram_ctrl.sv in d_cosim) through kit buffers (benches/frame.sp).  The host writes the trim
@@ -114,15 +116,27 @@ def figure(log, name):
 def main(bits):
     if bits not in (8, 10):
         raise BenchError("usage: conv.py 8|10")
-    codes = (0, 128, 255)
-    slopes = []
-    for c in codes:
+    target = m.nominal_slope(10)
+
+    def slope_at(c):
         d, _ = run(slope_deck(c), f"slope_t{c:03d}")
         t, (v,) = m.read_wrdata(os.path.join(d, "slope.dat"), 1)
         k, _, _ = m.ramp_fit(t, v)
-        slopes.append(k)
-        print(f"slope_t{c:03d}_err_pct = {100 * (k / m.nominal_slope(10) - 1):.4g}")
-    code = m.code_from_slopes(codes, slopes, m.nominal_slope(10))
+        print(f"slope_t{c:03d}_err_pct = {100 * (k / target - 1):.4g}")
+        return k
+
+    codes = (0, 128, 255)
+    measured = {c: slope_at(c) for c in codes}
+    code = m.code_from_slopes(codes, [measured[c] for c in codes], target)
+    # the trim array's steps are not all equal (docs/layout-notes.md), so 1/slope is not quite a line:
+    # measure at that code and take one Newton step with the fit's gradient; keep the nearer
+    gradient = m.trim_gradient(codes, [measured[c] for c in codes])
+    for _ in range(2):
+        if code in measured:
+            break
+        measured[code] = slope_at(code)
+        code = m.next_code(code, measured[code], gradient, target)
+    code = m.nearest_code(measured, target)
     print(f"trim_code = {code}")
     vins = [float(v) for v in os.environ.get("SHRAM_VINS", "").split()] or VINS
     _, log = run(conv_deck(bits, code, vins), "conv")

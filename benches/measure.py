@@ -181,6 +181,30 @@ def code_from_slopes(codes, slopes, target):
     return int(min(TRIM_CODES - 1, max(0, round(c))))
 
 
+def next_code(code, slope, gradient, target):
+    """One Newton step in the trim code: the code whose 1/slope would be 1/target, from the slope
+    measured at `code` and the gradient d(1/slope)/d(code) of the fit; rounded, held in 0..255."""
+    if slope <= 0 or target <= 0:
+        raise MeasureError("slopes must be positive")
+    if gradient <= 0:
+        raise MeasureError("1/slope does not rise with the code: trim sense reversed")
+    c = code + (1.0 / target - 1.0 / slope) / gradient
+    return int(min(TRIM_CODES - 1, max(0, round(c))))
+
+
+def nearest_code(measured, target):
+    """The code, of {code: slope} measured, whose slope lies nearest the target (ties: the lower code)."""
+    if not measured:
+        raise MeasureError("no slopes measured")
+    return min(sorted(measured), key=lambda c: abs(measured[c] / target - 1.0))
+
+
+def trim_gradient(codes, slopes):
+    """d(1/slope)/d(code) of the least-squares line through the measured points."""
+    b, _ = np.polyfit(np.asarray(codes, float), 1.0 / np.asarray(slopes, float), 1)
+    return float(b)
+
+
 # ---------------------------------------------------------------- post commands for the benches
 
 def _run_dir():

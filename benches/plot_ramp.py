@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plot of the ramp's deviation from its least-squares line (bench ramp_bow, 10-bit range, 1.62 V).
+"""Plot of the ramp's deviation from its least-squares line (bench ramp_bow, 10-bit range, 1.62 V,
+comparator input INM at 0.6 V).
 
 Usage: python3 benches/plot_ramp.py RUNS_DIR OUT.png, where RUNS_DIR is the spec folder of a signoff
 run (build/signoff/shram/spec).  Writes a small PNG for the docs (`make plots`).
@@ -18,7 +19,7 @@ import measure as m  # noqa: E402
 def main(runs, out):
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        path = os.path.join(runs, "ramp_bow", f"{corner}_mode8_0_vdd_1.62", "ramp_bow.dat")
+        path = os.path.join(runs, "ramp_bow", f"{corner}_mode8_0_vdd_1.62", "ramp_bow_060.dat")
         t, (v,) = m.read_wrdata(path, 1)
         _, _, res = m.ramp_fit(t, v)
         _, vw = m._window(t, v, m.V_LO, m.V_HI)
@@ -26,7 +27,7 @@ def main(runs, out):
         ax.plot(vw, 1e3 * res, label=f"{corner}: {bow:.4f} % FS")
     ax.set_xlabel("VRAMP (V)")
     ax.set_ylabel("deviation from LS line (mV)")
-    ax.set_title("Ramp bow, 10-bit range, 1.62 V (schematic)", fontsize=9)
+    ax.set_title("Ramp bow, 10-bit range, 1.62 V, INM 0.6 V (extracted core)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()

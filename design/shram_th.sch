@@ -120,9 +120,9 @@ N 1240 360 1240 600 {lab=VSSA}
 T {CH1..3: hold capacitor, three 29.9 x 29.9 um MIM plates
 in parallel (~5.4 pF; plates at most 30 um): kT/C 28 uV
 (budget 40, needs >= 3.3 pF); <= 7 pF for the 8-bit track;
-large, because every strobe's kickback through the preamp's
-INM device moves VH (about 1.4 uV a strobe with 4.1 pF:
-a 10-bit gain error of 0.34 %); top plate VH, bottom on VSSA} 1240 60 0 0 0.2 0.2 {}
+5.4 rather than 4.1 pF: kT/C, pedestal and droop 20-25 % lower,
+the 8-bit settling (th_settle 0.63 LSB10 at ss_cold) still within
+its 1 LSB10; top plate VH, bottom plate on VSSA} 1240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 700 -520 0 0 {name=MI1P L=0.15 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 -400 0 0 {name=MI1N L=0.15 W=0.5 body=VSSA nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -550 720 -570 {lab=VDDA}

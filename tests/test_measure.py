@@ -262,3 +262,27 @@ def test_pm_post_prints_each_loop_and_the_worst_in_both_orders(tmp_path):
     assert p.stdout.splitlines()[0].startswith("fc_hz = ") and "pm_deg = 9" in p.stdout
     p = _post(tmp_path, "pm", "one.dat", "missing.dat")
     assert p.returncode != 0 and "pm_deg =" not in p.stdout
+
+
+def test_next_code_steps_to_the_target():
+    # 1/slope = 1 + 0.002 (c - 100): the target's code is 100 from anywhere on the line
+    s = lambda c: 1.0 / (1 + 0.002 * (c - 100))   # noqa: E731
+    assert m.next_code(90, s(90), 0.002, 1.0) == 100
+    assert m.next_code(130, s(130), 0.002, 1.0) == 100
+    assert m.next_code(90, s(90), 0.004, 1.0) == 95      # a gradient twice too steep goes half way
+    with pytest.raises(m.MeasureError):
+        m.next_code(90, s(90), -0.002, 1.0)
+
+
+def test_nearest_code_in_both_orders():
+    assert m.nearest_code({98: 0.9966, 99: 1.0012}, 1.0) == 99
+    assert m.nearest_code({99: 1.0012, 98: 0.9966}, 1.0) == 99
+    assert m.nearest_code({98: 1.0030, 99: 0.9990}, 1.0) == 99
+    with pytest.raises(m.MeasureError):
+        m.nearest_code({}, 1.0)
+
+
+def test_trim_gradient_known_answer():
+    codes = [0, 128, 255]
+    slopes = [1.0 / (0.7 + 0.0024 * c) for c in codes]
+    assert m.trim_gradient(codes, slopes) == pytest.approx(0.0024, rel=1e-9)

@@ -229,3 +229,16 @@ signoff's start-up settings.
   against 0.029 % on the schematic; the largest residual is a 0.37 mV step within the first 0.3 µs
   after RST opens (reset and steering switches' charge and the switch drivers' coupling onto VRAMP),
   the curvature itself stays within ±0.03 mV. Not mended; its figure goes into the model.
+
+## Review repairs: conversions
+
+- **10-bit codes high by a gain error, not by the hold node.** Symptom: conv10 at tt read 103/514/925
+  (errors 1.1/2.5/3.9 LSB, limit ±4), the 8-bit codes 25/128/231 (−0.1/0.5/1.1 LSB8); a span 0.34 %
+  (10-bit) and 0.6 % (8-bit) too wide. First guess: every strobe's kickback walking VH up (the first
+  circuit's review saw VH pulled up 0.33 mV in an 8-bit conversion); the hold capacitor went from
+  4.1 to 5.4 pF (kept: lower kT/C, pedestal and droop) and the codes did not move at all, and the
+  ramp's slope with and without strobes agreed to 0.01 % (scratch runs, cmp harness). Cause: the trim
+  code. 1/slope is not quite linear in the code (the trim steps differ, docs/layout-notes.md): the
+  three-point line gave code 98, whose slope is 0.33 % slow; code 97 is 0.08 % slow. Fix:
+  benches/conv.py measures the slope at the line's code and at one Newton step from it and keeps
+  the code nearer nominal.
