@@ -62,10 +62,12 @@ edges: deps netlists rtl
 	wait
 	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
 
-# Plots for the docs from the last `signoff run` (needs matplotlib): docs/plots/*.png.
+# Plots for the docs from the last `signoff run` (needs matplotlib) and the layout (KLayout's Python module,
+# $PYTHON_EXE): docs/plots/*.png.
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plot_ramp.py build/signoff/shram/spec docs/plots/ramp_bow.png
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/shram_ramp.gds docs/plots/shram_ramp_layout.png
 
 # Ramp core layout (Magic, layout/shram_ramp.tcl) into build/layout/; Magic exits 0 even when the
 # script fails, so the rule checks that a fresh GDS was written.
