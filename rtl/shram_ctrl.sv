@@ -7,10 +7,10 @@
 //   - The ramp's reset opens on the falling edge half a clock before edge 0 (rst_ramp comes from a
 //     falling-edge flip-flop), so the ramp has run half an LSB at edge 0 and a comparator lag of d
 //     clocks reads as d - 1/2 (review F2).  It closes on the falling edge after edge 2^N + 1: open
-//     2^N + 2 clocks, so the last strobe (edge 2^N) never races it (review D6).
+//     2^N + 2 clocks, so the last strobe (edge 2^N + 1) is taken before it closes (review D6).
 //   - The comparator latch strobes on sclk, the controller's clock gated by kit clock-gate cells
 //     (shram_sclk): rising edges 0, 1, 2, ... of a converting frame, until the trip has been read or
-//     edge 2^N has strobed; never while off, waiting, idle, tracking or holding, or in a discarded
+//     edge 2^N + 1 has strobed; never while off, waiting, idle, tracking or holding, or in a discarded
 //     frame (review F3).  The capture flip-flop of the comparator output is clocked by the falling
 //     edge of the same strobe, half a clock after it (the latch decides within that half clock), so
 //     the sequencer reads the strobe of edge k at edge k + 1 (LAT = 1).  A falling-edge strobe
@@ -18,7 +18,9 @@
 //     must be read at edge k + 2.
 //   - trip = first strobe edge k with cmp = 1:  k = 0 -> code 0 and unr (at edge 0 the ramp has
 //     moved half an LSB less the comparator's lag of about half a clock: the input lies below
-//     0.1 V);  k = 1 .. 2^N -> code k - 1;  no trip by edge 2^N -> code 2^N - 1 and ovr (D7).
+//     0.1 V);  k = 1 .. 2^N -> code k - 1;  k = 2^N + 1 -> code 2^N - 1 with no flag (the input lies
+//     within about one LSB of 0.6 V, on either side, so that ovr flags only an input above 0.6 V);
+//     no trip by edge 2^N + 1 -> code 2^N - 1 and ovr (D7).
 //     The trip counter is 11 bits and saturates, so a late trip never wraps into a small code.
 // After en rises the controller waits 512 clocks for the analog bias, then runs one discarded frame;
 // a mode8 change also costs one discarded frame (PG settles after the M0 units switch, D15).
@@ -121,9 +123,13 @@ module shram_ctrl (
   task automatic end_frame();
     if (!discard) begin
       done <= 1'b1;
-      if (!tripped || trip > full) begin
+      if (!tripped) begin
         code <= mode8_a ? 10'd255 : 10'd1023;
         ovr  <= 1'b1;
+        unr  <= 1'b0;
+      end else if (trip > full) begin          // trip at edge 2^N + 1: full scale, no flag
+        code <= mode8_a ? 10'd255 : 10'd1023;
+        ovr  <= 1'b0;
         unr  <= 1'b0;
       end else if (trip == 11'd0) begin
         code <= '0;
@@ -226,14 +232,16 @@ module shram_ctrl (
           S_RAMP: begin
             // at ramp edge m, cnt = m - 1 and cmp_cap holds the strobe of edge m - 1 = cnt
             cnt <= cnt + 11'd1;
-            if (!discard && !tripped && cmp_cap && cnt <= full) begin
+            if (!discard && !tripped && cmp_cap && cnt <= full + 11'd1) begin
               tripped   <= 1'b1;
               trip      <= cnt;               // strobe edge of the first cmp = 1
               sclk_rise <= 1'b0;              // the trip is read: no more strobes
             end
-            if (cnt == full - 11'd1) sclk_rise <= 1'b0;  // edge 2^N is the last strobe
-            if (cnt == full) rst_d <= 1'b1;   // edge 2^N + 1: its strobe was read; closes on the falling edge
-            if (cnt == n_ramp - 11'd1) begin  // edge 2^N + 2
+            if (cnt == full) begin            // edge 2^N + 1 is the last strobe
+              sclk_rise <= 1'b0;
+              rst_d     <= 1'b1;              // reset closes on the falling edge after it
+            end
+            if (cnt == n_ramp - 11'd1) begin  // edge 2^N + 2: the strobe of edge 2^N + 1 is read
               cnt   <= '0;
               state <= S_END;
               if (n_end == 11'd0) end_frame();

@@ -8,8 +8,10 @@ the flags and the saturated codes must be exact.
 | bits | Vin (V) | code | OVR | UNR | ideal code | ideal OVR | ideal UNR | |
 |---|---|---|---|---|---|---|---|---|
 | 10 | 0.09 | 0 | 0 | 1 | 0 | 0 | 1 | as asked |
+| 10 | 0.10 | 0 | 0 | 0 | 0 | 0 | 0 | as asked |
+| 10 | 0.60 | 1023 | 1 | 0 | 1023 | 0 | 0 | MISSED |
 | 10 | 0.62 | 1023 | 1 | 0 | 1023 | 1 | 0 | as asked |
 | 8 | 0.09 | 0 | 0 | 1 | 0 | 0 | 1 | as asked |
-| 8 | 0.10 | 0 | 0 | 1 | 0 | 0 | either | as asked |
-| 8 | 0.60 | 255 | 1 | 0 | 255 | either | 0 | as asked |
+| 8 | 0.10 | 0 | 0 | 1 | 0 | 0 | 0 | MISSED |
+| 8 | 0.60 | 255 | 1 | 0 | 255 | 0 | 0 | MISSED |
 | 8 | 0.62 | 255 | 1 | 0 | 255 | 1 | 0 | as asked |
