@@ -79,7 +79,7 @@ layout: build/xschem/shram_ramp.spice
 
 # Fixed-seed mismatch records (outside CI; records/shram_records.toml, typical corner, ramp core extracted):
 # the M0 K-of-4K ratio and the comparator offset over 40 seeds, and conv8 over 10 seeds with each die's
-# trim code found in the same ngspice run as its conversions (review F7, F8).  Written to docs/mismatch.md,
+# trim code found by slope runs of the same netlist under the same seed (review F7, F8).  Written to docs/mismatch.md,
 # failures too.
 REC := $(PYTHON) benches/record_samples.py
 mismatch: deps netlists rtl layout
@@ -93,7 +93,7 @@ mismatch: deps netlists rtl layout
 	  echo "## M0 K-of-4K ratio error (%), each seed"; echo; $(REC) build/records/mismatch/spec/m0_ratio ratio_err_pct; echo; \
 	  echo "## Comparator offset at CM 0.35 V (mV), each seed"; echo; $(REC) build/records/mismatch/spec/cmp_offset offset_mv; echo; \
 	  echo "## conv8 with each die's own trim code: code and error (LSB8) at 0.15, 0.35, 0.55 V"; echo; \
-	  $(REC) build/records/mismatch/spec/conv8_mc trim_code code_f0 code_f1 code_f2; } > docs/mismatch.md
+	  $(REC) build/records/mismatch/spec/conv8_mc trim_code vin_150mv_code vin_350mv_code vin_550mv_code; } > docs/mismatch.md
 
 # Crossings (outside CI; records/shram_crossings.toml): each block's shortest bench at the corners beyond
 # the CI three (ss -40 C res/cap low, ff 105 C 1.62 V, ff 105 C 1.98 V res/cap high, VCCD/VDDA 1.62/1.98 V

@@ -87,6 +87,27 @@ def conv_deck(bits, code, vins):
                      f"vin3={v[3]} trim={code} mode8={1 if bits == 8 else 0}\n")
 
 
+def frame_slope_deck(code):
+    """The whole converter (benches/frame.sp, its circuit and controller unchanged) at one trim code in
+    the 10-bit range, run only to the end of the discarded frame that follows the 512-clock wait: VRAMP
+    of that frame's ramp goes to frame_slope.dat.  Same netlist as the conversion run, so that under
+    one mismatch seed the slope and the conversions belong to the same devices (review F7)."""
+    deck = deck_from("frame.sp", FRAME_LINE,
+                     f".param nconv=1 vin0=0.05 vin1=0.05 vin2=0.05 vin3=0.05 trim={code} mode8=0\n")
+    if ".tran 10n {tstop}\n.control" not in deck:
+        raise BenchError("benches/frame.sp: its .tran/.control lines have changed")
+    head = deck[:deck.index(".tran 10n {tstop}")]
+    # the discarded frame starts at edge 523, its ramp 120 clocks later and runs 1026 clocks
+    return head + """.control
+set num_threads=1
+save v(xdut.vramp)
+tran 10n 67u 25.7u
+wrdata frame_slope.dat v(xdut.vramp)
+.endc
+.end
+"""
+
+
 def run(deck_text, name):
     """Write and run one deck in its own folder; return its log text.  Fails on any error."""
     d = os.path.join(env("SIGNOFF_DIR"), name)
@@ -113,15 +134,22 @@ def figure(log, name):
         raise BenchError(f"figure {name}: not a number: {vals[0]}")
 
 
-def main(bits):
+def main(bits, same_die=False):
+    """Slopes from the ramp path's slope deck, or (same_die, for mismatch samples) from the whole
+    converter's own netlist over 0.15..0.45 V, which every trim code's ramp spans."""
     if bits not in (8, 10):
-        raise BenchError("usage: conv.py 8|10")
+        raise BenchError("usage: conv.py 8|10 [--same-die]")
     target = m.nominal_slope(10)
 
     def slope_at(c):
-        d, _ = run(slope_deck(c), f"slope_t{c:03d}")
-        t, (v,) = m.read_wrdata(os.path.join(d, "slope.dat"), 1)
-        k, _, _ = m.ramp_fit(t, v)
+        if same_die:
+            d, _ = run(frame_slope_deck(c), f"slope_t{c:03d}")
+            t, (v,) = m.read_wrdata(os.path.join(d, "frame_slope.dat"), 1)
+            k, _, _ = m.ramp_fit(t, v, 0.15, 0.45)
+        else:
+            d, _ = run(slope_deck(c), f"slope_t{c:03d}")
+            t, (v,) = m.read_wrdata(os.path.join(d, "slope.dat"), 1)
+            k, _, _ = m.ramp_fit(t, v)
         print(f"slope_t{c:03d}_err_pct = {100 * (k / target - 1):.4g}")
         return k
 
@@ -155,7 +183,7 @@ def main(bits):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 0))
+        sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 0, "--same-die" in sys.argv[2:]))
     except (BenchError, m.MeasureError, ValueError) as e:
         print(f"conv.py: {e}", file=sys.stderr)
         sys.exit(1)

@@ -56,3 +56,14 @@ def test_8bit_decks_run_at_the_tighter_reltol(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
     assert ".option reltol=1e-4\n.param nconv=" in conv.conv_deck(8, 100, [0.35])
     assert "reltol" not in conv.conv_deck(10, 100, [0.35])
+
+
+def test_same_die_slope_deck_is_the_conversion_netlist(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    s = conv.frame_slope_deck(97)
+    c = conv.conv_deck(10, 97, [0.35])
+    assert "trim=97 mode8=0" in s and "wrdata frame_slope.dat v(xdut.vramp)" in s
+    # everything before the parameter line and the circuit after it are the conversion deck's
+    circuit = lambda d: d[d.index(".param tclk"):d.index("actl [")]   # noqa: E731
+    assert circuit(s) == circuit(c)
