@@ -61,13 +61,14 @@ def main(argv):
             c0, o0, u0, ok = judge(vin, bits, *got)
             bad += not ok
             show = lambda x: "either" if x is None else x
-            rows.append(f"| {bits} | {vin:.2f} | {got[0]} | {got[1]} | {got[2]} | {c0} | {show(o0)} | {show(u0)} | "
+            rows.append(f"| {bits} | {vin:.4g} | {got[0]} | {got[1]} | {got[2]} | {c0} | {show(o0)} | {show(u0)} | "
                         f"{'as asked' if ok else 'MISSED'} |")
     print("# Conversions at the range ends (review D6, D7)\n")
-    print("Made by `make edges`: the whole converter on transistors (schematic netlists) at tt, trim code from")
-    print("the conv benches' slope runs, one conversion a run (`signoff sim ... conv10|conv8 --corner tt` with")
-    print("SHRAM_VINS). In range, the code may differ from the ideal by the converter's offset and gain error;")
-    print("the flags and the saturated codes must be exact.\n")
+    print("Made by `make edges`: the whole converter on transistors at tt (ramp core extracted from its layout,")
+    print("the other blocks schematic), trim code from the conv benches' slope runs, the inputs each in its own")
+    print("frame of one run a range (`signoff sim ... conv10|conv8 --corner tt` with SHRAM_VINS). In range, the")
+    print("code may differ from the ideal by the converter's offset and gain error; the flags and the saturated")
+    print("codes must match what is asked: UNR only below 0.1 V, OVR only above 0.6 V. A MISSED line is recorded as run.\n")
     print("| bits | Vin (V) | code | OVR | UNR | ideal code | ideal OVR | ideal UNR | |")
     print("|---|---|---|---|---|---|---|---|---|")
     print("\n".join(rows))

@@ -242,3 +242,20 @@ signoff's start-up settings.
   three-point line gave code 98, whose slope is 0.33 % slow; code 97 is 0.08 % slow. Fix:
   benches/conv.py measures the slope at the line's code and at one Newton step from it and keeps
   the code nearer nominal.
+- **`reset` does not reload the controller.** Symptom: the one-run mismatch deck (slopes at three
+  trim codes, then the conversions, with alterparam and reset between) measured its first slope and
+  then no more: "mismatched XSPICE/co-simulator input counts: 16/0" after the first reset. Cause:
+  ngspice's d_cosim does not load the Icarus image again on `reset`; `stop`/`resume` does not go on
+  in batch mode either. Fix: the mismatch record (`make mismatch`) takes each die's code from slope
+  runs of the very netlist that converts (benches/conv.py --same-die: the whole converter up to the
+  end of its discarded frame), under the same seed, in separate runs; ngspice draws the mismatch of
+  each device in netlist order, so identical netlist text and seed give the same die. Not shown by a
+  run of its own (two runs of one seed compared); stated from how the draws are made.
+- **Flags at the range ends.** Symptom (make edges, first run, trim code 98): 0.5998 V in the 10-bit
+  range and 0.599 V in the 8-bit range read full scale with OVR; 0.1005 V in the 8-bit range read 0
+  with UNR. Cause: the converter's offset and gain error (about +1 LSB10 and +0.3 % at that code) move
+  the top input past edge 2^N, and near the bottom the first strobe's ramp lies about half an LSB8
+  above the comparator's threshold for such an input. Fix for OVR: a trip at edge 2^N + 1 reads full
+  scale without a flag; OVR now means no trip by edge 2^N + 1 (an input at least about one LSB above
+  0.6 V). UNR has no such margin: the strobes start with the ramp, so a trip at edge 0 is the only
+  evidence; see docs/edges.md for what it gives.
