@@ -90,6 +90,7 @@ mismatch: deps netlists rtl layout
 	  echo "ramp core extracted from its layout, other blocks schematic. Limits are the budgets of architecture"; \
 	  echo "section 4 and the conv8_codes row; they gate nothing in CI. Summary as signoff wrote it:"; echo; \
 	  cat build/records/mismatch/spec/table.md; echo; \
+	  echo "signoff sim words the rows \"on the schematic\"; the runs hold the ramp core as Magic extracted it."; echo; \
 	  echo "## M0 K-of-4K ratio error (%), each seed"; echo; $(REC) build/records/mismatch/spec/m0_ratio ratio_err_pct; echo; \
 	  echo "## Comparator offset at CM 0.35 V (mV), each seed"; echo; $(REC) build/records/mismatch/spec/cmp_offset offset_mv; echo; \
 	  echo "## conv8 with each die's own trim code: code and error (LSB8) at 0.15, 0.35, 0.55 V"; echo; \

@@ -9,6 +9,7 @@ section 4 and the conv8_codes row; they gate nothing in CI. Summary as signoff w
 | M0 K-of-4K ratio error, 1 sigma over 40 seeds (architecture section 4: at most 0.3 %) | at most 0.3 | 0.23329 | % | tt, sigma of 40 samples | 0.23329 | 0.23329 | met on the schematic |
 | Comparator input offset at CM 0.35 V, 1 sigma over 40 seeds (offsets are quoted before calibration; the 8-bit budget allows 0.5 LSB8 = 1 mV) | at most 1 | 4.4109 | mV | tt, sigma of 40 samples | 4.4109 | 4.4109 | missed on the schematic |
 | 8-bit conversions of 0.15, 0.35, 0.55 V with each die's own trim code, found from slope runs of the same netlist under the same seed (review F7), 10 seeds | at least -2, at most 2 | -3.9 | LSB | tt sample 7 | -3.9 | 2.1 | missed |
+signoff sim words the rows "on the schematic"; the runs hold the ramp core as Magic extracted it.
 
 ## M0 K-of-4K ratio error (%), each seed
 
