@@ -157,6 +157,15 @@ def settle_time(t, y, t0, tol=0.01, tail=0.02):
     return float(t[out[-1] + 1] - t0) if out[-1] + 1 < len(t) else float(t[-1] - t0)
 
 
+def unsettled_bound(t, t0):
+    """Lower bound of the settle time of a record that ends outside its final state: the record's
+    length after the event t0."""
+    t = np.asarray(t, float)
+    if len(t) < 2 or t0 < t[0] or t0 > t[-1]:
+        raise MeasureError(f"event time {t0} outside the record")
+    return float(t[-1] - t0)
+
+
 def code_err(code, vin, bits):
     """Error of a conversion in LSB: code + 1/2 - (Vin - 0.1 V)/LSB (architecture section 2)."""
     return code + 0.5 - (vin - V_LO) / lsb(bits)
@@ -236,6 +245,21 @@ def _event_time(arg):
             raise MeasureError(f"{p}: no event time in it")
 
 
+def _end_state_ok(arg):
+    """A file in the run folder whose last word is 1 (end state right) or 0 (wrong); anything else fails."""
+    p = os.path.join(_run_dir(), arg)
+    if not os.path.isfile(p):
+        raise MeasureError(f"{p}: no such file for the end state")
+    words = open(p).read().split()
+    try:
+        v = float(words[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{p}: no end state in it")
+    if v not in (0.0, 1.0):
+        raise MeasureError(f"{p}: end state {v} is neither 1 nor 0")
+    return v == 1.0
+
+
 def main(argv):
     if len(argv) < 3:
         raise MeasureError("usage: measure.py bow|slope|pm|settle FILE [args]")
@@ -261,11 +285,17 @@ def main(argv):
                 print(f"pm_deg{tag} = {pm:.5g}")
             print(f"fc_hz{tag} = {fc:.5g}")
         print(f"pm_deg = {min(pms):.5g}")
-    elif kind == "settle":       # FILE: t i ; argv[3]: event time in s, or a file in the run folder holding it
-        if len(argv) < 4:
-            raise MeasureError("settle needs the event time")
+    elif kind == "settle":       # FILE: t i ; argv[3]: event time in s, or a file in the run folder holding it;
+        if len(argv) < 4:        # argv[4] (optional): a file holding 1 if the deck found the end state
+            raise MeasureError("settle needs the event time")   # right, 0 if not
         t, (y,) = read_wrdata(path, 1)
-        print(f"settle_us = {1e6 * settle_time(t, y, _event_time(argv[3])):.5g}")
+        t0 = _event_time(argv[3])
+        if len(argv) > 4 and not _end_state_ok(argv[4]):
+            print(f"settle_us = {1e6 * unsettled_bound(t, t0):.5g}")
+            print("measure.py: not in its final state at the end of the record; settle_us is a lower bound",
+                  file=sys.stderr)
+        else:
+            print(f"settle_us = {1e6 * settle_time(t, y, t0):.5g}")
     else:
         raise MeasureError(f"unknown measurement {kind}")
     return 0

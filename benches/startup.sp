@@ -97,13 +97,19 @@ let ratio = 16 * chk_ir / chk_iref
 let ratio_err = abs(ratio - 1)
 let ib_ua = chk_ib * 1e6
 echo "check case $&chk_case: ramp current / (I_ref/16) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
+* a core still off (or wrong) at the end has not started within the record: the post step
+* reports the record's length after the event as a lower bound of the start-up time
+let state_ok = 1
 if ratio_err > 0.03 or ib_ua < 1.5 or ib_ua > 2.6 or chk_su > 0.1
   echo "case $&chk_case settled into the wrong state"
-  print no_such_vector
+  let state_ok = 0
 end
+set state_v = "$&state_ok"
 setplot new
 let t0w = $t0v
 wrdata startup_t0.txt t0w
+let okw = $state_v
+wrdata startup_state.txt okw
 * ---- case 2: supply up, EN rises
 alterparam encase = 1
 reset
@@ -138,12 +144,18 @@ let ratio = 16 * chk_ir / chk_iref
 let ratio_err = abs(ratio - 1)
 let ib_ua = chk_ib * 1e6
 echo "check case $&chk_case: ramp current / (I_ref/16) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
+* a core still off (or wrong) at the end has not started within the record: the post step
+* reports the record's length after the event as a lower bound of the start-up time
+let state_ok = 1
 if ratio_err > 0.03 or ib_ua < 1.5 or ib_ua > 2.6 or chk_su > 0.1
   echo "case $&chk_case settled into the wrong state"
-  print no_such_vector
+  let state_ok = 0
 end
+set state_v = "$&state_ok"
 setplot new
 let t0w = $t0v
 wrdata startup_en_t0.txt t0w
+let okw = $state_v
+wrdata startup_en_state.txt okw
 .endc
 .end

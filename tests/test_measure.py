@@ -286,3 +286,24 @@ def test_trim_gradient_known_answer():
     codes = [0, 128, 255]
     slopes = [1.0 / (0.7 + 0.0024 * c) for c in codes]
     assert m.trim_gradient(codes, slopes) == pytest.approx(0.0024, rel=1e-9)
+
+
+def test_settle_post_end_state(tmp_path):
+    tau = 1e-6
+    t = np.linspace(0, 40e-6, 4001)
+    y = 2e-7 * (1 - np.exp(-np.maximum(t - 1e-6, 0) / tau))
+    (tmp_path / "i.dat").write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, y)))
+    (tmp_path / "t0.txt").write_text(" 0 1e-06\n")
+    (tmp_path / "ok.txt").write_text(" 0 1\n")
+    (tmp_path / "wrong.txt").write_text(" 0 0\n")
+    (tmp_path / "garbled.txt").write_text(" 0 yes\n")
+    (tmp_path / "two.txt").write_text(" 0 2\n")
+    p = _post(tmp_path, "settle", "i.dat", "t0.txt", "ok.txt")
+    assert p.returncode == 0 and float(p.stdout.split(" = ")[1]) == pytest.approx(4.605, rel=0.02)
+    # a core found off at the end: the record's length after the event, 39 us, a lower bound that fails 20 us
+    p = _post(tmp_path, "settle", "i.dat", "t0.txt", "wrong.txt")
+    assert p.returncode == 0 and float(p.stdout.split(" = ")[1]) == pytest.approx(39.0, rel=1e-3)
+    assert "lower bound" in p.stderr
+    for bad in ("garbled.txt", "two.txt", "missing.txt"):
+        p = _post(tmp_path, "settle", "i.dat", "t0.txt", bad)
+        assert p.returncode != 0 and "settle_us" not in p.stdout

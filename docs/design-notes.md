@@ -259,3 +259,14 @@ signoff's start-up settings.
   scale without a flag; OVR now means no trip by edge 2^N + 1 (an input at least about one LSB above
   0.6 V). UNR has no such margin: the strobes start with the ramp, so a trip at edge 0 is the only
   evidence; see docs/edges.md for what it gives.
+
+## Start-up bench
+
+- **A core that never starts gave no figure.** Symptom: in CI the planted fault startup_sense_gate
+  was not caught: the startup bench at tt ended with an error ("settled into the wrong state", no
+  value), and an error is not a miss of row bias_startup. Cause: the deck aborted when its end-state
+  check found the core still off 40 µs after EN, so the start-up time of a core that does not start
+  was never reported. Fix: the deck writes its end-state check to a file; when the core is not in its
+  final state at the end of the record, `measure.py settle` prints the record's length after the
+  event (40 µs) as a lower bound, which misses the 20 µs limit. A missing or garbled end-state file
+  still fails (tests/test_measure.py). With the fault: 40 µs at tt, caught; without it: 10.9 µs.
