@@ -6,11 +6,14 @@
 * IB_PRE feeds the preamp (inputs at 0.35 V); IB_AUX feeds shram_ramp's aux amp.
 * Measured: the ramp current, i.e. the current from VRAMP into a bench source holding VRAMP at 0.35 V,
 * with RST low, TRIM = 128, MODE8 = 0 (positive from VRAMP into the source).  The bias output IB_VI is printed too.
-* The settled state is compared with what the circuit must give (review F10), else the run is void:
+* The state at the end of the record is compared with what the circuit must give (review F10):
 *   ramp current = I_ref * 4 legs / 64 units (10-bit), I_ref measured in VR, within 3 %;
 *   IB_VI within 1.5 .. 2.6 uA (2 uA, -15/+19 % over the corners, docs/design-notes.md);
 *   the start-up node SU below 0.1 V (the injector off).
-* Files: startup.dat / startup_t0.txt (case 1), startup_en.dat / startup_en_t0.txt (case 2).
+* A case that ends in another state has not started within its 40 us record: the post step reports
+* the record's length after the event as a lower bound of its start-up time (a miss of the 20 us row).
+* Files: startup.dat / startup_t0.txt / startup_state.txt (case 1), startup_en.dat / startup_en_t0.txt /
+* startup_en_state.txt (case 2); a state file holds 1 (end state right) or 0.
 
 .param tr_row = {tramp_us}
 .param encase = 0
