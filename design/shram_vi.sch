@@ -96,7 +96,7 @@ C {devices/lab_wire.sym} 980 -80 3 0 {name=l7 lab=S2}
 N 980 -120 1060 -120 {lab=S2}
 C {devices/capa.sym} 1060 -90 0 0 {name=Cw_S2 m=1 value=2f}
 C {devices/lab_pin.sym} 1060 -60 0 1 {name=l8 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 980 0 0 0 {name=RD2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 0 0 0 {name=RD2 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l9 lab=VSSA}
 N 1320 -170 1320 -120 {lab=S1}
 N 1320 -120 1320 -30 {lab=S1}
@@ -104,7 +104,7 @@ C {devices/lab_wire.sym} 1320 -80 3 0 {name=l10 lab=S1}
 N 1320 -120 1240 -120 {lab=S1}
 C {devices/capa.sym} 1240 -90 0 1 {name=Cw_S1 m=1 value=2f}
 C {devices/lab_pin.sym} 1240 -60 0 0 {name=l11 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1320 0 0 0 {name=RD1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 0 0 0 {name=RD1 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l12 lab=VSSA}
 N 980 30 980 60 {lab=TAIL}
 N 1320 30 1320 60 {lab=TAIL}
@@ -114,10 +114,10 @@ N 1290 60 1320 60 {lab=TAIL}
 C {devices/lab_wire.sym} 1060 60 0 0 {name=l13 lab=TAIL}
 C {devices/capa.sym} 1290 90 0 0 {name=Cw_TAIL m=1 value=2f}
 C {devices/lab_pin.sym} 1290 120 0 1 {name=l14 lab=VSSA}
-T {RD1, RD2: source degeneration 100 um (~93 kOhm) each:
+T {RD1, RD2: source degeneration 140 um (~130 kOhm) each:
 the pair keeps 2 uA a side for PG slew (start-up) while
-its gm drops ~6x, so a Cc of a few pF keeps the
-crossover under f_T of M0} 1370 70 0 0 0.2 0.2 {}
+its gm drops ~8x, so a Cc of a few pF keeps the
+crossover under f_T of M0 (100 um left 59 deg at tt, VDDA 1.62 V)} 1370 70 0 0 0.2 0.2 {}
 
 N 1150 60 1150 130 {lab=TAIL}
 C {sky130_fd_pr/nfet3_01v8.sym} 1130 160 0 0 {name=MT1 L=4 W=8 body=VSSA nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -175,12 +175,13 @@ N 2300 -560 2500 -560 {lab=PG}
 C {devices/capa.sym} 2300 -530 0 0 {name=Cw_PG m=1 value=10f}
 C {devices/lab_pin.sym} 2300 -500 0 1 {name=l21 lab=VSSA}
 T {Cw_PG: PG route to the M0/leg array, ~100 um} 2120 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -330 0 0 {name=RZ L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -330 0 0 {name=RZ L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 -330 0 0 {name=l22 lab=VSSA}
-T {RZ: nulling resistor, 150 um of high_po (~139 kOhm) >> 1/gm(M0):
-LHP zero near crossover; with five CC plates and RD 100 um, PM 69..97 deg
-over the CI corners and both ranges (M0 units are series pairs, 43 pF on PG);
-PG within 0.03 mV 11.5 us after a range switch (Rz Cc doublet)} 1760 -530 0 0 0.2 0.2 {}
+T {RZ: nulling resistor, 110 um of high_po (~102 kOhm) >> 1/gm(M0):
+LHP zero near crossover; with five CC plates and RD 140 um, PM >= 63.7 deg
+at tt VDDA 1.62 V and ff_hot (M0 units are series pairs, 43 pF on PG); a
+larger RZ buys phase but leaves a slower Rz Cc doublet tail on PG after a
+range switch: 0.19 mV at ss_cold over the first converting 8-bit frame} 1760 -530 0 0 0.2 0.2 {}
 N 1800 -360 1800 -440 {lab=CZ}
 N 1800 -440 1880 -440 {lab=CZ}
 N 1880 -440 1980 -440 {lab=CZ}
@@ -192,7 +193,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -330 0 0 {name=CC1,CC2,CC3,CC4,CC5 model=
 N 1980 -300 1980 60 {lab=VR}
 T {CC1..CC5: Miller cap, 5 plates 26.5 x 26.5 um MIM in parallel
 (~7.10 pF; plates at most 30 um, the layout generator clamps
-larger ones): with RZ sets the V-to-I crossover near 300 kHz,
+larger ones): with RZ sets the V-to-I crossover near 80-95 kHz,
 well under f_T of M0} 2100 -300 0 0 0.2 0.2 {}
 
 N 1640 60 1980 60 {lab=VR}

@@ -76,7 +76,7 @@ generator `benches/plot_ramp.py`). The spike at 0.1 V is the ramp's start step (
 within about 0.3 µs, listed as `ramp_start_step`); the bow itself stays within ±0.03 mV.
 
 Records made outside CI, committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio
-σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with 11 of 30
+σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with 10 of 30
 conversions outside ±2 LSB8), `docs/crossings.md` (`make crossings`), `docs/edges.md` (`make edges`:
 conversions at and beyond the range ends), `docs/schematics.md` (netgen of each redrawn leaf).
 
@@ -113,7 +113,7 @@ The behavioural model and its rows, the calibration search and tracking in the c
 controller's self-checking bench, reset test and flow, and a second circuit and a logic fault. The
 8-bit and 10-bit conversions take their trim code from slope runs at their corner, not from a
 calibration. `signoff/pending` lists these with the rows and budgets still missed (range-end flags,
-comparator mismatch offset, the crossings' misses, the ramp's start step).
+comparator mismatch offset, the uncalibrated slope at the passives crossings, the ramp's start step).
 
 ## Tree
 

@@ -270,3 +270,22 @@ signoff's start-up settings.
   final state at the end of the record, `measure.py settle` prints the record's length after the
   event (40 µs) as a lower bound, which misses the 20 µs limit. A missing or garbled end-state file
   still fails (tests/test_measure.py). With the fault: 40 µs at tt, caught; without it: 10.9 µs.
+
+## V-to-I loop at the supply crossings
+
+- **Phase margin 59.0° at tt with VDDA at 1.62 V (F12).** Symptom: `make crossings` gave vi_stability
+  59.0° at tt, 27 °C, VDDA 1.62 V in the 10-bit range (limit 60°), while ss and ff at 1.62 V gave 73° and
+  67°, and tt at 105 °C or −40 °C at 1.62 V 72° and 75° (scratch runs of the vi_loop deck). Cause, as
+  far as these runs show it (no operating-point table of M0 was taken): M0's source sits at VDDA and its
+  drain at VR = 1.2 V, so at 1.62 V the series-pair units have 0.42 V across them, and the loop's
+  non-dominant pole falls with that headroom: at the same 27 °C, tt at 1.70 V gave 64.8° (phase at the
+  crossover −115° against −121° at 1.62 V, low-frequency gain the same). Attempt 1: RD1/RD2 from
+  100 to 120 µm (first-stage gm lower): 64.5°, but PG's settling tail after a range switch grew from
+  0.153 to 0.241 mV at ss_cold over the first converting 8-bit frame (0.020 to 0.082 mV at tt). Attempt 2:
+  a sixth Cc plate: 63.8°, tail 0.40 mV at ss_cold. Attempt 3: RZ alone, 190 µm: 63.9°, tail 0.30 mV;
+  120 µm: 54.7°, tail 0.068 mV. The tail follows the RZ·Cc doublet and the phase follows both, so RD
+  and RZ were swept together (11 pairs): RD 130 / RZ 110 µm gives 61.5° with a 0.148 mV tail, RD 140 /
+  RZ 110 µm 63.7° with 0.190 mV. Fix: RD 140 µm, RZ 110 µm. Scratch figures from a PG-step deck (the
+  vi_loop circuit with MODE8 stepped, PG read 11.52 and 23.04 µs after the step; 0.153 mV for the old
+  sizes against 0.158 mV from conv8 at ss_cold) and vi_loop at tt 1.62 V and ff_hot. After the fix
+  (`make crossings`): 63.7° at that crossing; the CI corners in the README.
