@@ -181,7 +181,7 @@ T {RZ: nulling resistor, 110 um of high_po (~102 kOhm) >> 1/gm(M0):
 LHP zero near crossover; with five CC plates and RD 140 um, PM >= 63.7 deg
 at tt VDDA 1.62 V and ff_hot (M0 units are series pairs, 43 pF on PG); a
 larger RZ buys phase but leaves a slower Rz Cc doublet tail on PG after a
-range switch: 0.19 mV at ss_cold over the first converting 8-bit frame} 1760 -530 0 0 0.2 0.2 {}
+range switch: about 0.2 mV at ss_cold over the first converting 8-bit frame} 1760 -530 0 0 0.2 0.2 {}
 N 1800 -360 1800 -440 {lab=CZ}
 N 1800 -440 1880 -440 {lab=CZ}
 N 1880 -440 1980 -440 {lab=CZ}

@@ -32,10 +32,10 @@ docs/layout-notes.md):
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-24 on a clean clone with an empty HOME (commit "Start-up bench:
-a core still off at the end of the record…"): `signoff run signoff/shram.toml` SIGNOFF OPEN (16 of 25
+Figures from the `.ci/run` of 2026-12-24 on a clean clone with an empty HOME (commit "V-to-I: RD 140
+um, RZ 110 um…"): `signoff run signoff/shram.toml` SIGNOFF OPEN (16 of 25
 items passed; what failed is listed in `signoff/pending`), `signoff run signoff/shram_ramp.toml`
-SIGNOFF PASS; CI time 1318 s on 8 cores. Corners: tt; ss_cold = ss, 1.62 V, −40 °C, res/cap high;
+SIGNOFF PASS; CI time 1401 s on 8 cores. Corners: tt; ss_cold = ss, 1.62 V, −40 °C, res/cap high;
 ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench that holds the ramp core runs it as Magic
 extracted it from the layout (**extracted**: ramp_bow, slope, vi_loop, rc_loop, startup, supply,
 conv8, conv10, cmp); the other blocks are the xschem leaves' netlists with junction areas and
@@ -45,15 +45,15 @@ extracted core is what `signoff/shram.toml` configures for shram_ramp.
 | row | limit | figure (worst, where) | source | state |
 |---|---|---|---|---|
 | ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0738 % FS (ff_hot, 10-bit); 0.049–0.074 over all | extracted | met |
-| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0706 % FS (ff_hot, 10-bit) | extracted | met |
-| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.97 % (ss_cold) … +13.90 % (ff_hot); −7.16 % at tt | extracted | met |
-| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −8.94 … −6.02 % | extracted | met |
-| conv8_codes (0.15, 0.35, 0.55 V; trim code from slope runs: 97 / 33 / 191) | ±2 LSB | tt −0.1/0.5/1.1; ss_cold −0.1/0.5/1.1; ff_hot −0.1/−0.5/0.1 LSB | extracted core, rest schematic | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0705 % FS (ff_hot, 10-bit) | extracted | met |
+| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.97 % (ss_cold) … +13.91 % (ff_hot); −7.16 % at tt | extracted | met |
+| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −9.05 … −5.89 % | extracted | met |
+| conv8_codes (0.15, 0.35, 0.55 V; trim code from slope runs: 97 / 33 / 192) | ±2 LSB | −0.1 / 0.5 / 1.1 LSB at each corner (codes 25 / 128 / 231) | extracted core, rest schematic | met |
 | conv10_typical (tt, trim 97) | ±4 LSB | codes 102 / 513 / 923: 0.1 / 1.5 / 1.9 LSB | extracted core, rest schematic | met |
-| supply_current (1.8 V, 27 °C; 0.35 V and 0.65 V input) | ≤ 160 µA | 69.7 µA (8-bit, 0.65 V); 67.2–69.7 | extracted core, rest schematic | met |
-| vi_stability (both ranges) | ≥ 60° | 68.6° (ff_hot, 10-bit); 68.6–95.9° | extracted | met |
-| cascode_stability (both ranges) | ≥ 60° | 66.1° (ff_hot, 10-bit); 66.1–77.9° | extracted | met |
-| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 14.0 µs (ss_cold, EN rising); supply in 2 µs 9.7 µs (ss_cold) | extracted core, rest schematic | met |
+| supply_current (1.8 V, 27 °C; 0.35 V and 0.65 V input) | ≤ 160 µA | 69.5 µA (8-bit, 0.65 V); 67.1–69.5 | extracted core, rest schematic | met |
+| vi_stability (both ranges) | ≥ 60° | 69.0° (ff_hot, 10-bit); 69.0–87.5° | extracted | met |
+| cascode_stability (both ranges) | ≥ 60° | 66.3° (ff_hot, 10-bit); 66.3–78.2° | extracted | met |
+| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.6 µs (ss_cold, EN rising); supply in 2 µs 10.3 µs (ss_cold) | extracted core, rest schematic | met |
 | fs_error, inl, dnl, model_agreement; inl_stretch, enob_stretch | | model not built | — | pending |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl setup/hold slack | | not built | — | pending |
 | project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | schematic, INP from the extracted core | met |
@@ -66,7 +66,7 @@ netlist, capacitance extraction (wire resistance not extracted; antenna and dens
 as signoff notes). Planted faults, both caught in that run: `tests/faults/startup_sense_gate.patch`
 (start-up sense gates on VP; the core is still off 40 µs after EN, row bias_startup) and
 `tests/faults/layout_cascode_well.patch` (the cascode's n-well ring tied to VDDA instead of X; LVS). D15: PG moves at
-most 0.16 mV (ss_cold) during the first converting frame after the range switch (conv8).
+most 0.20 mV (ss_cold) during the first converting frame after the range switch (conv8).
 
 ![ramp bow](docs/plots/ramp_bow.png)
 

@@ -285,7 +285,7 @@ signoff's start-up settings.
   a sixth Cc plate: 63.8°, tail 0.40 mV at ss_cold. Attempt 3: RZ alone, 190 µm: 63.9°, tail 0.30 mV;
   120 µm: 54.7°, tail 0.068 mV. The tail follows the RZ·Cc doublet and the phase follows both, so RD
   and RZ were swept together (11 pairs): RD 130 / RZ 110 µm gives 61.5° with a 0.148 mV tail, RD 140 /
-  RZ 110 µm 63.7° with 0.190 mV. Fix: RD 140 µm, RZ 110 µm. Scratch figures from a PG-step deck (the
+  RZ 110 µm 63.7° with 0.190 mV. Fix: RD 140 µm, RZ 110 µm (a 0.15 to 0.19 mV tail at ss_cold, taken for the 3.7° margin). Scratch figures from a PG-step deck (the
   vi_loop circuit with MODE8 stepped, PG read 11.52 and 23.04 µs after the step; 0.153 mV for the old
   sizes against 0.158 mV from conv8 at ss_cold) and vi_loop at tt 1.62 V and ff_hot. After the fix
-  (`make crossings`): 63.7° at that crossing; the CI corners in the README.
+  (`make crossings`): 63.7° at that crossing; in the CI run, conv8 at ss_cold reads pg_drift 0.196 mV (0.158 before) and its codes did not move; the CI corners in the README.
