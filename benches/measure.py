@@ -230,33 +230,31 @@ def _param(name, default=None):
     return float(v)
 
 
+def _number_in_file(name, what):
+    """The last word, as a number, of a file in the run folder (as the decks' wrdata writes it)."""
+    p = os.path.join(_run_dir(), name)
+    if not os.path.isfile(p):
+        raise MeasureError(f"{p}: no such file for the {what}")
+    words = open(p).read().split()
+    try:
+        return float(words[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{p}: no {what} in it")
+
+
 def _event_time(arg):
-    """A number, or the name of a file in the run folder whose first word is the number."""
+    """A number, or the name of a file in the run folder whose last word is the number."""
     try:
         return float(arg)
     except ValueError:
-        p = os.path.join(_run_dir(), arg)
-        if not os.path.isfile(p):
-            raise MeasureError(f"{p}: no such file for the event time")
-        words = open(p).read().split()
-        try:
-            return float(words[-1])
-        except (IndexError, ValueError):
-            raise MeasureError(f"{p}: no event time in it")
+        return _number_in_file(arg, "event time")
 
 
 def _end_state_ok(arg):
     """A file in the run folder whose last word is 1 (end state right) or 0 (wrong); anything else fails."""
-    p = os.path.join(_run_dir(), arg)
-    if not os.path.isfile(p):
-        raise MeasureError(f"{p}: no such file for the end state")
-    words = open(p).read().split()
-    try:
-        v = float(words[-1])
-    except (IndexError, ValueError):
-        raise MeasureError(f"{p}: no end state in it")
+    v = _number_in_file(arg, "end state")
     if v not in (0.0, 1.0):
-        raise MeasureError(f"{p}: end state {v} is neither 1 nor 0")
+        raise MeasureError(f"{os.path.join(_run_dir(), arg)}: end state {v} is neither 1 nor 0")
     return v == 1.0
 
 

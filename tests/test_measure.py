@@ -307,3 +307,4 @@ def test_settle_post_end_state(tmp_path):
     for bad in ("garbled.txt", "two.txt", "missing.txt"):
         p = _post(tmp_path, "settle", "i.dat", "t0.txt", bad)
         assert p.returncode != 0 and "settle_us" not in p.stdout
+        assert p.stderr.startswith("measure.py: ")      # refused with a reason, not a crash
