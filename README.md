@@ -72,8 +72,8 @@ most 0.20 mV (ss_cold) during the first converting frame after the range switch 
 
 The ramp's deviation from its least-squares line over 0.1–0.6 V in the 10-bit range at 1.62 V,
 comparator input INM at 0.6 V (bench ramp_bow, extracted core, from the CI run above; `make plots`,
-generator `benches/plot_ramp.py`). The spike at 0.1 V is the ramp's start step (0.37 mV, settled
-within about 0.3 µs, listed as `ramp_start_step`); the bow itself stays within ±0.03 mV.
+generator `benches/plot_ramp.py`). The spike at 0.1 V (up to about 0.36 mV in this
+plot) is the ramp's start step, listed as `ramp_start_step`; the bow itself stays within ±0.03 mV.
 
 Records made outside CI, committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio
 σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with 10 of 30

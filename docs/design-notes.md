@@ -249,8 +249,8 @@ signoff's start-up settings.
   in batch mode either. Fix: the mismatch record (`make mismatch`) takes each die's code from slope
   runs of the very netlist that converts (benches/conv.py --same-die: the whole converter up to the
   end of its discarded frame), under the same seed, in separate runs; ngspice draws the mismatch of
-  each device in netlist order, so identical netlist text and seed give the same die. Not shown by a
-  run of its own (two runs of one seed compared); stated from how the draws are made.
+  each device in netlist order, so identical netlist text and seed give the same die. Not checked by a
+  run of its own (no two runs of one seed were compared); stated from how the draws are made.
 - **Flags at the range ends.** Symptom (make edges, first run, trim code 98): 0.5998 V in the 10-bit
   range and 0.599 V in the 8-bit range read full scale with OVR; 0.1005 V in the 8-bit range read 0
   with UNR. Cause: the converter's offset and gain error (about +1 LSB10 and +0.3 % at that code) move
@@ -269,7 +269,8 @@ signoff's start-up settings.
   was never reported. Fix: the deck writes its end-state check to a file; when the core is not in its
   final state at the end of the record, `measure.py settle` prints the record's length after the
   event (40 µs) as a lower bound, which misses the 20 µs limit. A missing or garbled end-state file
-  still fails (tests/test_measure.py). With the fault: 40 µs at tt, caught; without it: 10.9 µs.
+  still fails (tests/test_measure.py). With the fault: 40 µs at tt, caught; without it: 10.9 µs at tt (signoff sim, before the V-to-I
+  change below; 11.8 µs in the CI run after it).
 
 ## V-to-I loop at the supply crossings
 
