@@ -259,6 +259,14 @@ signoff's start-up settings.
   scale without a flag; OVR now means no trip by edge 2^N + 1 (an input at least about one LSB above
   0.6 V). UNR has no such margin: the strobes start with the ramp, so a trip at edge 0 is the only
   evidence; see docs/edges.md for what it gives.
+  After that change (`make edges`, trim code 97 from the slope runs, run again after the V-to-I change
+  with the same table): 0.5998 V (10-bit) and 0.599 V (8-bit) still read full scale with OVR, and
+  0.1005 V (8-bit, 0.26 LSB8 above 0.1 V) still reads 0 with UNR. The converter reads about 2 LSB10
+  high near the top of the 10-bit range (conv10: +1.9 LSB at 0.55 V) and about 1 LSB8 high near the
+  top of the 8-bit range, so inputs 0.4 LSB10 and 0.5 LSB8 below 0.6 V do not trip by edge 2^N + 1;
+  at the bottom the first strobe's ramp lies about half an LSB8 above that input's threshold. A
+  calibration that puts the 0.6 V crossing on edge 1024 (not built yet) removes the top ones; listed
+  in signoff/pending (edge_flags).
 
 ## Start-up bench
 

@@ -16,12 +16,3 @@ codes must match what is asked: UNR only below 0.1 V, OVR only above 0.6 V. A MI
 | 8 | 0.1005 | 0 | 0 | 1 | 0 | 0 | 0 | MISSED |
 | 8 | 0.599 | 255 | 1 | 0 | 255 | 0 | 0 | MISSED |
 | 8 | 0.62 | 255 | 1 | 0 | 255 | 1 | 0 | as asked |
-
-Why the three MISSED lines (docs/design-notes.md, "Flags at the range ends"): at tt, with the trim code
-from slope runs (97), the converter reads about 2 LSB10 high near the top of the 10-bit range (conv10:
-+1.9 LSB at 0.55 V) and about 1 LSB8 high near the top of the 8-bit range, so inputs 0.4 LSB10 and
-0.5 LSB8 below 0.6 V do not trip by edge 2^N + 1, the last strobe of the ramp window, and read full
-scale with OVR; at the bottom, 0.1005 V (0.26 LSB8 above 0.1 V) trips at the first strobe, whose
-ramp lies about half an LSB8 above that input's threshold. The flags follow the converter's offset and
-gain error; a calibration that puts the 0.6 V crossing on edge 1024 (not built yet) removes the top
-ones. Listed in signoff/pending (edge_flags).
