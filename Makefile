@@ -7,7 +7,7 @@ CELLS    := shram_bias shram_vi shram_ramp shram_th shram_preamp shram_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl test demo edges plots clean layout mismatch crossings
+.PHONY: all deps netlists rtl test demo edges plots clean layout mismatch crossings calibrate
 all: netlists rtl
 
 # xschem writes each leaf as a .subckt (top_is_subckt); an empty HOME needs ~/.xschem first.
@@ -113,3 +113,18 @@ crossings: deps netlists rtl layout
 	  echo "with the logic supply VCCD and the analog supply VDDA at the two ends (review F12)."; echo; \
 	  echo "## Uncalibrated slope (%) at each crossing"; echo; $(REC) build/records/crossings/spec/slope err_pct; echo; \
 	  echo "## V-to-I phase margin (deg)"; echo; $(REC) build/records/crossings/spec/vi_loop pm_deg; } > docs/crossings.md
+
+# Calibration on transistors (outside CI; records/shram_calibrate.toml, about two hours of one core a
+# corner): the controller's search on the whole converter at tt, ss_cold and ff_hot, beside the model's
+# calibration code at the same corner.  Written to docs/calibrate.md, failures too.
+calibrate: deps netlists rtl layout
+	signoff sim records/shram_calibrate.toml calibrate --out build/records/calibrate -j 3 \
+	  > build/records_calibrate.txt 2>&1; tail -n 8 build/records_calibrate.txt
+	{ echo "# Calibration on transistors"; echo; \
+	  echo "Made by \`make calibrate\` (records/shram_calibrate.toml): the controller's calibration search on the"; \
+	  echo "whole converter on transistors (ramp core extracted from its layout, other blocks schematic), and"; \
+	  echo "the model's calibration code from its block decks at the same corner. Summary as signoff wrote it:"; echo; \
+	  cat build/records/calibrate/spec/table.md; echo; \
+	  echo "signoff sim words the rows \"on the schematic\"; the runs hold the ramp core as Magic extracted it."; echo; \
+	  echo "## Codes at each corner"; echo; \
+	  $(REC) build/records/calibrate/spec/calibrate model_cal_code model_cal_err cal_trim cal_err code_diff cal_done_us; } > docs/calibrate.md

@@ -21,7 +21,10 @@
 * pair's Vdsat is 0.11 V or less at every CI corner) or if a ramp run does not trip.
 .include $ROOT/netlist/shram_cmp.spice
 .include $ROOT/build/kitcells.spice
-.param cm=0.35 ph=0 tsk0=1.22u tk0=10u tk1=11u
+* mode8 = 1 runs the ramp in the 8-bit range (benches/model.py: the preamp's lag from the offsets at two
+* ramp speeds); dlyrun = 0 leaves out the delay runs.  The rows use the 10-bit range with them.
+.param cm=0.35 ph=0 tsk0=1.22u tk0=10u tk1=11u mode8=0
+.csparam dlyrun = 1
 .param tsmp=1.0u trst={1.2u + ph*5n}
 * strobes: from tsk0 (on the grid 1.22 us + k * 40 ns) every clock until tk0, then (delay run) one at tk1
 .param nst={floor((tk0 - tsk0)/40n)}
@@ -40,7 +43,8 @@ Rfs vfs_s vfs 50
 Vin vin_s 0 {cm}
 Rin vin_s vin 20k
 
-* controls through kit buffers on VCCD: EN high, SMP falls at tsmp, RST opens at trst, 10-bit, trim 128
+* controls through kit buffers on VCCD: EN high, SMP falls at tsmp, RST opens at trst, 10-bit (unless
+* mode8 = 1), trim 128
 Ven_s en_s 0 {vccd}
 Vsmp_s smp_s 0 pwl(0 {vccd} {tsmp} {vccd} {tsmp + 0.2n} 0)
 Vrst_s rst_s 0 pwl(0 {vccd} {trst} {vccd} {trst + 0.2n} 0)
@@ -50,7 +54,8 @@ Xben en_s vssa vssa vccd vccd en sky130_fd_sc_hd__buf_2
 Xbsmp smp_s vssa vssa vccd vccd smp sky130_fd_sc_hd__buf_2
 Xbsel lo_s vssa vssa vccd vccd selfs sky130_fd_sc_hd__buf_2
 Xbrst rst_s vssa vssa vccd vccd rst sky130_fd_sc_hd__buf_2
-Xbm8 lo_s vssa vssa vccd vccd mode8 sky130_fd_sc_hd__buf_2
+Vm8_s m8_s 0 {vccd*mode8}
+Xbm8 m8_s vssa vssa vccd vccd mode8 sky130_fd_sc_hd__buf_2
 Xbt7 hi_s vssa vssa vccd vccd trim7 sky130_fd_sc_hd__buf_2
 Xbt6 lo_s vssa vssa vccd vccd trim6 sky130_fd_sc_hd__buf_2
 Xbt5 lo_s vssa vssa vccd vccd trim5 sky130_fd_sc_hd__buf_2
@@ -174,6 +179,9 @@ foreach c 0.10 0.35 0.60
   let lvl = offv + 0.5e-3
   set lvls = "$&lvl"
   * delay run (phase 0): find where VRAMP - VH passes the threshold + 0.5 mV, then strobe once there
+  if dlyrun = 0
+    continue
+  end
   alterparam ph = 0
   alterparam tk0 = $tk0s
   alterparam tk1 = 6u

@@ -4,19 +4,20 @@
 Run by signoff as a command bench (`python3 benches/conv.py 8` or `10`), once per corner, in
 $SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST.
 
-1. Slope decks: the ramp path alone (bias, V-to-I, ramp core, VRAMP loaded by the preamp) in the
-   10-bit range at trim codes 0, 128 and 255.  1/slope is nearly linear in the code, so the code whose
-   slope is nominal follows (measure.code_from_slopes); the deck runs again at that code and at one
-   Newton step from it, and the code whose slope lies nearest nominal is taken (measure.next_code,
-   nearest_code).  Calibration is never run on transistors
-   here (review D11): it takes too long for CI.
+1. The trim code: the behavioural model's calibration at this corner (benches/model.py: the model's
+   block decks, then the controller's search run on the model, model/shram_cal.py).  Calibration is
+   never run on transistors here (review D11): it takes too long for CI; `make calibrate` records it.
+   With --same-die (mismatch records) the code comes instead from slope runs of the whole converter's
+   own netlist under the sample's seed (review F7): 1/slope is nearly linear in the code, so the code
+   whose slope is nominal follows (measure.code_from_slopes), refined by up to two Newton steps.
 2. One conversion run: the whole macro (netlist/shram_analog.spice) driven by the controller
    (rtl/shram_ctrl.sv in d_cosim) through kit buffers (benches/frame.sp).  The host writes the trim
    code through trim_we, raises en and selects the range; the controller waits 512 clocks, switches
    the range and runs one discarded frame, then converts the inputs (0.15, 0.35, 0.55 V), each in its
    own frame.
-Prints, for each input: code, err_lsb (architecture section 2), the analog supply current idda_ua
-averaged over its frame, and pg_drift_mv, how far PG moves during the first converting frame
+Prints, for each input: code, err_lsb (architecture section 2), the model's code for the same input
+and trim (model_code), the analog supply current idda_ua averaged over its frame; then agree_lsb, the
+largest |model code - transistor code| over the inputs, and pg_drift_mv, how far PG moves during the first converting frame
 (review D15: the range switch and the start-up have settled by then).
 signoff gives a command bench one core (OMP_NUM_THREADS=1): the runs go one after the other, one
 ngspice thread each.
@@ -60,9 +61,9 @@ def deck_from(bench, default, values):
     return "\n".join([title, includes(), rest.replace("$ROOT", ROOT)])
 
 
-def slope_deck(code):
-    """The slope bench's deck (ramp path, 10-bit range) at one trim code; writes slope.dat."""
-    return deck_from("slope.sp", ".param trim=128\n", f".param trim={code}\n")
+def slope_deck(code, mode8=0):
+    """The slope bench's deck (ramp path) at one trim code and range; writes slope.dat."""
+    return deck_from("slope.sp", ".param trim=128\n.param mode8=0\n", f".param trim={code}\n.param mode8={mode8}\n")
 
 
 FRAME_LINE = ".param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 vin3=0.35 trim=128 mode8=0\n"
@@ -134,22 +135,23 @@ def figure(log, name):
         raise BenchError(f"figure {name}: not a number: {vals[0]}")
 
 
-def main(bits, same_die=False):
-    """Slopes from the ramp path's slope deck, or (same_die, for mismatch samples) from the whole
-    converter's own netlist over 0.15..0.45 V, which every trim code's ramp spans."""
-    if bits not in (8, 10):
-        raise BenchError("usage: conv.py 8|10 [--same-die]")
+def model_code():
+    """The model's calibration code at this corner and the model itself (benches/model.py)."""
+    import model as mdl                      # benches/model.py uses this file's deck runner
+    p, _ = mdl.measure()
+    code, err = mdl.calibrated_code(p)
+    print(f"model_cal_err = {int(err)}")
+    return code, mdl.Model(p)
+
+
+def same_die_code():
+    """Code from slope runs of the whole converter's own netlist (mismatch samples, review F7)."""
     target = m.nominal_slope(10)
 
     def slope_at(c):
-        if same_die:
-            d, _ = run(frame_slope_deck(c), f"slope_t{c:03d}")
-            t, (v,) = m.read_wrdata(os.path.join(d, "frame_slope.dat"), 1)
-            k, _, _ = m.ramp_fit(t, v, 0.15, 0.45)
-        else:
-            d, _ = run(slope_deck(c), f"slope_t{c:03d}")
-            t, (v,) = m.read_wrdata(os.path.join(d, "slope.dat"), 1)
-            k, _, _ = m.ramp_fit(t, v)
+        d, _ = run(frame_slope_deck(c), f"slope_t{c:03d}")
+        t, (v,) = m.read_wrdata(os.path.join(d, "frame_slope.dat"), 1)
+        k, _, _ = m.ramp_fit(t, v, 0.15, 0.45)
         print(f"slope_t{c:03d}_err_pct = {100 * (k / target - 1):.4g}")
         return k
 
@@ -164,10 +166,22 @@ def main(bits, same_die=False):
             break
         measured[code] = slope_at(code)
         code = m.next_code(code, measured[code], gradient, target)
-    code = m.nearest_code(measured, target)
+    return m.nearest_code(measured, target)
+
+
+def main(bits, same_die=False):
+    """The code from the model's calibration (or, same_die, from the whole converter's own slope
+    runs), then the conversions on transistors."""
+    if bits not in (8, 10):
+        raise BenchError("usage: conv.py 8|10 [--same-die]")
+    if same_die:
+        code, model = same_die_code(), None
+    else:
+        code, model = model_code()
     print(f"trim_code = {code}")
     vins = [float(v) for v in os.environ.get("SHRAM_VINS", "").split()] or VINS
     _, log = run(conv_deck(bits, code, vins), "conv")
+    agree = []
     for j, vin in enumerate(vins):
         c, ovr, unr = (figure(log, f"{k}_f{j}") for k in ("code", "ovr", "unr"))
         tag = f"vin_{round(vin * 1000):03d}mv"
@@ -176,7 +190,13 @@ def main(bits, same_die=False):
         print(f"{tag}_unr = {int(unr)}")
         if m.V_LO <= vin < m.V_HI:           # an error in LSB only inside the range
             print(f"err_lsb = {m.code_err(c, vin, bits):.4g}")
+        if model is not None:
+            mc = model.convert(vin, code, bits)[0]
+            print(f"{tag}_model_code = {mc}")
+            agree.append(abs(mc - int(c)))
         print(f"idda_ua = {figure(log, f'idda_ua_f{j}'):.4g}")
+    if agree:
+        print(f"agree_lsb = {max(agree)}")
     print(f"pg_drift_mv = {figure(log, 'pg_drift_mv'):.4g}")
     return 0
 

@@ -29,6 +29,9 @@
 .include $ROOT/build/kitcells.spice
 
 .include $ROOT/benches/frame_circuit.inc
+* the host holds start high from 1 us and never asks for a calibration
+vstart start_h 0 pwl(0 0 1u 0 1.0002u {vccd})
+vcal cal_h 0 0
 * controller (rtl/shram_ctrl.sv) in Icarus through d_cosim: one input and one output vector
 actl [d_clk d_rstn d_en d_start d_cal d_m8 d_twe tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0 d_cmp]
 + [q_en q_smp q_selfs q_rst q_m8 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_sclk q_busy q_done

@@ -1,4 +1,4 @@
-* SHRAM whole-converter harness, included by benches/frame.sp and benches/conv8_mc.sp: supplies,
+* SHRAM whole-converter harness, included by benches/frame.sp and benches/calibrate.sp: supplies,
 * bench references, the input, the controller's clock and host signals, the bridges into and out of
 * the controller (d_cosim instance actl, in the including deck), the kit buffers to the macro, CMP's
 * capture flip-flop and the macro (netlist/shram_analog.spice).  Parameters: vin0..vin3, tf1..tf3, tclk,
@@ -21,7 +21,7 @@ rin vin_s vin 20k
 * d_cosim cannot take back)
 vclk clk_a 0 pulse(0 {vccd} -0.1n 0.2n 0.2n 19.8n 40n)
 
-* host side: reset, trim write, range, enable, start, no calibration
+* host side: reset, trim write, range, enable (start and cal are the including deck's: vstart, vcal)
 vrstn rstn_a 0 pwl(0 0 100n 0 100.2n {vccd})
 vtwe twe_a 0 pwl(0 0 150n 0 150.2n {vccd} 250n {vccd} 250.2n 0)
 vtw7 tw7_a 0 {vccd*(floor(trim/128) - 2*floor(trim/256))}
@@ -34,8 +34,6 @@ vtw1 tw1_a 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
 vtw0 tw0_a 0 {vccd*(trim - 2*floor(trim/2))}
 ven en_h 0 pwl(0 0 {ten} 0 {ten + 0.2n} {vccd})
 vm8 m8_h 0 {vccd*mode8}
-vstart start_h 0 pwl(0 0 1u 0 1.0002u {vccd})
-vcal cal_h 0 0
 
 * controller (rtl/shram_ctrl.sv) in Icarus through d_cosim: one input and one output vector
 abin [clk_a rstn_a en_h start_h cal_h m8_h twe_a tw7_a tw6_a tw5_a tw4_a tw3_a tw2_a tw1_a tw0_a cmp]

@@ -214,6 +214,61 @@ def trim_gradient(codes, slopes):
     return float(b)
 
 
+# ---------------------------------------------------------------- noise of the ramp current
+
+T_FS = 1024 / F_CLK    # s, the 10-bit ramp's full-scale crossing: 1024 clocks at the nominal slope
+
+
+def charge_noise_var(f, asd, t, per_decade=4000):
+    """Variance (C^2) of the charge that a noise current puts on a capacitor in a window of length t:
+
+        integral over f of S_I(f) (sin(pi f t) / (pi f))^2 df,
+
+    S_I = asd^2 the one-sided spectral density (A^2/Hz) given at rising frequencies f (the .noise
+    output).  S_I is taken as a power law between the points; the integral starts at f[0] (slower
+    changes are a drift, not noise in one conversion) and runs on a log grid of per_decade points.
+    Above 50/t the weight's oscillation is replaced by its mean, 1/(2 pi^2 f^2); above f[-1] S_I is
+    taken as flat, which adds S_I(f[-1]) / (2 pi^2 f[-1]) (an upper bound for a falling tail).
+    The band must reach below 0.1/t, where the weight is flat (t^2), and beyond 100/t."""
+    f = np.asarray(f, float)
+    asd = np.asarray(asd, float)
+    if f.shape != asd.shape or f.ndim != 1 or len(f) < 3:
+        raise MeasureError("spectrum: frequencies and densities must be two vectors of one length, 3 or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(asd))):
+        raise MeasureError("spectrum: non-finite value")
+    if t <= 0:
+        raise MeasureError(f"window {t} s is not positive")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasureError("spectrum: frequencies must be positive and rising")
+    if np.any(asd <= 0):
+        raise MeasureError("spectrum: a density is zero or negative")
+    if f[0] > 0.1 / t or f[-1] < 100 / t:
+        raise MeasureError(f"spectrum {f[0]:.3g}..{f[-1]:.3g} Hz does not span 0.1/t..100/t for t = {t:.4g} s")
+    n = int(math.ceil(per_decade * math.log10(f[-1] / f[0]))) + 1
+    g = np.logspace(math.log10(f[0]), math.log10(f[-1]), n)
+    s = np.exp(np.interp(np.log(g), np.log(f), np.log(asd ** 2)))
+    w = np.where(g < 50 / t, np.sin(np.pi * g * t) ** 2 / (np.pi * g) ** 2, 1 / (2 * np.pi ** 2 * g ** 2))
+    y = s * w * g                                        # integrand in d(ln f)
+    band = float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(np.log(g))))
+    return band + asd[-1] ** 2 / (2 * np.pi ** 2 * f[-1])
+
+
+def cap_from_ramp(t, v, i):
+    """Capacitance that a current i (A) charges at the ramp's least-squares slope over 0.1..0.6 V."""
+    if not i > 0:
+        raise MeasureError(f"ramp current {i} A is not positive")
+    k, _, _ = ramp_fit(t, v)
+    return i / k
+
+
+def ramp_noise_uv(f, asd, c, t=T_FS):
+    """Rms error in uV on a capacitor c (F) from a noise current of density asd (A/sqrt(Hz)) at f,
+    integrated over a window t (s): sqrt(charge_noise_var) / c."""
+    if not c > 0:
+        raise MeasureError(f"capacitance {c} F is not positive")
+    return 1e6 * math.sqrt(charge_noise_var(f, asd, t)) / c
+
+
 # ---------------------------------------------------------------- post commands for the benches
 
 def _run_dir():
@@ -260,7 +315,7 @@ def _end_state_ok(arg):
 
 def main(argv):
     if len(argv) < 3:
-        raise MeasureError("usage: measure.py bow|slope|pm|settle FILE [args]")
+        raise MeasureError("usage: measure.py bow|slope|pm|settle|ramp_noise FILE [args]")
     kind, path = argv[1], os.path.join(_run_dir(), argv[2])
     if kind == "bow":            # FILE [FILE ...]: t vramp, one ramp each; prints each and the worst
         bows = []
@@ -294,6 +349,14 @@ def main(argv):
                   file=sys.stderr)
         else:
             print(f"settle_us = {1e6 * settle_time(t, y, t0):.5g}")
+    elif kind == "ramp_noise":   # FILE: f sqrt(S_I) in A/sqrt(Hz); argv[3]: t vramp of a ramp at the same code;
+        if len(argv) < 5:        # argv[4]: a file whose last word is the ramp current in A
+            raise MeasureError("ramp_noise needs the spectrum, the ramp and the current")
+        f, (asd,) = read_wrdata(path, 1)
+        t, (v,) = read_wrdata(os.path.join(_run_dir(), argv[3]), 1)
+        c = cap_from_ramp(t, v, _number_in_file(argv[4], "ramp current"))
+        print(f"ramp_c_pf = {1e12 * c:.5g}")
+        print(f"ramp_noise_uv = {ramp_noise_uv(f, asd, c):.5g}")
     else:
         raise MeasureError(f"unknown measurement {kind}")
     return 0

@@ -15,16 +15,18 @@ Rz vz_s vz 50
 Xbias vdda vssa en ib_vi ib_aux ib_pre shram_bias
 
 * controls through kit buffers on VCCD: EN high from the start (the operating point is the settled
-* state after enable), RST opens at trst, MODE8 low (10-bit), trim code `trim` (128 for the rows;
-* benches/conv.py runs this deck at 0, 128 and 255).  The window reaches 0.6 V at code 255 at ss_cold.
+* state after enable), RST opens at trst, MODE8 low (10-bit) unless mode8 = 1, trim code `trim` (128 for the rows;
+* benches/conv.py and benches/model.py run this deck at 0, 128 and 255).  The window reaches 0.6 V at
+* code 255 at ss_cold.  mode8 = 1 (benches/model.py, 8-bit range) needs only a quarter of the window.
 .param trim=128
+.param mode8=0
 .param trst = 2u
-.param tstop = {trst + 90u}
+.param tstop = {trst + 90u/(1 + 3*mode8)}
 .csparam tstop = {tstop}
 .csparam trst = {trst}
 Ven_s en_s 0 {vccd}
 Vrst_s rst_s 0 PWL(0 {vccd} {trst} {vccd} {trst+0.2n} 0)
-Vm8_s m8_s 0 0
+Vm8_s m8_s 0 {vccd*mode8}
 Vt7_s t7_s 0 {vccd*(floor(trim/128) - 2*floor(trim/256))}
 Vt6_s t6_s 0 {vccd*(floor(trim/64) - 2*floor(trim/128))}
 Vt5_s t5_s 0 {vccd*(floor(trim/32) - 2*floor(trim/64))}

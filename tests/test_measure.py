@@ -308,3 +308,81 @@ def test_settle_post_end_state(tmp_path):
         p = _post(tmp_path, "settle", "i.dat", "t0.txt", bad)
         assert p.returncode != 0 and "settle_us" not in p.stdout
         assert p.stderr.startswith("measure.py: ")      # refused with a reason, not a crash
+
+
+# ---- noise of the ramp current ------------------------------------------------------------------
+
+T_RAMP = 40.96e-6
+
+
+def test_charge_noise_white_known_answer():
+    # white S_I: the charge's variance is S_I t / 2 (one-sided density)
+    f = np.logspace(0, 9, 181)
+    asd = np.full_like(f, 1e-13)
+    assert m.charge_noise_var(f, asd, T_RAMP) == pytest.approx(1e-26 * T_RAMP / 2, rel=0.01)
+    assert m.charge_noise_var(f, asd, 2 * T_RAMP) == pytest.approx(1e-26 * T_RAMP, rel=0.01)
+    # on 15 pF: sqrt(1e-26 * 20.48e-6) / 15 pF = 30.17 uV
+    assert m.ramp_noise_uv(f, asd, 15e-12) == pytest.approx(30.17, rel=0.01)
+    assert m.ramp_noise_uv(f, asd, 30e-12) == pytest.approx(30.17 / 2, rel=0.01)
+
+
+def test_charge_noise_slow_current_integrates_to_t_squared():
+    # a Lorentzian with its corner far below 1/t is a current constant over the window: the charge's
+    # variance is t^2 times the current's, S0 * pi * fc / 2
+    fc, s0 = 10.0, 1e-24
+    f = np.logspace(-3, 9, 241)
+    asd = np.sqrt(s0 / (1 + (f / fc) ** 2))
+    assert m.charge_noise_var(f, asd, T_RAMP) == pytest.approx(T_RAMP ** 2 * s0 * math.pi * fc / 2, rel=0.01)
+
+
+def test_charge_noise_high_band_is_averaged():
+    # white noise only above 1 MHz (>> 1/t): variance S / (2 pi^2) * (1/f1 - 1/f2), plus the flat tail
+    f = np.logspace(0, 9, 181)
+    asd = np.where(f >= 1e6, 1e-12, 1e-20)
+    want = 1e-24 / (2 * math.pi ** 2) * (1 / 1e6 - 1 / 1e9) + 1e-24 / (2 * math.pi ** 2 * 1e9)
+    assert m.charge_noise_var(f, asd, T_RAMP) == pytest.approx(want, rel=0.03)
+
+
+def test_charge_noise_bad_spectra_fail():
+    f = np.logspace(0, 9, 181)
+    asd = np.full_like(f, 1e-13)
+    for ff, aa, t in ((f[::-1], asd, T_RAMP),             # falling frequencies
+                      (f, -asd, T_RAMP),                  # a negative density
+                      (f, np.where(f > 1e3, np.nan, asd), T_RAMP),
+                      (f[f > 1e4], asd[f > 1e4], T_RAMP),  # starts above 0.1/t
+                      (f[f < 1e5], asd[f < 1e5], T_RAMP),  # ends below 100/t
+                      (f, asd[:-1], T_RAMP),
+                      (f, asd, 0.0)):
+        with pytest.raises(m.MeasureError):
+            m.charge_noise_var(ff, aa, t)
+    with pytest.raises(m.MeasureError):
+        m.ramp_noise_uv(f, asd, 0.0)
+
+
+def test_cap_from_ramp_known_answer():
+    t, v = ramp(12e3, n=2001)                  # 12 V/ms
+    assert m.cap_from_ramp(t, v, 0.18e-6) == pytest.approx(15e-12, rel=1e-6)
+    with pytest.raises(m.MeasureError):
+        m.cap_from_ramp(t, v, -0.18e-6)        # current of the wrong sign
+    with pytest.raises(m.MeasureError):
+        m.cap_from_ramp(t, 0.7 - v, 0.18e-6)   # falling ramp
+
+
+def test_ramp_noise_post(tmp_path):
+    f = np.logspace(0, 9, 181)
+    (tmp_path / "spec.dat").write_text("".join(f"{a:.9e} {1e-13:.9e}\n" for a in f))
+    t, v = ramp(12e3, n=1001)
+    (tmp_path / "ramp.dat").write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, v)))
+    (tmp_path / "i.txt").write_text(" 1.8 1.8e-07\n")
+    (tmp_path / "garbled.txt").write_text(" 1.8 amps\n")
+    (tmp_path / "bad.dat").write_text("1 2\n2 x\n3 4\n")
+    p = _post(tmp_path, "ramp_noise", "spec.dat", "ramp.dat", "i.txt")
+    assert p.returncode == 0
+    figs = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert float(figs["ramp_c_pf"]) == pytest.approx(15.0, rel=1e-4)
+    assert float(figs["ramp_noise_uv"]) == pytest.approx(30.17, rel=0.01)
+    for args in (("spec.dat", "ramp.dat", "garbled.txt"), ("spec.dat", "ramp.dat", "missing.txt"),
+                 ("bad.dat", "ramp.dat", "i.txt"), ("spec.dat", "ramp.dat")):
+        p = _post(tmp_path, "ramp_noise", *args)
+        assert p.returncode != 0 and "ramp_noise_uv" not in p.stdout
+        assert p.stderr.startswith("measure.py: ")

@@ -1,0 +1,160 @@
+"""Tests of the behavioural model (model/shram_model.py) and of its bench's own code (benches/model.py)
+with known answers."""
+import math
+import os
+import sys
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import model as bench  # noqa: E402
+import measure  # noqa: E402
+from shram_model import (LEAK_CODES, LEVELS, LOW_BITS, T_CLK, TRIM_KNOTS, Model, Params, lsb,  # noqa: E402
+                         nominal_slope)
+
+LSB10 = lsb(10)
+
+
+def nominal_code(model):
+    """The code whose slope lies nearest nominal."""
+    return min(range(256), key=lambda c: abs(model.slope(c) / nominal_slope(10) - 1))
+
+
+def test_ideal_ramp_is_linear_with_ten_bits():
+    m = Model(Params.nominal())
+    c = nominal_code(m)
+    assert 100 < c < 125                      # the plan centres code 128 3.5 % slow
+    inl, dnl, fs = m.linearity(c)
+    assert np.max(np.abs(inl)) < 0.01 and np.max(np.abs(dnl)) < 0.01
+    assert abs(fs) < 0.5                      # one trim step is 0.24 % = 2.5 LSB at full scale
+    assert m.enob(c) > 9.95
+
+
+def test_noise_lowers_enob_as_quantisation_and_noise_add():
+    # sigma 0.5 LSB: SINAD falls by 10 log10(1 + 12 * 0.25) = 6.02 dB, one bit
+    m = Model(Params.nominal(sig_cmp=0.5 * LSB10))
+    assert m.enob(nominal_code(m)) == pytest.approx(9.0, abs=0.1)
+
+
+def test_full_scale_error_follows_the_slope():
+    c = nominal_code(Model(Params.nominal()))
+    base = Model(Params.nominal()).linearity(c)[2]
+    # a ramp 1 % fast: each transition needs a 1 % higher input, full scale reads 10.23 LSB low; 1 %
+    # slow, 10.23 LSB high; half the slope doubles every code
+    assert Model(Params.nominal(slope_scale=1.01)).linearity(c)[2] - base == pytest.approx(-10.23, abs=0.05)
+    assert Model(Params.nominal(slope_scale=0.99)).linearity(c)[2] - base == pytest.approx(10.23, abs=0.05)
+    assert Model(Params.nominal(slope_scale=0.5)).linearity(c)[2] - base == pytest.approx(511.5, abs=1)
+
+
+def test_lag_of_half_a_clock_centres_the_codes_and_its_sign_matters():
+    p = Params.nominal(s128=1.0)     # nominal slope at code 128
+    vin = 0.1 + 512.5 * LSB10                                # the middle of code 512
+    assert Model(p).convert(vin, 128, 10) == (512, 0, 0)
+    assert Model(replace(p, tau=-T_CLK / 2)).convert(vin, 128, 10) == (511, 0, 0)
+    assert Model(replace(p, tau=1.5 * T_CLK)).convert(vin, 128, 10) == (513, 0, 0)
+
+
+def test_range_ends_read_as_the_controller_flags_them():
+    p = Params.nominal(s128=1.0)
+    m = Model(p)
+    assert m.convert(0.09, 128, 10) == (0, 0, 1)
+    assert m.convert(0.62, 128, 10) == (1023, 1, 0)
+    assert m.convert(0.62, 128, 8) == (255, 1, 0)
+    assert m.convert(0.1 + 100.5 * lsb(8), 128, 8) == (100, 0, 0)
+
+
+def test_leakage_shows_in_the_8_bit_gain():
+    # equation (3): the mirror's current is 4x, the leakage drift d is not; a drift pulling VRAMP down
+    # (d < 0) takes 1 % off the 10-bit slope and only a quarter of that off the 8-bit slope
+    d = -0.01 * 0.965 * nominal_slope(10)
+    m = Model(Params.nominal(leak=((d,) * 3,) * 3))
+    assert m.slope(128, True) == pytest.approx(4 * (m.slope(128) - d) + d)
+    assert m.slope(128, True) / (4 * m.slope(128)) == pytest.approx(1.0075, rel=1e-9)
+
+
+def test_trim_law_low_bits_add_within_a_group():
+    m = Model(Params.nominal())
+    for c in (0, 17, 113, 255):
+        assert 1 / m.s10(c) == pytest.approx((0.7 + 0.3 * c / 128) / (0.965 * nominal_slope(10)))
+
+
+def test_worst_keeps_the_sign_of_the_largest_either_order():
+    assert bench.worst([1.5, -2.0]) == -2.0
+    assert bench.worst([-2.0, 1.5]) == -2.0
+    assert bench.worst([0.3, -0.1, 0.2]) == 0.3
+
+
+# ---- benches/model.py: parameters from the decks' results ----------------------------------------
+def ramp(slope, step=0.0, n=600):
+    """A ramp record as the slope deck writes it, from the reset's opening."""
+    t = np.linspace(0, 0.55 / slope, n) + 2e-6
+    return t, [0.1 + step + slope * (t - t[0])]
+
+
+def results(tau=20e-9, off_s=0.1e-3, leak=0.0):
+    p = Params.nominal()
+    m = Model(p)
+    s8 = 4 * m.slope(128)
+    r = {("slope", c, 0): ramp(m.s10(c)) for c in TRIM_KNOTS + LOW_BITS + (255,)}
+    r[("slope", 128, 1)] = ramp(s8)
+    r.update({("leak", c): [leak] * 3 for c in LEAK_CODES})
+    r.update({("cmp", v, 0): {"off": off_s + m.slope(128) * tau, "pull": 0.0, "delay": 1e-9} for v in LEVELS})
+    r[("cmp", 0.35, 1)] = {"off": off_s + s8 * tau, "pull": 0.0}
+    r[("th",)] = [0.0, 0.0, 0.0, 0.0]
+    r[("cmp_noise",)], r[("th_noise",)] = [60.0], [20.0]
+    r[("ramp_noise",)] = (30.0, 15e-12)                     # uV at code 128, C(128)
+    return r
+
+
+def test_params_from_recover_the_lag_and_offset(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    p, figs = bench.params_from(results(tau=20e-9, off_s=0.1e-3))
+    assert p.tau == pytest.approx(20e-9, rel=1e-3)
+    assert np.polynomial.polynomial.polyval(0.35, p.off) == pytest.approx(0.1e-3, rel=1e-3)
+    assert p.r8 == pytest.approx(4.0, rel=1e-4)
+    # the ramp's noise and reset kT/C taken at the calibrated capacitance, 0.965 x C(128)
+    c_cal = 0.965 * 15e-12
+    assert p.sig_ramp == pytest.approx(30e-6 / 0.965, rel=1e-6)
+    assert p.sig_reset == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / c_cal), rel=1e-6)
+    assert p.sigma == pytest.approx(math.sqrt(60e-6 ** 2 + p.sig_ramp ** 2 + 20e-6 ** 2 + p.sig_reset ** 2))
+    assert figs["slope_t128_err_pct"] == pytest.approx(-3.5, abs=0.01)
+    assert abs(figs["trim_law_resid_pct"]) < 1e-6
+
+
+def test_params_from_rejects_a_lag_of_the_wrong_sign():
+    with pytest.raises(bench.conv.BenchError):
+        bench.params_from(results(tau=-20e-9))
+
+
+def test_params_from_fails_on_a_garbled_ramp_or_a_missing_deck():
+    r = results()
+    t, (v,) = r[("slope", 128, 0)]
+    r[("slope", 128, 0)] = (t, [v * np.nan])
+    with pytest.raises(measure.MeasureError):
+        bench.params_from(r)
+    r = results()
+    del r[("th",)]
+    with pytest.raises(KeyError):
+        bench.params_from(r)
+
+
+def test_codes_near_the_target_stay_in_the_array():
+    assert bench.near_codes(100) == tuple(range(92, 109))
+    assert bench.near_codes(3) == tuple(range(0, 17))
+    assert bench.near_codes(250) == tuple(range(239, 256))
+
+
+def test_codes_measured_outright_override_the_weights():
+    s_nom = nominal_slope(10)
+    s10 = {c: s_nom * (1 + c / 256) for c in TRIM_KNOTS + LOW_BITS}
+    s10[101] = 1.5 * s_nom                                   # a code measured outright
+    law = bench.trim_law(s10)
+    m = Model(Params(**law))
+    assert m.s10(101) == pytest.approx(1.5 * s_nom)
+    # code 100 = knot 96 + bit 2: K(96) + w_2
+    assert 1 / m.s10(100) == pytest.approx(1 / s10[96] + (1 / s10[4] - 1 / s10[0]))
