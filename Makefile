@@ -62,11 +62,13 @@ edges: deps netlists rtl
 	wait
 	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
 
-# Plots for the docs from the last `signoff run` (needs matplotlib) and the layout (KLayout's Python module,
+# Plots for the docs from the last `signoff run` (needs matplotlib: ramp bow, the model's INL and DNL at
+# each corner, conversion codes on transistors) and the layout (KLayout's Python module,
 # $PYTHON_EXE): docs/plots/*.png.
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plot_ramp.py build/signoff/shram/spec docs/plots/ramp_bow.png
+	$(PYTHON) benches/plot_model.py build/signoff/shram/spec docs/plots
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/shram_ramp.gds docs/plots/shram_ramp_layout.png
 
 # Ramp core layout (Magic, layout/shram_ramp.tcl) into build/layout/; Magic exits 0 even when the

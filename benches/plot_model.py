@@ -15,10 +15,7 @@ import os
 import re
 import sys
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -37,7 +34,16 @@ def load_params(path):
                      for k, v in d.items()})
 
 
+def pyplot():
+    """matplotlib, imported only to draw (`make plots` installs it; the tests do without)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
 def inl_dnl(runs, out):
+    plt = pyplot()
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     for corner in CORNERS:
         p = load_params(os.path.join(runs, "model", corner, "model_params.json"))
@@ -70,6 +76,7 @@ def conv_points(log, bits):
 
 
 def conv_codes(runs, out):
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     for bits, mark in ((8, "o"), (10, "s")):
         for corner in CORNERS:

@@ -158,3 +158,28 @@ def test_codes_measured_outright_override_the_weights():
     assert m.s10(101) == pytest.approx(1.5 * s_nom)
     # code 100 = knot 96 + bit 2: K(96) + w_2
     assert 1 / m.s10(100) == pytest.approx(1 / s10[96] + (1 / s10[4] - 1 / s10[0]))
+
+
+# ---- benches/plot_model.py: what it reads ---------------------------------------------------------
+import json  # noqa: E402
+from dataclasses import asdict  # noqa: E402
+
+import plot_model  # noqa: E402
+
+
+def test_conv_points_read_codes_as_errors_and_fail_on_none():
+    log = "trim_code = 96\nvin_150mv_code = 25\nvin_550mv_code = 231\nagree_lsb = 0\n"
+    # 8-bit: 0.15 V is 25.6 LSB8 above 0.1 V, code 25 reads 25.5: -0.1; 0.55 V, 230.4: code 231 +1.1
+    assert plot_model.conv_points(log, 8) == [(0.15, pytest.approx(-0.1)), (0.55, pytest.approx(1.1))]
+    assert plot_model.conv_points(log, 10)[0][1] == pytest.approx(25.5 - 102.4)
+    with pytest.raises(measure.MeasureError):
+        plot_model.conv_points("trim_code = 96\n", 8)
+
+
+def test_params_come_back_from_the_bench_file(tmp_path):
+    p = Params.nominal(sig_cmp=60e-6, inv_at=((100, 1e-4),))
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(asdict(p)))
+    q = plot_model.load_params(str(path))
+    assert Model(q).s10(100) == pytest.approx(1e4) and Model(q).s10(7) == pytest.approx(Model(p).s10(7))
+    assert q.sigma == p.sigma and q.leak == p.leak

@@ -298,3 +298,60 @@ signoff's start-up settings.
   vi_loop circuit with MODE8 stepped, PG read 11.52 and 23.04 µs after the step; 0.153 mV for the old
   sizes against 0.158 mV from conv8 at ss_cold) and vi_loop at tt 1.62 V and ff_hot. After the fix
   (`make crossings`): 63.7° at that crossing; in the CI run, conv8 at ss_cold reads pg_drift 0.196 mV (0.158 before) and its codes did not move; the CI corners in the README.
+
+## Behavioural model and its block decks
+
+- **Trim law is not a line.** Symptom: 1/slope at codes 0, 128 and 255 bends 0.6–0.8 % away from the
+  line through its ends, and the slopes of the eight bits set alone added up to a 1/slope at 255 that
+  was 0.95 % off the one measured there (slope decks at tt, extracted core). Cause: an off bit's
+  bottom plate floats, and its line's capacitance, coupled to its neighbours' lines, leaves part of the
+  bit in C (`trim_bit_lines`), so a bit's weight depends on which others are off. Fix, in the model:
+  1/S10 measured at the 16 codes 16 h, the four low bits' weights added within a group (their sum at
+  240 is 0.16–0.21 % or about 0.8 codes off the code 255 measured), and the 17 codes around the target
+  measured outright, since the search ends there (benches/model.py, `trim_law`). The array itself is
+  not mended.
+- **Leakage bench read the legs' off current.** Symptom: leak at ff_hot, code 128, read +21 to
+  +28 µV/µs (VRAMP rising), over the 12 µV/µs budget, with PG pulled to VDDA and X free. Cause: at
+  Vsg = 0 the lvt legs still carry 0.38 nA at ff 105 °C, and the aux amp kept X = VR by passing it
+  through the cascode into VRAMP; in operation that current is part of the ramp current set by PG. Fix:
+  benches/leak.sp holds X 20 mV below VR, so the aux amp turns the cascode off (Vsg −0.59 V) and the
+  legs' current goes into the bench source: −0.24 / −6.1 / −6.6 µV/µs at 0.1 / 0.35 / 0.6 V (about −3 /
+  −83 / −90 pA on 13.6 pF), almost all from the off bits' bottom-plate switches; at code 0 about
+  −125 pA at 0.6 V (budget 180 pA).
+- **VRAMP short of its level in the leakage bench at ss_cold.** Symptom: VRAMP was 11 mV below 0.6 V
+  when RST opened. Cause: with its source at 0.6 V the reset NMOS is weak at ss_cold (VRAMP followed VZ
+  with a time constant of about 0.6 µs), and RST opened 1 µs after VZ arrived. Fix: RST opens 7 µs after
+  VZ reaches the level.
+- **Ramp current noise over its budget.** Symptom: 49.5 / 50.6 / 48.4 µV at the calibrated slope at
+  tt / ss_cold / ff_hot (budget 45 µV). Cause: white channel noise of the mirror at 0.18 µA (S_I about
+  2.2e-26 A²/Hz at tt, about 0.4 × 2qI, legs in moderate inversion) is 83 % of the variance; 1/f below
+  1 kHz 10 %; the on bits' bottom-plate switches above 1 MHz 7 %. Open (`budget_ramp_noise`): lower the
+  legs' gm/I or raise C and I together (σ falls only as 1/√C). The total, 80–105 µV with the
+  comparator, the hold and VRAMP's reset kT/C (16–18 µV, in no budget line), stays within 115 µV.
+- **Ramp start step.** Symptom: ramp_bow's largest deviation from the line (0.33–0.36 mV) sits at the
+  record's start on the extracted core (`ramp_start_step`). Cause: the RST edge's coupling; it lasts
+  under 2 ns: from 2 ns on the deviation is −0.01 to −0.04 mV (ramp_bow records of the CI run of
+  2026-12-24, 10-bit and 8-bit, every corner). The first strobe comes at edge 0, 20 ns after RST opens,
+  so no conversion sees it; the model fits the ramp from 12 clocks on and extrapolates its start.
+- **Tracking ignored a crossing past the window.** Symptom: the model's D9 record (die 20 K warmer than
+  at calibration, full-scale error +9.3 LSB at tt) left the trim where it was after 8 tracking readings.
+  Cause: 9 counts late puts the crossing past the window's last strobe (edge 1029); the reading had no
+  trip, and the rule took a no-trip as no reading. Fix: a reading with a no-trip steps the trim down
+  (rtl/shram_ctrl.sv, model/shram_cal.py; ctrl_bench case track_past_window): +0.41 / +1.49 / −0.60 LSB
+  after 8 readings at tt / ss_cold / ff_hot. A comparator stuck low now walks the trim down a code a
+  reading.
+- **Spurious done after idle.** Symptom: with start raised again after an idle spell, the controller
+  gave a done carrying the previous code (frame order DCC instead of DCCC; ctrl_bench case
+  conv_idle_restart against the earlier controller). Cause: leaving idle called the frame-end task,
+  which reports whenever the last frame was not discarded. Fix: a frame's results are written apart
+  from the choice of the next frame. The transistor benches never go idle, so their figures stand.
+- **Comparator offset against level over its INL share.** Symptom: the threshold (lag included) moves
+  0.16 mV between CM 0.1 and 0.6 V at ff_hot (cmp deck; the INL budget's share is 73 µV). Cause: the
+  input pair's lag and offset change with the CM (review D3). Carried into the model's offset(Vin) and
+  lag (from the 10-bit ramp at three levels and the 8-bit ramp at 0.35 V): INL 0.09 LSB at ff_hot, so
+  the share was not worth a circuit change.
+- **Model's 8-bit codes one above the transistors' at ff_hot.** Symptom: conv8 at ff_hot (trim 191)
+  read 127 and 230 at 0.35 and 0.55 V where the model reads 128 and 231 (agree_lsb 1, the row's limit);
+  the model's crossings lie at 128.70 and 231.59, so the transistors cross at least 0.6–0.7 LSB8
+  earlier. Cause: not found; the 8-bit offset is measured at one level with four strobe phases
+  (±0.25 mV, ±0.13 LSB8) and the lag is taken as level-independent. Not mended; the row holds.

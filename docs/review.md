@@ -13,31 +13,31 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 | D2 | 1.2 V stages had no headroom at ss_cold 1.62 V | lvt loads, lvt M0/legs/cascode, NMOS-input folded-cascode aux amp | operating-point tables echoed in the logs of the block benches (ramp_bow, th, cmp, startup) at ss_cold 1.62 V and ff_hot; rows ramp_bow and slope_uncal at ss_cold | shown: tables in the bench logs; legs Vsd 0.419 V against Vdsat 0.10/0.18 V, cascode gate 0.59/0.51 V at ss_cold 1.62 V; rows met |
 | D3 | preamp pair left saturation below 0.24 V CM at ff_hot | NMOS loads with CMFB at ~0.25 V output CM, PMOS-input StrongARM | comparator bench `cmp` (INM from shram_th holding, INP from the ramp core): offset, delay and the pair's and tail's Vsd at the trip at CM 0.1, 0.35, 0.6 V; the bench stops below 0.15 V | shown (schematic, tt, ss_cold, ff_hot): pair Vsd ≥ 0.5 V, tail Vsd ≥ 0.6 V at the trip; offsets 0.14–0.34 mV, delays 0.66–1.6 ns |
 | D4 | slope spread missed the MIM edge and poly-CD terms | Cfix in large plates, units only in the trim bits, res_high_po w = 0.35 µm, typical 3.5 % slow at code 128 | rows slope_uncal, slope_uncal_mismatch; crossings outside CI | CI corners shown: −22.97 % (ss_cold) to +13.91 % (ff_hot), mismatch −9.05 to −5.89 % (extracted core, CI run of 2026-12-24; Magic counts the MIM plates' coupling about 4.5 % high, docs/design-notes.md); crossings run (docs/crossings.md): −33 % / +31 % at the passives crossings, pending `crossing_slope` |
-| D5 | full-scale error after calibration over 2 LSB; target one count early | target the crossing of VFS at edge 1024, half-count reading, 4 frames averaged at each final code | row fs_error (model) | not yet: model and calibration search not built |
-| D6 | 10-bit trip counter wrapped; last strobe raced RST | 11-bit saturating trip counter, RST open 2^N + 2 clocks (opens half a clock before edge 0, closes after the last strobe at edge 2^N + 1) | rtl/shram_ctrl.sv; `make edges` near and beyond 0.6 V; controller bench cases | docs/edges.md: 0.62 V reads 1023/255 with OVR in both ranges; an input 0.4 LSB10 or 0.5 LSB8 below 0.6 V also reads OVR (the converter's +2 LSB10 error at the top at the slope-run code; pending `edge_flags`); controller bench cases not yet |
-| D7 | input at or below 0.1 V read full scale | a trip at the first strobe (edge 0, half a clock of ramp) → code 0, UNR; no trip by edge 2^N + 1 → 2^N − 1, OVR | `make edges` (each range at 0.09 V, just above 0.1 V, just below 0.6 V, 0.62 V; docs/edges.md) | 0.09 V reads 0 with UNR in both ranges; 0.1002 V (10-bit) reads 0 without a flag; 0.1005 V (8-bit) reads 0 with UNR (pending `edge_flags`) |
-| D8 | calibration failed silently at its limits | CAL_ERR, previous trim kept | controller bench cases | not yet: calibration search not built |
-| D9 | one calibration code does not hold over temperature | optional tracking | model record | not yet |
+| D5 | full-scale error after calibration over 2 LSB; target one count early | target the crossing of VFS at edge 1024, half-count reading (one latch, rising and falling strobes), 4 frames averaged at each final code; the model sweeps the slope across one trim step | row fs_error (model bench: the controller's search on the model at 16 slopes across a step, noise draws from the .noise estimate); ctrl_bench cases cal_ideal, cal_ff_quarter_bias | shown (model, `signoff sim ... model` at each corner, 2026-12-25): worst −1.31 / +1.54 / −0.93 LSB at tt / ss_cold / ff_hot; ctrl_bench 0 failures |
+| D6 | 10-bit trip counter wrapped; last strobe raced RST | 11-bit saturating trip counter, RST open 2^N + 2 clocks (opens half a clock before edge 0, closes after the last strobe at edge 2^N + 1) | rtl/shram_ctrl.sv; controller bench cases; `make edges` near and beyond 0.6 V | shown: ctrl_bench cases conv_trip1023, conv_trip1024, conv_trip1025, conv_trip1100, conv_no_trip, conv8_trip256 pass; docs/edges.md: 0.62 V reads 1023/255 with OVR in both ranges (pending `edge_flags` for inputs just below 0.6 V) |
+| D7 | input at or below 0.1 V read full scale | a trip at the first strobe (edge 0, half a clock of ramp) → code 0, UNR; no trip by edge 2^N + 1 → 2^N − 1, OVR | controller bench cases; `make edges` (docs/edges.md) | shown: ctrl_bench cases conv_below_0v1, conv_above_0v6, conv8_below_0v1, conv8_above_0v6 pass; on transistors 0.09 V reads 0 with UNR in both ranges (docs/edges.md); 0.1005 V (8-bit) reads 0 with UNR (pending `edge_flags`) |
+| D8 | calibration failed silently at its limits | CAL_ERR and the previous trim kept when the search ends pinned at 0 or 255, a final frame has no trip, or the nearer code lies over 2 counts off; c − 1 and c at the top | controller bench cases | shown: ctrl_bench cases cal_slope_065, cal_slope_140, cal_stuck_high, cal_stuck_low, cal_pinned_top, cal_pinned_bottom, cal_cmp_lost pass (cal_err, trim kept) |
+| D9 | one calibration code does not hold over temperature | optional tracking: every N conversions a rising and a falling full-scale frame; the trim steps by one outside a dead band, and down when the crossing lies past the window | model record (benches/model.py prints it: die 20 K warmer than at calibration, reference resistor's TC1 only); ctrl_bench cases track_drift, track_drift_fast, track_past_window | shown (model, 2026-12-25): full-scale error with the code kept +9.3 / +9.5 / +9.6 LSB at tt / ss_cold / ff_hot; after 8 tracking readings +0.41 / +1.49 / −0.60 LSB; ctrl_bench cases pass |
 | D10 | 8-bit ×4 ratio never calibrated | same four legs in both ranges; MODE8 switches M0 from 4K to K units | row conv8_codes (`signoff run`, bench conv8) | shown in the CI run of 2026-12-24 (1401 s): errors −0.1/0.5/1.1 LSB8 at tt (trim 97), ss_cold (trim 33) and ff_hot (trim 192); extracted core; met at every corner |
 | D11 | calibration on transistors too long for CI | conv benches compute the code from slope runs | CI time printed by .ci/run | shown: 1401 s on 8 cores (clean clone, empty HOME, 2026-12-24); the calibration search itself is not built yet |
-| D12 | ENOB budget gave all error to noise | one rss budget; noise from .noise per block | rows inl, enob_stretch (model) | not yet: model not built |
+| D12 | ENOB budget gave all error to noise | one rss budget; noise from .noise per block (comparator, ramp current, hold kT/C, and VRAMP's reset kT/C) | rows inl, enob_stretch (model) | shown (model, 2026-12-25): INL 0.081 / 0.058 / 0.090 LSB, ENOB 9.75 / 9.79 / 9.64 bits at tt / ss_cold / ff_hot; noise 90 / 80 / 105 µV (budget 115); ramp noise 48–51 µV over its 45 µV line, pending `budget_ramp_noise` |
 | D13 | PG and cascode gate floated with EN low | EN on shram_vi and shram_ramp pulls both to VDDA | row bias_startup (EN rising, bench startup) | shown: ≤ 15.6 µs at every CI corner (CI run of 2026-12-24); ramp current with EN low 0.4 pA at tt |
-| D14 | reset switch carried the ramp current | legs steered to a dump node in reset | ramp_bow and conv benches | the reset switch carries no current (schematic); on the extracted core the ramp starts with a 0.37 mV step that settles within about 0.3 µs (switch charge and driver coupling), listed as `ramp_start_step` |
+| D14 | reset switch carried the ramp current | legs steered to a dump node in reset | ramp_bow and conv benches; VRAMP leakage in the model's parameters (benches/leak.sp at codes 0, 128, 255) | shown: the reset switch carries no current (schematic); VRAMP leakage at ff_hot −90 pA at code 128, about −125 pA at code 0 (0.6 V; budget 180 pA), mostly the off bits' bottom-plate switches (model bench's leak deck, 2026-12-25); the RST edge's 0.33 mV spike on the extracted core lasts under 2 ns, before the first strobe (design notes) |
 | D15 | MODE8 change dumps charge on PG | one discarded frame after a range change | conv8: the range switches at the end of the 512-clock wait, then a discarded frame runs before the conversion (pg_drift_mv) | shown: PG moves 0.047 (tt), 0.196 (ss_cold), 0.041 mV (ff_hot) during the first converting frame (conv8, extracted core, CI run of 2026-12-24) |
 
 ## Second review of the plan (R1–R4)
 
-Cases found by reading the plan; each concerns the calibration search or tracking, which are not built
-yet (the shortest run that would show each is a controller-bench case on the calibration frames). Each
-rule is written into the controller's description (rtl/shram_ctrl.sv header) so that the search is
-built to it, and each stands in `signoff/pending` under the key named.
+Cases found by reading the plan; each concerns the calibration search or tracking, built in
+rtl/shram_ctrl.sv (its header states the rules) and in model/shram_cal.py as the model runs it, and
+each is shown by cases of the controller's self-checking bench (benches/ctrl_bench.py, row ctrl_bench,
+0 failures in 392 checks of 34 cases).
 
 | id | case | rule for the calibration search | status |
 |---|---|---|---|
-| R1 | RST closes at edge 1026 before code c+1 can cross VFS at ss_cold (a trim step is ~3 counts there), so good dies end in CAL_ERR | calibration and tracking frames hold RST open long enough for a code one step past the target to trip (1030 clocks, taken from the end clocks), strobing to the window's end | not built yet (pending `cal_rst_window`) |
-| R2 | noise makes the final frames of a near-perfect code fail the bracketing test | accept the nearer of the two final codes when its mean crossing lies within 2 counts of edge 1024; CAL_ERR otherwise | not built yet (pending `cal_accept_rule`) |
-| R3 | tracking always steps the trim and leaves the best code every N conversions | dead band: step only when the half-count crossing is more than half a trim step plus a quarter count from edge 1024 | not built yet (pending `track_dead_band`) |
-| R4 | the half-count reading averages two latches with different offsets (CMP, CMPF) | one latch, its strobe edge selectable | hardware built: one latch; rtl/shram_sclk.sv passes rising or falling clock edges (en_rise, en_fall) through kit clock gates; conversions use rising edges. The calibration frames that read on falling edges are not built (pending `cal_one_latch`) |
+| R1 | RST closes at edge 1026 before code c+1 can cross VFS at ss_cold (a trim step is ~3 counts there), so good dies end in CAL_ERR | calibration and tracking frames hold RST open 1030 clocks (taken from the end clocks) and strobe over the whole window | shown: ctrl_bench case cal_ss_cold_step (c + 1 crosses near 1027 and trips); every full-scale frame's window checked (ramp_windows, fs_strobes_whole_window) |
+| R2 | noise makes the final frames of a near-perfect code fail the bracketing test | accept the nearer of the two final codes when its mean crossing lies within 2 counts of edge 1024; CAL_ERR otherwise | shown: ctrl_bench cases cal_near_edge_noise (crossing 0.1 count from edge 1024, noise), cal_ss_cold_mid_step |
+| R3 | tracking always steps the trim and leaves the best code every N conversions | dead band: step only when the half-count crossing is more than half a trim step (as the calibration measured it) plus a quarter count from edge 1024 | shown: ctrl_bench cases track_no_drift, track_ss_cold_band_edge (no step), track_drift, track_drift_fast, track_past_window (one step a reading), track_before_cal, track_8bit_off |
+| R4 | the half-count reading averages two latches with different offsets (CMP, CMPF) | one latch, its strobe edge selectable (rtl/shram_sclk.sv, kit clock gates): two of each code's four final frames and the second frame of a tracking reading strobe on falling edges | shown: ctrl_bench checks one_edge_a_frame in every case; case cal_near_edge_noise; the logic fault tests/faults/ctrl_fall_strobe_edge.patch (falling trips read one edge late) is caught by it (3 failures) |
 
 ## Review of the first circuit (F1–F12)
 
@@ -53,5 +53,5 @@ built to it, and each stands in `signoff/pending` under the key named.
 | F8 | two uncalibrated 8-bit mismatch terms | M0 units as series pairs (2 × 2/20 lvt; wider units gained little); comparator offset recorded | `make mismatch` (docs/mismatch.md) | M0 ratio σ 0.233 % over 40 seeds (extracted core; budget 0.3 %): met. Comparator offset σ 4.41 mV over 40 seeds (budget 1 mV): over, pending `budget_cmp_offset` |
 | F9 | CMFB loop stability not shown | CM-loop bench (Tian probe across RCS between VCS and VCSG), project row ≥ 45° | bench cm_loop, row cm_loop_stability | shown: 52.3–70.7° over the CI corners and CM 0.1–0.6 V (schematic) |
 | F10 | start-up bench never compared the settled state | ramp current against I_ref × 4/64 (within 3 %), IB_VI within 1.5–2.6 µA, SU below 0.1 V at the end of the record, else the start-up time is reported as at least the record's length (40 µs) | row bias_startup; fault tests/faults/startup_sense_gate.patch | shown at tt: ratio 1.000, IB_VI 2.00 µA; the fault caught in the CI run of 2026-12-24 (core still off 40 µs after EN, reported as a lower bound) |
-| F11 | a trim write landed mid-ramp | trim register written at once, applied to the trim lines at the next frame's start | controller bench case | built in rtl/shram_ctrl.sv; the controller bench does not exist yet (pending `ctrl_bench`) |
+| F11 | a trim write landed mid-ramp | trim register written at once, applied to the trim lines at the next frame's start | controller bench case | shown: ctrl_bench case trim_write_mid_frame, and lines_steady_in_ramp checked in every case |
 | F12 | VCCD always equalled VDDA | crossings with VCCD 1.62 V / VDDA 1.98 V and the reverse, and the passives crossings | `make crossings` (docs/crossings.md) | run: every block bench works at every crossing; vi_stability first 59.0° at tt, VDDA 1.62 V (10-bit), mended (RD 140 µm, RZ 110 µm; docs/design-notes.md): 63.7°; slope_uncal −33 % / +31 % at the passives crossings, pending `crossing_slope` |
