@@ -206,7 +206,8 @@ def measure():
 # ---- the model's figures ---------------------------------------------------------------------
 def scaled(p, k):
     """The same corner with every code's slope times k (the current times k)."""
-    return replace(p, inv_s=tuple(x / k for x in p.inv_s), w_low=tuple(x / k for x in p.w_low))
+    return replace(p, inv_s=tuple(x / k for x in p.inv_s), w_low=tuple(x / k for x in p.w_low),
+                   inv_at=tuple((c, x / k) for c, x in p.inv_at))
 
 
 def fs_frame(model, rng):

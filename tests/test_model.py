@@ -160,6 +160,16 @@ def test_codes_measured_outright_override_the_weights():
     assert 1 / m.s10(100) == pytest.approx(1 / s10[96] + (1 / s10[4] - 1 / s10[0]))
 
 
+def test_a_scaled_slope_moves_every_code_measured_or_not():
+    s_nom = nominal_slope(10)
+    s10 = {c: s_nom * (1 + c / 256) for c in TRIM_KNOTS + LOW_BITS}
+    s10[101] = 1.5 * s_nom                                   # a code measured outright
+    p = Params(**bench.trim_law(s10))
+    fast, base = Model(bench.scaled(p, 2.0)), Model(p)
+    for code in (0, 3, 100, 101, 255):
+        assert fast.s10(code) == pytest.approx(2.0 * base.s10(code))
+
+
 # ---- benches/plot_model.py: what it reads ---------------------------------------------------------
 import json  # noqa: E402
 from dataclasses import asdict  # noqa: E402

@@ -355,3 +355,12 @@ signoff's start-up settings.
   the model's crossings lie at 128.70 and 231.59, so the transistors cross at least 0.6–0.7 LSB8
   earlier. Cause: not found; the 8-bit offset is measured at one level with four strobe phases
   (±0.25 mV, ±0.13 LSB8) and the lag is taken as level-independent. Not mended; the row holds.
+- **Calibration failed in the slope sweep at ss_cold once the near codes were measured.** Symptom: the
+  model bench in a CI run read fs_err_lsb = +234.6 at ss_cold with 2 CAL_ERR of its 16 swept slopes,
+  and the D9 record at tt stepped nowhere (kept +9.27 LSB, tracked +9.27). Cause: the sweep's and D9's
+  slope scaling (`scaled` in benches/model.py) divided the knots and low-bit weights by k but left the
+  17 codes measured outright as measured, so the search saw the unscaled slope near its target and a
+  scaled one elsewhere. Fix: those codes scale too (test
+  `test_a_scaled_slope_moves_every_code_measured_or_not`); from that run's own parameter files:
+  fs_err −1.30 / +1.53 / −1.23 LSB, no CAL_ERR, D9 after tracking −0.79 / +0.32 / +0.07 LSB at tt /
+  ss_cold / ff_hot.
