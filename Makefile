@@ -43,12 +43,18 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
 
 # Tests: the measurement code's own tests, then the sign-off of every configuration in signoff/.
-# Only SIGNOFF PASS is signed off; OPEN means every failure is listed in signoff/pending.
+# Only SIGNOFF PASS is signed off; OPEN means every failure is listed in signoff/pending.  The
+# configurations run at once (each in its own build/signoff/NAME); their outputs are printed in turn,
+# and the target fails when any run failed or left no exit status.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: deps netlists rtl layout
 	$(PYTHON) -m pytest -q tests
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
-	@echo "== signoff/pending"; cat signoff/pending
+	@rm -f build/*.signoff.txt build/*.signoff.rc
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  (signoff run $$c > build/$$n.signoff.txt 2>&1; echo $$? > build/$$n.signoff.rc) & done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/$$n.signoff.txt; test "$$(cat build/$$n.signoff.rc)" = 0 || rc=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 # One 10-bit conversion of 0.35 V at tt on transistors (trim 128, uncalibrated): prints the code.
 demo: deps netlists rtl layout

@@ -19,9 +19,14 @@ Prints, for each input: code, err_lsb (architecture section 2), the model's code
 and trim (model_code), the analog supply current idda_ua averaged over its frame; then agree_lsb, the
 largest |model code - transistor code| over the inputs, and pg_drift_mv, how far PG moves during the first converting frame
 (review D15: the range switch and the start-up have settled by then).
-signoff gives a command bench one core (OMP_NUM_THREADS=1): the runs go one after the other, one
-ngspice thread each.
+Every ngspice run has one thread (signoff sets OMP_NUM_THREADS=1).  The 8-bit inputs are converted
+in one run; in the 10-bit range each input has its own run (the wait, the discarded frame, then its
+frame), and the runs go at once: one run of three 10-bit frames was the longest path of CI (about
+19 minutes of one core at tt), three of one frame each take about 11 at 1.6 times the CPU.  The
+model's block decks run once per corner for all the benches that need them (benches/model.py,
+measure).
 """
+import concurrent.futures as cf
 import os
 import re
 import subprocess
@@ -180,9 +185,16 @@ def main(bits, same_die=False):
         code, model = model_code()
     print(f"trim_code = {code}")
     vins = [float(v) for v in os.environ.get("SHRAM_VINS", "").split()] or VINS
-    _, log = run(conv_deck(bits, code, vins), "conv")
+    if bits == 10:                           # each input its own run, all at once
+        with cf.ThreadPoolExecutor(len(vins)) as ex:
+            logs = list(ex.map(lambda jv: run(conv_deck(bits, code, [jv[1]]), f"conv_f{jv[0]}")[1],
+                               enumerate(vins)))
+        frames = [(lg, 0) for lg in logs]
+    else:
+        _, log = run(conv_deck(bits, code, vins), "conv")
+        logs, frames = [log], [(log, j) for j in range(len(vins))]
     agree = []
-    for j, vin in enumerate(vins):
+    for vin, (log, j) in zip(vins, frames):
         c, ovr, unr = (figure(log, f"{k}_f{j}") for k in ("code", "ovr", "unr"))
         tag = f"vin_{round(vin * 1000):03d}mv"
         print(f"{tag}_code = {int(c)}")
@@ -197,7 +209,7 @@ def main(bits, same_die=False):
         print(f"idda_ua = {figure(log, f'idda_ua_f{j}'):.4g}")
     if agree:
         print(f"agree_lsb = {max(agree)}")
-    print(f"pg_drift_mv = {figure(log, 'pg_drift_mv'):.4g}")
+    print(f"pg_drift_mv = {max(figure(lg, 'pg_drift_mv') for lg in logs):.4g}")
     return 0
 
 

@@ -23,9 +23,13 @@ D5: every alignment of the trim grid with the target), and prints the worst full
 DNL over the sweep, and the ENOB at the corner's own slope.
 """
 import concurrent.futures as cf
+import fcntl
+import glob
+import hashlib
 import json
 import math
 import os
+import re
 import sys
 from dataclasses import asdict, replace
 
@@ -198,9 +202,70 @@ def params_from(r):
     return p, figs
 
 
+RUNS = os.path.join(conv.ROOT, "build", "model_runs")   # deck results shared by the benches of a corner
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)", re.M | re.I)
+
+
+def spice_files(path, root=conv.ROOT):
+    """A SPICE file and the project files it includes (recursively); the kit's files are named by
+    the header and left out."""
+    out, todo = [], [path]
+    while todo:
+        f = todo.pop()
+        if f in out:
+            continue
+        out.append(f)
+        with open(f) as fh:
+            text = fh.read()
+        for inc in INCLUDE.findall(text):
+            inc = inc.replace("$ROOT", root)
+            if os.path.abspath(inc).startswith(os.path.abspath(root) + os.sep):
+                todo.append(inc)
+    return out
+
+
+def inputs_key(root=conv.ROOT):
+    """A digest of everything the block decks' results depend on: the corner, its models header and
+    cells as signoff gives them, the project's netlists, decks and the code that reads them."""
+    h = hashlib.sha256()
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
+        h.update(f"{name}={os.environ.get(name, '')}\n".encode())
+    named = [("header", conv.env("SIGNOFF_HEADER")), ("netlist", conv.env("SIGNOFF_NETLIST"))]
+    files = set()
+    for _, f in named:
+        files.update(spice_files(f, root)[1:])
+    for pattern in ("netlist/*.spice", "build/kitcells.spice", "benches/*.sp", "benches/*.inc",
+                    "benches/*.py", "model/*.py"):
+        files.update(glob.glob(os.path.join(root, pattern)))
+    named += [(os.path.relpath(f, root), f) for f in sorted(files)]
+    for label, f in named:
+        with open(f, "rb") as fh:
+            h.update(label.encode() + b"\0" + fh.read() + b"\0")
+    return h.hexdigest()[:20]
+
+
 def measure():
-    """Params and block figures at this corner."""
-    return params_from(run_decks())
+    """Params and block figures at this corner.  The model bench and the conversion benches (conv8,
+    conv10, calibrate) of one corner need the same decks: the first to get here runs them in its own
+    folder and leaves its results under build/model_runs, keyed by inputs_key(); a bench at the same
+    corner with the same inputs waits on the lock and takes them (it prints whose they are); when
+    the first failed, the next runs the decks itself."""
+    os.makedirs(RUNS, exist_ok=True)
+    key = inputs_key()
+    path = os.path.join(RUNS, key + ".json")
+    with open(os.path.join(RUNS, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(path):
+            with open(path) as fh:
+                d = json.load(fh)
+            print(f"model: block decks' results taken from {d['dir']} (same corner and inputs, {key})")
+            return Params.from_dict(d["params"]), d["figs"]
+        p, figs = params_from(run_decks())
+        with open(path + ".tmp", "w") as fh:
+            json.dump(dict(dir=conv.env("SIGNOFF_DIR"), params=asdict(p), figs=figs), fh)
+        os.replace(path + ".tmp", path)
+        print(f"model: block decks run here ({key})")
+        return p, figs
 
 
 # ---- the model's figures ---------------------------------------------------------------------

@@ -29,9 +29,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 def load_params(path):
     with open(path) as fh:
-        d = json.load(fh)
-    return Params(**{k: tuple(map(tuple, v)) if k == "leak" else (tuple(v) if isinstance(v, list) else v)
-                     for k, v in d.items()})
+        return Params.from_dict(json.load(fh))
 
 
 def pyplot():

@@ -114,6 +114,13 @@ class Params:
                 w_low=tuple(0.3 * c / 128 / s for c in LOW_BITS))
         return replace(p, **kw)
 
+    @classmethod
+    def from_dict(cls, d):
+        """Params from dataclasses.asdict(p) as JSON gives it back (lists for tuples)."""
+        def tup(v):
+            return tuple(tup(x) for x in v) if isinstance(v, list) else v
+        return cls(**{k: tup(v) for k, v in d.items()})
+
     @property
     def sigma(self):
         """Input-referred rms noise, V."""

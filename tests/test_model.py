@@ -143,6 +143,49 @@ def test_params_from_fails_on_a_garbled_ramp_or_a_missing_deck():
         bench.params_from(r)
 
 
+def corner_env(monkeypatch, tmp_path, netlist_text):
+    """signoff's environment for one bench at tt, with its own folder, header and cells files."""
+    folder = tmp_path / f"bench{len(list(tmp_path.iterdir()))}"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* tt\n")
+    (folder / "cells.spice").write_text(netlist_text)
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_DIR", str(folder)),
+                        ("SIGNOFF_HEADER", str(folder / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(folder / "cells.spice"))):
+        monkeypatch.setenv(name, value)
+
+
+def test_benches_of_a_corner_share_the_decks_only_when_their_inputs_match(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(bench, "RUNS", str(tmp_path / "runs"))
+    monkeypatch.setattr(bench, "run_decks", lambda: runs.append(1) or results(tau=20e-9))
+    work = tmp_path / "w"
+    work.mkdir()
+    corner_env(monkeypatch, work, "* cells A\n")
+    p1, f1 = bench.measure()                                   # the first runs the decks
+    corner_env(monkeypatch, work, "* cells A\n")               # another bench, same inputs
+    p2, f2 = bench.measure()
+    assert len(runs) == 1 and p2 == p1 and f2 == f1 and p2.tau == pytest.approx(20e-9, rel=1e-3)
+    corner_env(monkeypatch, work, "* cells B\n")               # other cells: its own decks
+    bench.measure()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")             # another corner: its own decks
+    bench.measure()
+    assert len(runs) == 3
+
+
+def test_a_failed_first_bench_leaves_no_results(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "RUNS", str(tmp_path / "runs"))
+    corner_env(monkeypatch, tmp_path, "* cells\n")
+
+    def broken():
+        raise bench.conv.BenchError("a deck failed")
+    monkeypatch.setattr(bench, "run_decks", broken)
+    with pytest.raises(bench.conv.BenchError):
+        bench.measure()
+    monkeypatch.setattr(bench, "run_decks", lambda: results())
+    assert bench.measure()[0].tau > 0                          # the next one runs the decks itself
+
+
 def test_codes_near_the_target_stay_in_the_array():
     assert bench.near_codes(100) == tuple(range(92, 109))
     assert bench.near_codes(3) == tuple(range(0, 17))
