@@ -240,7 +240,10 @@ def inputs_key(root=conv.ROOT):
     named += [(os.path.relpath(f, root), f) for f in sorted(files)]
     for label, f in named:
         with open(f, "rb") as fh:
-            h.update(label.encode() + b"\0" + fh.read() + b"\0")
+            text = fh.read()
+        if not f.endswith(".py"):            # a SPICE comment line changes no result (signoff's
+            text = re.sub(rb"(?m)^\*.*\n", b"", text)   # cells file names its bench in one)
+        h.update(label.encode() + b"\0" + text + b"\0")
     return h.hexdigest()[:20]
 
 

@@ -163,10 +163,10 @@ def test_benches_of_a_corner_share_the_decks_only_when_their_inputs_match(monkey
     work.mkdir()
     corner_env(monkeypatch, work, "* cells A\n")
     p1, f1 = bench.measure()                                   # the first runs the decks
-    corner_env(monkeypatch, work, "* cells A\n")               # another bench, same inputs
-    p2, f2 = bench.measure()
+    corner_env(monkeypatch, work, "* cells B\n")               # another bench, same inputs: its
+    p2, f2 = bench.measure()                                   # cells file's comment differs
     assert len(runs) == 1 and p2 == p1 and f2 == f1 and p2.tau == pytest.approx(20e-9, rel=1e-3)
-    corner_env(monkeypatch, work, "* cells B\n")               # other cells: its own decks
+    corner_env(monkeypatch, work, "* cells B\nR1 a b 1k\n")    # other cells: its own decks
     bench.measure()
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")             # another corner: its own decks
     bench.measure()

@@ -132,6 +132,16 @@ outside signoff.
   three quarters of the time. reltol 3e-3 saved 35 % and unclocked flip-flop loads 15 % in scratch
   runs; neither was taken, to keep the benches' accuracy and the loads real. CI time is printed by
   .ci/run.
+- **CI over 30 minutes again once the model ran (2026-12-25).** Symptom: the sign-off of shram.toml
+  took 2127 s for its rows alone (CI run on a clean clone, stopped by a failed row). Cause: the
+  model's block decks (12 CPU-minutes a corner, 70 % of it the four comparator decks) ran seven times,
+  in the model bench at three corners and again in conv8 (three corners) and conv10 for their trim
+  code, with four ngspice runs each at once (load up to 26 on 8 cores); conv10 (one run of the wait,
+  the discarded frame and three 10-bit frames, 1265 s under that load) could only start after 11
+  minutes. Fix: the decks run once per corner, and the benches of that corner with the same inputs
+  (header, cells, netlists, decks, code; benches/model.py `inputs_key`) take their results from
+  build/model_runs; each 10-bit input is its own run, the three at once; shram.toml and
+  shram_ramp.toml are signed off at once (Makefile `test`). CI time is printed by .ci/run.
 - **8-bit codes sit high (conv8_codes, attempt 1 of 3).** Symptom: conversions of 0.15, 0.35 and
   0.55 V read 26/129/231 at tt, 26/129/232 at ss_cold and 25/129/232 at ff_hot (errors −0.1 to 2.1
   LSB8, limit 2). Cause: a constant offset of about +0.7 to +1 LSB8 (plan's budget 0.5 LSB8): mostly
