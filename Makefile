@@ -56,9 +56,10 @@ test: deps netlists rtl layout
 	  cat build/$$n.signoff.txt; test "$$(cat build/$$n.signoff.rc)" = 0 || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-# One 10-bit conversion of 0.35 V at tt on transistors (trim 128, uncalibrated): prints the code.
+# The main job at tt: the model's block decks and its calibration code, then 8-bit conversions of
+# 0.15, 0.35 and 0.55 V on transistors at that code; prints the codes, their errors and the model's.
 demo: deps netlists rtl layout
-	signoff sim signoff/shram.toml supply --corner tt --at mode8=0
+	signoff sim signoff/shram.toml conv8 --corner tt
 
 # Review D6/D7: conversions at and beyond the range ends at tt, recorded in docs/edges.md (outside
 # CI: whole-converter runs; each range at 0.09 V, just above 0.1 V, just below 0.6 V and at 0.62 V).

@@ -71,7 +71,7 @@ def slope_deck(code, mode8=0):
     return deck_from("slope.sp", ".param trim=128\n.param mode8=0\n", f".param trim={code}\n.param mode8={mode8}\n")
 
 
-FRAME_LINE = ".param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 vin3=0.35 trim=128 mode8=0\n"
+FRAME_LINE = ".param nconv=1 vin0=0.65 vin1=0.35 vin2=0.35 vin3=0.35 trim=128 mode8=0\n"
 
 
 # The latch decides from a few mV at its input within a nanosecond.  At ngspice's default reltol (1e-3)

@@ -1,6 +1,7 @@
 * SHRAM whole converter: the macro driven by its controller, one or more converting frames
-* Bench "supply" (analog supply current over a converting frame: mid-scale, then an input above full
-* scale, which strobes for the whole window) and the harness of conv8 and conv10 (benches/conv.py sets
+* Bench "supply" (analog supply current over a converting frame with an input above full scale, which
+* strobes for the whole window: the frame that draws most; the conversion benches print the current
+* of their frames at 0.15, 0.35 and 0.55 V) and the harness of conv8 and conv10 (benches/conv.py sets
 * the parameter line below).
 * The host resets the controller, writes the trim code through trim_we, selects the range and raises
 * en, holding start high: the controller waits 512 clocks, adopts the range, runs one discarded frame
@@ -11,7 +12,7 @@
 * with real edges.  CMP loads the controller's capture flip-flop, a kit negative-edge flip-flop clocked
 * by SCLK; the controller (rtl/shram_ctrl.sv in Icarus) captures the same decision on SCLK's falling
 * edge.
-.param nconv=2 vin0=0.35 vin1=0.65 vin2=0.35 vin3=0.35 trim=128 mode8=0
+.param nconv=1 vin0=0.65 vin1=0.35 vin2=0.35 vin3=0.35 trim=128 mode8=0
 .param tclk=40n ten=0.41u
 * frame timing from the controller: en is seen at edge 11, the wait ends at edge 523, where the
 * discarded frame starts; converting frame j starts at edge 523 + (j+1)*nframe
