@@ -4,8 +4,11 @@ SHRAM is a single-slope converter for a SKY130 power-management chip: it digitis
 through dividers, die temperature and regulator sense voltages. Its main range converts 0.1 to 0.6 V
 to 10 bits; a second range gives 8-bit conversions four times faster by switching the ramp's current
 mirror from 4K to K reference units. The ramp slope is calibrated through an 8-bit MIM trim array
-beside the integrating capacitor, which spans about ±30 % of the nominal slope and serves both ranges;
-the automatic calibration search that sets it is not built yet (see "What is not built yet").
+beside the integrating capacitor, which spans about ±30 % of the nominal slope and serves both ranges.
+The controller (synthesisable SystemVerilog) runs the frames, the calibration search that sets the
+trim (the ramp reaching the 0.6 V reference on the last count) and optional tracking of it. A
+behavioural model, with its parameters from block decks at each corner, carries the rows that no
+transistor run in CI can (full-scale error, INL, DNL, ENOB). The datasheet is `docs/datasheet.md`.
 
 ```
  VIN ──┐ input mux      track-and-hold                        comparator
@@ -32,15 +35,15 @@ docs/layout-notes.md):
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-24 on a clean clone with an empty HOME (commit "V-to-I: RD 140
-um, RZ 110 um…"): `signoff run signoff/shram.toml` SIGNOFF OPEN (16 of 25
-items passed; what failed is listed in `signoff/pending`), `signoff run signoff/shram_ramp.toml`
-SIGNOFF PASS; CI time 1401 s on 8 cores. Corners: tt; ss_cold = ss, 1.62 V, −40 °C, res/cap high;
-ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench that holds the ramp core runs it as Magic
-extracted it from the layout (**extracted**: ramp_bow, slope, vi_loop, rc_loop, startup, supply,
-conv8, conv10, cmp); the other blocks are the xschem leaves' netlists with junction areas and
-estimated wire loads (**schematic**). signoff words its table "on the schematic" for every row; the
-extracted core is what `signoff/shram.toml` configures for shram_ramp.
+Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (commit e93aecf, "Supply
+bench: one converting frame…"): `signoff run signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of
+3 planted faults caught) and `signoff run signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1504 s
+on 8 cores. Corners: tt; ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C,
+res/cap low. Every bench that holds the ramp core runs it as Magic extracted it from the layout
+(**extracted**); the other blocks are the xschem leaves' netlists with junction areas and estimated
+wire loads (**schematic**); signoff words its table "on the schematic" for every transistor row.
+**model** rows come from `model/shram_model.py` with its parameters from block decks at the same
+corner (`benches/model.py`).
 
 | row | limit | figure (worst, where) | source | state |
 |---|---|---|---|---|
@@ -48,43 +51,61 @@ extracted core is what `signoff/shram.toml` configures for shram_ramp.
 | ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0705 % FS (ff_hot, 10-bit) | extracted | met |
 | slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.97 % (ss_cold) … +13.91 % (ff_hot); −7.16 % at tt | extracted | met |
 | slope_uncal_mismatch (40 seeds, tt) | ±24 % | −9.05 … −5.89 % | extracted | met |
-| conv8_codes (0.15, 0.35, 0.55 V; trim code from slope runs: 97 / 33 / 192) | ±2 LSB | −0.1 / 0.5 / 1.1 LSB at each corner (codes 25 / 128 / 231) | extracted core, rest schematic | met |
-| conv10_typical (tt, trim 97) | ±4 LSB | codes 102 / 513 / 923: 0.1 / 1.5 / 1.9 LSB | extracted core, rest schematic | met |
-| supply_current (1.8 V, 27 °C; 0.35 V and 0.65 V input) | ≤ 160 µA | 69.5 µA (8-bit, 0.65 V); 67.1–69.5 | extracted core, rest schematic | met |
-| vi_stability (both ranges) | ≥ 60° | 69.0° (ff_hot, 10-bit); 69.0–87.5° | extracted | met |
-| cascode_stability (both ranges) | ≥ 60° | 66.3° (ff_hot, 10-bit); 66.3–78.2° | extracted | met |
-| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.6 µs (ss_cold, EN rising); supply in 2 µs 10.3 µs (ss_cold) | extracted core, rest schematic | met |
-| fs_error, inl, dnl, model_agreement; inl_stretch, enob_stretch | | model not built | — | pending |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl setup/hold slack | | not built | — | pending |
-| project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | schematic, INP from the extracted core | met |
+| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | +1.53 LSB (ss_cold); −1.31 (tt), −1.24 (ff_hot) | model | met |
+| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.090 / 0.0006 LSB (ff_hot) | model | met |
+| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 96 / 32 / 191) | ±2 LSB | −0.5 … +0.5 LSB (codes 25/128/230 at tt and ss_cold, 25/127/230 at ff_hot) | extracted core, rest schematic | met |
+| model_agreement (conv8) | ≤ 1 LSB | 1 (ss_cold, ff_hot); 0 at tt | model against transistors | met |
+| conv10_typical (tt, code 96) | ±4 LSB | codes 102 / 512 / 920: +0.1 / +0.5 / −1.1 LSB | extracted core, rest schematic | met |
+| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.52 µA (8-bit); 69.00 µA (10-bit) | extracted core, rest schematic | met |
+| vi_stability (both ranges) | ≥ 60° | 68.95° (ff_hot, 10-bit); 68.95–87.49° | extracted | met |
+| cascode_stability (both ranges) | ≥ 60° | 66.27° (ff_hot, 10-bit); 66.27–78.18° | extracted | met |
+| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.56 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
+| ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 392 checks of 34 cases / 0 unknown outputs | RTL, Icarus | met |
+| ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.59 ns (slow), hold 0.19 ns (fast) | stock OpenROAD flow | met |
+| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.090 LSB / 9.66 bit (ff_hot) | model | met |
+| project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.59 / 1.59 ns (ss_cold) | schematic, INP from the extracted core | met |
 | project: comparator noise (estimate from .noise) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin (CM 0.1–0.6 V) | ≥ 45° | 52.3° (ss_cold) | schematic | met |
+| project: PG below VDDA with EN low | ≤ 10 mV | 0.034 mV (ss_cold) | extracted core, rest schematic | met |
 | project: T/H droop / pedestal variation / 8-bit track settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.093 (ff_hot) / 0.085 (tt) / 0.63 (ss_cold) | schematic | met |
 
 Layout checks in the same run (`shram_ramp.toml`): DRC 0 errors, LVS match against the schematic's
 netlist, capacitance extraction (wire resistance not extracted; antenna and density rules not run,
-as signoff notes). Planted faults, both caught in that run: `tests/faults/startup_sense_gate.patch`
-(start-up sense gates on VP; the core is still off 40 µs after EN, row bias_startup) and
-`tests/faults/layout_cascode_well.patch` (the cascode's n-well ring tied to VDDA instead of X; LVS). D15: PG moves at
-most 0.20 mV (ss_cold) during the first converting frame after the range switch (conv8).
+as signoff notes). Planted faults, all four caught in that run: `tests/faults/startup_sense_gate.patch`
+(row bias_startup), `tests/faults/vi_rref_bypass.patch` (the reference resistor one segment short: the
+model's calibration ends in CAL_ERR at ff_hot, row fs_error), `tests/faults/ctrl_fall_strobe_edge.patch`
+(falling-strobe trips read one edge late; ctrl_bench) and `tests/faults/layout_cascode_well.patch` (LVS).
 
 ![ramp bow](docs/plots/ramp_bow.png)
 
 The ramp's deviation from its least-squares line over 0.1–0.6 V in the 10-bit range at 1.62 V,
 comparator input INM at 0.6 V (bench ramp_bow, extracted core, from the CI run above; `make plots`,
-generator `benches/plot_ramp.py`). The spike at 0.1 V (up to about 0.36 mV in this
-plot) is the ramp's start step, listed as `ramp_start_step`; the bow itself stays within ±0.03 mV.
+generator `benches/plot_ramp.py`). The spike at 0.1 V is the reset edge's coupling, which lasts under
+2 ns, before the first strobe at 20 ns (docs/design-notes.md).
 
-Records made outside CI, committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio
-σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with 10 of 30
-conversions outside ±2 LSB8), `docs/crossings.md` (`make crossings`), `docs/edges.md` (`make edges`:
-conversions at and beyond the range ends), `docs/schematics.md` (netgen of each redrawn leaf).
+![INL and DNL](docs/plots/model_inl_dnl.png)
+
+10-bit INL and DNL of the model at each corner at its own calibration code (CI run above; `make
+plots`, generator `benches/plot_model.py`).
+
+What is still open stands in `signoff/pending`, each with its figure: the trim array's uneven steps,
+the range-end flags just inside 0.1 and 0.6 V, the uncalibrated slope at the passives-against-
+transistors crossings, the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget) and the
+ramp current's noise (48–51 µV against 45 µV).
+
+Records made outside CI, committed with their failures: `docs/calibrate.md` (`make calibrate`: the
+controller's calibration search on the whole converter on transistors, beside the model's code),
+`docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
+over 40 seeds, conv8 over 10 seeds with 10 of 30 conversions outside ±2 LSB8), `docs/crossings.md`
+(`make crossings`), `docs/edges.md` (`make edges`: conversions at and beyond the range ends),
+`docs/schematics.md` (netgen of each redrawn leaf).
 
 ## Sign-off
 
 The project needs **`signoff`**, the sign-off command installed on the machine (`signoff help`).
 `.ci/run` runs `signoff run` on every configuration in `signoff/` — `shram.toml` (kind models: the
-whole macro's rows at the three CI corners, and the planted circuit fault) and `shram_ramp.toml`
+whole macro's rows at the three CI corners, the model, the controller's benches and flow, and the
+planted circuit and logic faults) and `shram_ramp.toml`
 (kind analog: the drawn ramp core's DRC, LVS, extraction, its ramp bow and the planted layout fault)
 — and prints `signoff/pending`, the one list of what is not met or not built yet. Only a last line
 of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
@@ -92,28 +113,21 @@ of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that faile
 
 ## Set-up
 
-Two commands do all set-up (tools on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus, signoff;
-the kit under `$PDK_ROOT`):
+Two commands do all set-up (tools on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus, Yosys,
+OpenROAD with its flow in `$FLOW_HOME`, signoff; the kit under `$PDK_ROOT`):
 
 - `make demo` — installs the Python packages, builds the netlists, the controller and the ramp core's
-  layout, and runs the supply bench at tt in the 10-bit range: the whole macro under its controller
-  (trim code 128, uncalibrated) converts 0.35 V and then 0.65 V; the codes are among the figures it
-  prints. About 20 CPU-minutes.
+  layout, and runs the main job at tt: the model's block decks and its calibration code, then 8-bit
+  conversions of 0.15, 0.35 and 0.55 V on transistors at that code; the codes, their errors and the
+  model's codes are among the figures it prints. About 10 minutes (four ngspice runs at once).
 - `make test` — what `.ci/run` calls: installs the Python packages, builds netlists, controller and
-  layout, runs the measurement code's tests (pytest), then `signoff run` on each configuration, then
-  prints `signoff/pending`.
+  layout, runs the measurement code's tests (pytest), then `signoff run` on each configuration (at
+  once), then prints `signoff/pending`.
 
 Other targets, outside CI: `make layout` (the ramp core into build/layout), `make plots` (docs/plots
-from the last sign-off run and the layout), `make edges` (docs/edges.md), `make mismatch`
-(docs/mismatch.md), `make crossings` (docs/crossings.md).
-
-## What is not built yet
-
-The behavioural model and its rows, the calibration search and tracking in the controller, the
-controller's self-checking bench, reset test and flow, and a second circuit and a logic fault. The
-8-bit and 10-bit conversions take their trim code from slope runs at their corner, not from a
-calibration. `signoff/pending` lists these with the rows and budgets still missed (range-end flags,
-comparator mismatch offset, the uncalibrated slope at the passives crossings, the ramp's start step).
+from the last sign-off run and the layout; installs matplotlib), `make calibrate` (docs/calibrate.md,
+about two hours), `make edges` (docs/edges.md), `make mismatch` (docs/mismatch.md), `make crossings`
+(docs/crossings.md).
 
 ## Tree
 
@@ -122,9 +136,11 @@ comparator mismatch offset, the uncalibrated slope at the passives crossings, th
 | `design/` | xschem leaves, wired schematics: shram_bias, shram_vi, shram_ramp, shram_th, shram_preamp, shram_latch |
 | `netlist/` | hand-written SPICE above the leaves: shram_cmp (preamp + one latch), shram_analog (the macro, inter-block wire loads) |
 | `layout/` | shram_ramp.tcl (Magic script of the ramp core), plot_layout.py (PNG with KLayout's Python module) |
-| `rtl/` | shram_ctrl.sv (sequencer, trip counter, trim register), shram_sclk.sv (gated strobe through kit clock gates), shram_cosim.sv (d_cosim wrapper for the benches) |
-| `benches/` | ngspice decks (frame.sp with frame_circuit.inc, ramp_bow.inc, …), `measure.py` (bow, slope, phase margin, settling, codes), `conv.py` (conv8/conv10), record scripts |
+| `rtl/` | shram_ctrl.sv (frames, trip counter, trim register, calibration search and tracking), shram_sclk.sv (gated strobe through kit clock gates), shram_cosim.sv (d_cosim wrapper for the benches) |
+| `model/` | shram_model.py (the behavioural model, equations (1)–(4)), shram_cal.py (the calibration search and tracking as the controller runs them) |
+| `flow/` | the controller through the kit's stock OpenROAD flow (ctrl_flow.sh, config.mk, constraint.sdc, corner slack scripts) |
+| `benches/` | ngspice decks (frame.sp with frame_circuit.inc, ramp_bow.inc, …), `measure.py` (bow, slope, phase margin, settling, codes), `conv.py` (conv8/conv10), `model.py` (the model's block decks and figures), ctrl_bench.py / ctrl_reset.py (controller benches), record and plot scripts |
 | `signoff/` | shram.toml, shram_ramp.toml, the locked limits, pending |
-| `records/` | signoff configurations of the records outside CI (mismatch, crossings) |
+| `records/` | signoff configurations of the records outside CI (mismatch, crossings, calibrate) |
 | `tests/` | pytest tests of the measurement code; cases/, faults/ (planted bugs) |
-| `docs/` | design notes, review table, layout notes, schematics record, recorded runs, plots |
+| `docs/` | datasheet, design notes, review table, layout notes, schematics record, recorded runs, plots |

@@ -17,7 +17,12 @@ line says otherwise, figures come from the CI run named in "Run" below. Corners:
 
 ## Run
 
-RUN_LINE
+Figures marked CI come from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, commit
+e93aecf ("Supply bench: one converting frame with the input above full scale…"): `signoff run
+signoff/shram.toml` and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF PASS**; CI time
+1504 s on 8 cores. signoff words its table "met on the schematic" for every transistor row; the
+benches that hold the ramp core run it as Magic extracted it (`signoff/shram.toml` configures it so).
+Records made outside CI name their own runs.
 
 ## Pins
 
@@ -92,7 +97,43 @@ stuck low walks the trim down one code a reading.
 
 ## Specification
 
-ROWS_TABLE
+| row | limit | figure (worst, where; others) | source | state |
+|---|---|---|---|---|
+| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0738 % FS (ff_hot, 10-bit); 0.049–0.074 | extracted core | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0705 % FS (ff_hot, 10-bit); 0.048–0.071 | extracted core | met |
+| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V | ±24 % | −22.97 % (ss_cold, 1.62 V) … +13.91 % (ff_hot); −7.16 % at tt | extracted core | met |
+| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −9.05 … −5.89 % | extracted core | met |
+| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | +1.53 LSB (ss_cold); −1.31 (tt), −1.24 (ff_hot) | model | met |
+| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.090 LSB (ff_hot); 0.058–0.090 | model | met |
+| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0006 LSB (ff_hot) | model | met |
+| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | ±0.5 LSB8: codes 25 / 128 / 230 at tt (trim 96) and ss_cold (trim 32), 25 / 127 / 230 at ff_hot (trim 191) | transistors (extracted core, other blocks schematic) | met |
+| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.52 µA (8-bit); 69.00 µA (10-bit) | transistors | met |
+| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 1 (ss_cold at 0.15 V; ff_hot at 0.35 and 0.55 V); 0 at tt | model against transistors | met |
+| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (96) | ±4 LSB | codes 102 / 512 / 920: +0.1 / +0.5 / −1.1 LSB (model 102 / 511 / 920) | transistors | met |
+| vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 68.95° (ff_hot, 10-bit); 68.95–87.49° | extracted core | met |
+| cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 66.27° (ff_hot, 10-bit); 66.27–78.18° | extracted core | met |
+| bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 15.56 µs (ss_cold, supply in 2 µs) | transistors | met |
+| ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 392 checks in 34 cases | RTL (Icarus) | met |
+| ctrl_reset: unknown outputs after reset | 0 | 0 | RTL (Icarus) | met |
+| ctrl_route: detailed-routing violations, stock OpenROAD flow | 0 | 0 | routed controller | met |
+| ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.59 ns (slow, ss_100C_1v60); 5.21 ns (fast, ff_n40C_1v95) | routed controller | met |
+| ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.19 ns (fast); 0.37 ns (slow) | routed controller | met |
+| inl_stretch (stretch) | ≤ 0.75 LSB | 0.090 LSB (ff_hot) | model | met |
+| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.66 bit (ff_hot); 9.75 (tt), 9.79 (ss_cold) | model | met |
+| project: comparator delay at CM 0.1 / 0.6 V, 0.5 mV overdrive | ≤ 20 ns | 1.59 / 1.59 ns (ss_cold) | transistors (model bench's comparator deck) | met |
+| project: comparator input-referred noise (.noise estimate) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
+| project: preamp CM-loop phase margin, CM 0.1–0.6 V | ≥ 45° | 52.3° (ss_cold) | schematic | met |
+| project: PG below VDDA with EN low | ≤ 10 mV | 0.034 mV (ss_cold) | transistors | met |
+| project: T/H droop / pedestal variation / 8-bit track settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.093 (ff_hot) / 0.085 (tt) / 0.63 (ss_cold) | schematic | met |
+
+All CI. The layout checks of the same run (`shram_ramp.toml`): DRC 0 errors, LVS match against the
+schematic's netlist, capacitance extraction (wire resistance not extracted; antenna and density
+rules not run, as signoff notes). The four planted faults were caught in that run:
+`tests/faults/startup_sense_gate.patch` (row bias_startup), `tests/faults/vi_rref_bypass.patch` (a
+net of the reference resistor labelled VSSA, so it is three segments, not four: the slope rises
+by a third, beyond the trim at ff_hot, and the model's calibration ends in CAL_ERR, row fs_error),
+`tests/faults/ctrl_fall_strobe_edge.patch` (falling-strobe trips read one edge late, row ctrl_bench)
+and `tests/faults/layout_cascode_well.patch` (the cascode's n-well tied to VDDA; LVS).
 
 ## Before calibration: offsets and gain spread
 
@@ -110,16 +151,35 @@ The trim acts on gain alone, so offsets are quoted before calibration. Fixed-see
 
 ## Supply current
 
-SUPPLY_TABLE
+| mode | tt (1.8 V, 27 °C) | ss_cold (1.62 V, −40 °C) | ff_hot (1.98 V, 105 °C) | source |
+|---|---|---|---|---|
+| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.3 / 66.9 / 68.6 µA | — | — | conv10 frames |
+| converting, 10-bit, 0.65 V (strobes the whole window) | 69.0 µA | — | — | supply (row supply_current) |
+| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 65.8 / 67.4 / 69.1 µA | 54.3 / 55.8 / 57.3 µA | 81.3 / 83.0 / 84.9 µA | conv8 frames |
+| converting, 8-bit, 0.65 V | 69.5 µA | — | — | supply (row supply_current) |
+| idle (EN high, no frame, one strobe before) | 64.9 µA | 53.4 µA | 80.3 µA | supply_modes |
+| off (EN low) | 1.78 µA | 1.50 µA | 3.42 µA | supply_modes |
+
+Analog supply VDDA only, averaged over the frame (CI; transistors, ramp core extracted). The off
+current is mostly the latch's leakage (supply_modes, tt). The logic supply (controller, buffers, clock
+gates) is not included.
 
 ## Temperature drift and tracking
 
 The slope follows the reference resistor (res_high_po, TC1 +514 ppm/K): one calibration code does not
-hold over temperature. DRIFT_LINE
+hold over temperature. From the model (CI, model bench's D9 record, reference resistor's TC1 only; the MIM's
+temperature coefficient is left out): a die 20 K warmer than at its calibration reads full scale
++9.27 / +9.48 / +9.43 LSB high at tt / ss_cold / ff_hot with the code kept; after 8 tracking readings
+(one every track_n conversions) the code has stepped 3 / 2 / 5 codes down and the error is
+−0.79 / +0.32 / +0.07 LSB. Tracking on transistors was not run.
 
 ## Noise
 
-NOISE_LINE
+Input-referred, from .noise (an estimate, CI, model bench at each corner): comparator 68.3 / 55.4 /
+85.3 µV, ramp current at the calibrated slope 49.5 / 50.6 / 48.4 µV, hold kT/C 27.4 / 22.8 / 32.7 µV,
+VRAMP's reset kT/C 17.0 / 15.5 / 18.4 µV; total 90.3 / 79.9 / 105.0 µV at tt / ss_cold / ff_hot
+(budget 115 µV). The ramp current's share is over its 45 µV line (open, `budget_ramp_noise`). The
+model turns the total into ENOB 9.75 / 9.79 / 9.66 bits (10-bit, full-scale sine).
 
 ## Curves
 
@@ -145,4 +205,10 @@ The drawn ramp core (`layout/shram_ramp.tcl`, 262.3 × 181.4 µm; generator `lay
 
 ## Open
 
-OPEN_LINE
+What is not met stands in `signoff/pending`, each with its figure: the trim array's uneven steps
+(`trim_bit_lines`), the range-end flags just inside 0.1 and 0.6 V (`edge_flags`, docs/edges.md), the
+uncalibrated slope at the passives-against-transistors crossings (`crossing_slope`, docs/crossings.md:
+−33 % / +31 %, beyond the trim's reach at one of them), the comparator's mismatch offset (σ 4.41 mV
+against a 1 mV budget, `budget_cmp_offset`) and the ramp current's noise (48–51 µV against 45 µV,
+`budget_ramp_noise`). The calibration search on transistors is recorded in docs/calibrate.md (`make
+calibrate`, outside CI).
