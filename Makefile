@@ -63,7 +63,7 @@ demo: deps netlists rtl layout
 
 # Review D6/D7: conversions at and beyond the range ends at tt, recorded in docs/edges.md (outside
 # CI: whole-converter runs; each range at 0.09 V, just above 0.1 V, just below 0.6 V and at 0.62 V).
-edges: deps netlists rtl
+edges: deps netlists rtl layout
 	SHRAM_VINS="0.09 0.1002 0.5998 0.62" signoff sim signoff/shram.toml conv10 --corner tt --out build/signoff/edges10 > build/edges10.txt 2>&1 & \
 	SHRAM_VINS="0.09 0.1005 0.599 0.62" signoff sim signoff/shram.toml conv8 --corner tt --out build/signoff/edges8 > build/edges8.txt 2>&1 & \
 	wait
