@@ -141,7 +141,14 @@ outside signoff.
   minutes. Fix: the decks run once per corner, and the benches of that corner with the same inputs
   (header, cells, netlists, decks, code; benches/model.py `inputs_key`) take their results from
   build/model_runs; each 10-bit input is its own run, the three at once; shram.toml and
-  shram_ramp.toml are signed off at once (Makefile `test`). CI time is printed by .ci/run.
+  shram_ramp.toml are signed off at once (Makefile `test`): 1764 s. The supply bench's 10-bit run
+  (wait, discarded frame, 0.35 V, 0.65 V) was then the longest path; it now converts only the input
+  above full scale, whose frame strobes the whole window and draws most (69.00 µA against 68.56 µA at
+  0.55 V in conv10), while the conversion benches print their own frames' current: 1504 s (CI run of
+  2026-12-25, both configurations SIGNOFF PASS).
+- **`make edges` found no ramp core.** Symptom: both conversion runs stopped at once ("there is no
+  file build/layout/shram_ramp.mag"). Cause: the target did not build the layout the conversions
+  hold. Fix: `layout` is among its prerequisites.
 - **8-bit codes sit high (conv8_codes, attempt 1 of 3).** Symptom: conversions of 0.15, 0.35 and
   0.55 V read 26/129/231 at tt, 26/129/232 at ss_cold and 25/129/232 at ff_hot (errors −0.1 to 2.1
   LSB8, limit 2). Cause: a constant offset of about +0.7 to +1 LSB8 (plan's budget 0.5 LSB8): mostly
