@@ -1,8 +1,8 @@
 # Conversions at the range ends (review D6, D7)
 
 Made by `make edges`: the whole converter on transistors at tt (ramp core extracted from its layout,
-the other blocks schematic), trim code from the conv benches' slope runs, the inputs each in its own
-frame of one run a range (`signoff sim ... conv10|conv8 --corner tt` with SHRAM_VINS). In range, the
+the other blocks schematic), trim code from the model's calibration at tt (conv.py, as the rows'
+conversions), the inputs each in its own frame of one run a range (`signoff sim ... conv10|conv8 --corner tt` with SHRAM_VINS). In range, the
 code may differ from the ideal by the converter's offset and gain error; the flags and the saturated
 codes must match what is asked: UNR only below 0.1 V, OVR only above 0.6 V. A MISSED line is recorded as run.
 
@@ -10,9 +10,9 @@ codes must match what is asked: UNR only below 0.1 V, OVR only above 0.6 V. A MI
 |---|---|---|---|---|---|---|---|---|
 | 10 | 0.09 | 0 | 0 | 1 | 0 | 0 | 1 | as asked |
 | 10 | 0.1002 | 0 | 0 | 0 | 0 | 0 | 0 | as asked |
-| 10 | 0.5998 | 1023 | 1 | 0 | 1023 | 0 | 0 | MISSED |
+| 10 | 0.5998 | 1022 | 0 | 0 | 1023 | 0 | 0 | as asked |
 | 10 | 0.62 | 1023 | 1 | 0 | 1023 | 1 | 0 | as asked |
 | 8 | 0.09 | 0 | 0 | 1 | 0 | 0 | 1 | as asked |
 | 8 | 0.1005 | 0 | 0 | 1 | 0 | 0 | 0 | MISSED |
-| 8 | 0.599 | 255 | 1 | 0 | 255 | 0 | 0 | MISSED |
+| 8 | 0.599 | 255 | 0 | 0 | 255 | 0 | 0 | as asked |
 | 8 | 0.62 | 255 | 1 | 0 | 255 | 1 | 0 | as asked |
