@@ -286,12 +286,13 @@ signoff's start-up settings.
   in signoff/pending (edge_flags).
   At the model's calibration code (96, `make edges` of 2026-12-25, docs/edges.md): both top inputs
   read as asked (1022 and 255, no flag), and 0.62 V and 0.09 V as before; 0.1005 V in the 8-bit range
-  still reads 0 with UNR (its code is right; conv8 puts the error there at +0.24 LSB8). Analysis: by
-  the convention of review D7 UNR is a trip at edge 0, where the ramp has run half a clock; less the
-  preamp's lag (18 ns at tt, 0.45 clock) and plus the comparator's offset (0.35 mV static), UNR's
-  edge lies at 0.1 V + about 0.3 LSB8, so an input 0.26 LSB8 above 0.1 V is flagged. Moving that
-  edge below 0.1005 V needs a strobe before edge 0 (the convention) or a lead of under half a clock
-  (every code moves); not done, the miss stays in the record.
+  still reads 0 with UNR (its code is right; conv8 puts the error there at +0.24 LSB8). By the
+  convention of review D7 UNR is a trip at edge 0, where the ramp has run half a clock (0.98 mV in
+  the 8-bit range). The model, with a steady lag (18 ns at tt), puts UNR's edge 0.07 mV below 0.1 V,
+  so it does not flag 0.1005 V; the transistors trip 0.3 LSB8 or more earlier. Likely cause, not
+  shown: at edge 0 the preamp has followed the ramp for only 20 ns, about one time constant, so its
+  lag has not built up (a first-order lag reaches 0.67 tau after one tau), and the reset edge's
+  kick lies in the same 20 ns; neither is in the model. Not mended; the miss stays in the record.
 
 ## Start-up bench
 
