@@ -22,7 +22,8 @@ largest |model code - transistor code| over the inputs, and pg_drift_mv, how far
 Every ngspice run has one thread (signoff sets OMP_NUM_THREADS=1).  The 8-bit inputs are converted
 in one run; in the 10-bit range each input has its own run (the wait, the discarded frame, then its
 frame), and the runs go at once: one run of three 10-bit frames was the longest path of CI (about
-19 minutes of one core at tt), three of one frame each take about 11 at 1.6 times the CPU.  The
+19 minutes of one core at tt); the three runs of one frame took 11.5 minutes together in the CI run
+of 2026-12-25, at about 1.6 times the CPU.  The
 model's block decks run once per corner for all the benches that need them (benches/model.py,
 measure).
 """
