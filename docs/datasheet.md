@@ -157,7 +157,7 @@ The trim acts on gain alone, so offsets are quoted before calibration. Fixed-see
 | converting, 10-bit, 0.65 V (strobes the whole window) | 69.0 µA | — | — | supply (row supply_current) |
 | converting, 8-bit, 0.15 / 0.35 / 0.55 V | 65.8 / 67.4 / 69.1 µA | 54.3 / 55.8 / 57.3 µA | 81.3 / 83.0 / 84.9 µA | conv8 frames |
 | converting, 8-bit, 0.65 V | 69.5 µA | — | — | supply (row supply_current) |
-| idle (EN high, no frame, one strobe before) | 64.9 µA | 53.4 µA | 80.3 µA | supply_modes |
+| idle (EN high, T/H tracking, ramp in reset, no strobe) | 64.9 µA | 53.4 µA | 80.3 µA | supply_modes |
 | off (EN low) | 1.78 µA | 1.50 µA | 3.42 µA | supply_modes |
 
 Analog supply VDDA only, averaged over the frame (CI; transistors, ramp core extracted). The off
