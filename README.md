@@ -93,9 +93,10 @@ the range-end flags just inside 0.1 and 0.6 V, the uncalibrated slope at the pas
 transistors crossings, the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget) and the
 ramp current's noise (48–51 µV against 45 µV).
 
-Records made outside CI, committed with their failures: `docs/calibrate.md` (`make calibrate`: the
-controller's calibration search on the whole converter on transistors, beside the model's code),
-`docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
+`make calibrate` (the controller's calibration search on the whole converter on transistors at each
+CI corner, beside the model's code) was run on 2026-12-25 and had not ended after 2 h 20 min of one
+core a corner; no record of it is committed (pending `calibrate_record`). Records made outside CI,
+committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
 over 40 seeds, conv8 over 10 seeds with 10 of 30 conversions outside ±2 LSB8), `docs/crossings.md`
 (`make crossings`), `docs/edges.md` (`make edges`: conversions at and beyond the range ends),
 `docs/schematics.md` (netgen of each redrawn leaf).
@@ -126,7 +127,7 @@ OpenROAD with its flow in `$FLOW_HOME`, signoff; the kit under `$PDK_ROOT`):
 
 Other targets, outside CI: `make layout` (the ramp core into build/layout), `make plots` (docs/plots
 from the last sign-off run and the layout; installs matplotlib), `make calibrate` (docs/calibrate.md,
-about two hours), `make edges` (docs/edges.md), `make mismatch` (docs/mismatch.md), `make crossings`
+over two and a half hours of one core a corner), `make edges` (docs/edges.md), `make mismatch` (docs/mismatch.md), `make crossings`
 (docs/crossings.md).
 
 ## Tree

@@ -390,3 +390,9 @@ signoff's start-up settings.
   `test_a_scaled_slope_moves_every_code_measured_or_not`); from that run's own parameter files:
   fs_err −1.30 / +1.53 / −1.23 LSB, no CAL_ERR, D9 after tracking −0.79 / +0.32 / +0.07 LSB at tt /
   ss_cold / ff_hot.
+- **Calibration on transistors longer than planned.** Symptom: `make calibrate` of 2026-12-25 (three
+  corners at once, one ngspice thread each) had not ended after 2 h 20 min, against the two hours
+  planned. Cause: all 17 frames after the wait strobe their whole window (the discarded frame, then
+  16 calibration frames of 1030 strobes each), and a strobed 10-bit frame costs several CPU-minutes
+  (the supply bench's one over-range frame with its wait and discarded frame took 17.5 minutes in
+  CI). Not mended; no record is committed (`calibrate_record`).
