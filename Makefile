@@ -123,7 +123,7 @@ crossings: deps netlists rtl layout
 	  echo "## Uncalibrated slope (%) at each crossing"; echo; $(REC) build/records/crossings/spec/slope err_pct; echo; \
 	  echo "## V-to-I phase margin (deg)"; echo; $(REC) build/records/crossings/spec/vi_loop pm_deg; } > docs/crossings.md
 
-# Calibration on transistors (outside CI; records/shram_calibrate.toml, over two and a half hours of one
+# Calibration on transistors (outside CI; records/shram_calibrate.toml, over 2 h 20 min of one
 # core a corner): the controller's search on the whole converter at tt, ss_cold and ff_hot, beside the model's
 # calibration code at the same corner.  Written to docs/calibrate.md, failures too.
 calibrate: deps netlists rtl layout

@@ -4,7 +4,7 @@ model's calibration at the same corner (`make calibrate`, outside CI; records/sh
 
 Run by signoff as a command bench, once per corner, with the corner's models in $SIGNOFF_HEADER and
 the leaf cells in $SIGNOFF_NETLIST: first the model's block decks and its search (benches/model.py),
-then benches/calibrate.sp (over two and a half hours of one core).  Prints model_cal_code and model_cal_err,
+then benches/calibrate.sp (over 2 h 20 min of one core).  Prints model_cal_code and model_cal_err,
 the transistors' cal_trim and cal_err, and code_diff = cal_trim - model_cal_code.
 """
 import os

@@ -1,6 +1,6 @@
 * SHRAM calibration on transistors: the whole macro under its controller runs the calibration search
 * (`make calibrate`, outside CI: 16 full-scale frames of 1152 clocks strobed over their whole window,
-* over two and a half hours of one core at each corner; benches/calibrate.py runs it beside the model's own
+* over 2 h 20 min of one core at each corner; benches/calibrate.py runs it beside the model's own
 * calibration at the same corner).
 * The host resets the controller (trim register 128), raises en and, during the 512-clock wait, asks
 * for a calibration (a rising edge of cal); start stays low.  After the wait the controller runs its

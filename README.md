@@ -127,7 +127,7 @@ OpenROAD with its flow in `$FLOW_HOME`, signoff; the kit under `$PDK_ROOT`):
 
 Other targets, outside CI: `make layout` (the ramp core into build/layout), `make plots` (docs/plots
 from the last sign-off run and the layout; installs matplotlib), `make calibrate` (docs/calibrate.md,
-over two and a half hours of one core a corner), `make edges` (docs/edges.md), `make mismatch` (docs/mismatch.md), `make crossings`
+over 2 h 20 min of one core a corner), `make edges` (docs/edges.md), `make mismatch` (docs/mismatch.md), `make crossings`
 (docs/crossings.md).
 
 ## Tree
