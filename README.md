@@ -94,8 +94,9 @@ transistors crossings, the comparator's mismatch offset (σ 4.41 mV against a 1 
 ramp current's noise (48–51 µV against 45 µV).
 
 `make calibrate` (the controller's calibration search on the whole converter on transistors at each
-CI corner, beside the model's code) was run on 2026-12-25 and had not ended after 2 h 20 min of one
-core a corner; no record of it is committed (pending `calibrate_record`). Records made outside CI,
+CI corner, beside the model's code) was run on 2026-12-25: at tt the transistors kept code 97 (model 96), at ff_hot 191
+(model 191), no CAL_ERR; ss_cold had not ended after 2 h 31 min (`docs/calibrate.md`, partial; pending
+`calibrate_record`). Records made outside CI,
 committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
 over 40 seeds, conv8 over 10 seeds with 10 of 30 conversions outside ±2 LSB8), `docs/crossings.md`
 (`make crossings`), `docs/edges.md` (`make edges`: conversions at and beyond the range ends),

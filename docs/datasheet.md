@@ -210,5 +210,6 @@ What is not met stands in `signoff/pending`, each with its figure: the trim arra
 uncalibrated slope at the passives-against-transistors crossings (`crossing_slope`, docs/crossings.md:
 −33 % / +31 %, beyond the trim's reach at one of them), the comparator's mismatch offset (σ 4.41 mV
 against a 1 mV budget, `budget_cmp_offset`) and the ramp current's noise (48–51 µV against 45 µV,
-`budget_ramp_noise`). The calibration search on transistors (`make calibrate`, outside CI) has no record: its run of
-2026-12-25 had not ended after 2 h 20 min of one core a corner (`calibrate_record`).
+`budget_ramp_noise`). The calibration search on transistors (`make calibrate`, outside CI, docs/calibrate.md): code 97 at
+tt (the model's 96) and 191 at ff_hot (the model's 191), no CAL_ERR; ss_cold had not ended after
+2 h 31 min (`calibrate_record`).

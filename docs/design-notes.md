@@ -395,4 +395,6 @@ signoff's start-up settings.
   planned. Cause: all 17 frames after the wait strobe their whole window (the discarded frame, then
   16 calibration frames of 1030 strobes each), and a strobed 10-bit frame costs several CPU-minutes
   (the supply bench's one over-range frame with its wait and discarded frame took 17.5 minutes in
-  CI). Not mended; no record is committed (`calibrate_record`).
+  CI). tt and ff_hot ended after about 2 h 30 min (codes 97 and 191 against the model's 96 and
+  191); ss_cold had not ended at 2 h 31 min. docs/calibrate.md holds the two by hand
+  (`calibrate_record`).
