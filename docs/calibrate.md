@@ -13,6 +13,7 @@ target writes this file itself when all three corners end; at ss_cold the run ha
 | ss_cold | 32 | 0 | not ended | — | — | — |
 | ff_hot | 191 | 0 | 191 | 0 | 804.28 | 0 |
 
-At tt the transistors keep the code one above the model's: the model puts code 96's crossing of VFS
-nearer edge 1024 than code 97's, the transistors the other way; one trim step is about 0.35 % of the
-slope (about 3.6 LSB10 at full scale), so the two lie within one step of each other.
+At tt the transistors keep the code one above the model's. One trim step there is about 0.25 % of
+the slope (about 2.5 LSB10 at full scale; from the model bench's slopes at codes 0 and 255 in the CI
+run), so the two lie one step apart; which of the final frames' readings made the difference was not
+read from the run.
