@@ -27,7 +27,7 @@ from scipy.optimize import brentq
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from shram_model import Model, Params            # noqa: E402
+from shram_model import T_CLK, VZ, Model, Params  # noqa: E402
 import shram_cal as sc                            # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -67,6 +67,17 @@ def conv_is(code, ovr, unr):
     def f(e):
         got = {c[:3] for c in e["conv"]}
         return got == {(code, ovr, unr)}, f"conversions {sorted(got)}", f"{code}/{ovr}/{unr}"
+    return f
+
+
+def conv_at_edge0(code, ovr, unr):
+    """The conversions read as asked, and the ramp's first strobe (edge 0) trips: the case is decided
+    by the hold strobe at edge -1 (review D7), not by a trip at edge 0."""
+    def f(e):
+        ok, saw, want = conv_is(code, ovr, unr)(e)
+        col = 1 if e["case"].mode8 else 0
+        x = e["rows"][0][e["case"].trim0][col]
+        return ok and x < 0, f"{saw}; x {x:.3f}, below {e['below']}", f"{want}; x < 0"
     return f
 
 
@@ -196,6 +207,12 @@ CASES = [
     Case("conv_above_0v6", "conv", "D7", vin=0.62, nconv=2, intent=conv_is(1023, 1, 0)),
     Case("conv8_below_0v1", "conv", "D7", mode8=1, vin=0.09, nconv=2, intent=conv_is(0, 0, 1)),
     Case("conv8_above_0v6", "conv", "D7", mode8=1, vin=0.62, nconv=2, intent=conv_is(255, 1, 0)),
+    # a lag of a tenth of a clock: 0.1 mV above 0.1 V the first ramp strobe trips, and the hold strobe
+    # keeps it in range; 0.1 mV below, the hold strobe flags it
+    Case("conv8_just_above_0v1", "conv", "D7", mode8=1, vin=0.1001, model=dict(tau=0.1 * T_CLK), nconv=2,
+         intent=conv_at_edge0(0, 0, 0)),
+    Case("conv_just_below_0v1", "conv", "D7", vin=0.0999, model=dict(tau=0.1 * T_CLK), nconv=2,
+         intent=conv_at_edge0(0, 0, 1)),
     Case("conv8_trip256", "conv", "D6", mode8=1, x_target=255.6, nconv=2, intent=conv_is(255, 0, 0)),
     Case("cal_ideal", "cal", "D5", nconv=1, intent=cal_nearest),
     Case("cal_slope_065", "cal", "D8", trim0=77, model=dict(slope_scale=0.65), intent=cal_fails(77)),
@@ -311,7 +328,9 @@ def expect(case):
         v = {1: 0.0, 2: 1.0}.get(case.stuck, vin)   # stuck high reads as an input far below, low far above
         return tuple(int(q) for q in models[phase].convert(v, trim, bits)) + (trim,)
 
-    e = dict(case=case, vin=vin, rows=rows, noise=noise, xfs=[[r[2] for r in t] for t in rows],
+    # the hold strobe's answer: VRAMP held at VZ lies above the comparator's threshold for the input
+    below = int(float(mA.threshold(vin)) < VZ)
+    e = dict(case=case, vin=vin, rows=rows, noise=noise, below=below, xfs=[[r[2] for r in t] for t in rows],
              cal=(-1, -1), fs=[], conv=[], track=[], track_t8=[], info={})
     n = case.nconv
     if case.scenario == "conv":
@@ -365,7 +384,7 @@ def case_text(case, e):
     """The case file benches/ctrl_bench.sv reads (keys in a fixed order)."""
     out = [f"case {case.name}", f"scenario {case.scenario}", f"mode8 {case.mode8}", f"trim0 {case.trim0}",
            f"stuck {case.stuck}", f"track_n {case.track_n}", f"nconv {case.nconv}", f"param {case.param}",
-           f"limit {e['limit']}"]
+           f"limit {e['limit']}", f"below {e['below']}"]
     for j in (0, 1):
         out.append(f"table {j}")
         out += [" ".join(f"{v:.17g}" for v in row) for row in e["rows"][j]]

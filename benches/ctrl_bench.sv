@@ -5,7 +5,9 @@
 // The comparator.  At each strobe edge of the real sclk the bench takes the edge position from the
 // time since rst_ramp fell (the reset opens half a clock before edge 0): p = k on rising edge k,
 // k + 1/2 on a falling one.  It answers cmp = 1 when p >= x + n, 2 ns after the strobe (the latch's
-// delay), and 0 while rst_ramp is high; x is the model's crossing at the trim code in use, taken
+// delay); while rst_ramp is high (the ramp held at VZ) it answers the case's `below` (the model's
+// threshold for the input lies below VZ), which a conversion's hold strobe at edge -1 reads
+// (review D7); x is the model's crossing at the trim code in use, taken
 // from the case's tables when the ramp opens: x(trim) of VFS in a full-scale frame (selfs = 1), of
 // the case's input otherwise (the 10-bit or 8-bit table by mode8_a); n = draw * (counts per volt at
 // that code), the next of the case's noise draws (volts), one per full-scale frame in order, as
@@ -27,7 +29,7 @@ module ctrl_bench;
 
   // ---- the case ------------------------------------------------------------------------------
   string cname, scen, exp_seq;
-  integer c_mode8, c_trim0, c_stuck, c_track_n, c_nconv, c_param, c_limit;
+  integer c_mode8, c_trim0, c_stuck, c_track_n, c_nconv, c_param, c_limit, c_below;
   real    xin10 [0:1][0:255];
   real    xin8  [0:1][0:255];
   real    xfs   [0:1][0:255];
@@ -74,6 +76,10 @@ module ctrl_bench;
   // ---- the monitor ------------------------------------------------------------------------------
   string  seq = "";
   integer f_selfs, f_m8, f_trim, f_rise, f_fall, f_hit, f_last, f_fsidx;
+  // strobes while the ramp is held and the T/H holds the input (smp low, selfs low): a conversion's
+  // hold strobe, counted before its ramp opens; any other strobe in reset is out of the window
+  integer h_n = 0, h_v = 0, f_hold = 0, f_below = 0;
+  real    h_t = 0.0;
   integer n_fs = 0, fs_code [0:63], fs_fall [0:63];
   integer last_conv_trim = -1, pending = 0;
   integer n_conv = 0, conv_code [0:31], conv_ovr [0:31], conv_unr [0:31], conv_trim [0:31];
@@ -84,6 +90,12 @@ module ctrl_bench;
   always @(negedge rst_ramp) if (rst_n) begin            // the ramp opens
     if (pending > 0) begin v_missing = v_missing + pending; pending = 0; end
     t_open  = $realtime;
+    // one hold strobe, on the rising edge half a clock before the reset opens (edge -1)
+    f_hold  = (h_n == 0) ? 0 : ((h_n == 1 && $realtime - h_t > 0.45 * TCLK
+                                 && $realtime - h_t < 0.55 * TCLK) ? 1 : -1);
+    f_below = h_v;
+    h_n     = 0;
+    h_v     = 0;
     f_selfs = selfs;
     f_m8    = mode8_a;
     f_trim  = trim;
@@ -104,14 +116,19 @@ module ctrl_bench;
     integer h;
     logic   v;
     h = half_pos($realtime);
-    if (rst_ramp) v_window = v_window + 1;
-    if (clk) f_rise = f_rise + 1; else f_fall = f_fall + 1;
-    f_last = h;
     if (c_stuck == 1)      v = 1'b1;
     else if (c_stuck == 2) v = 1'b0;
     else if (c_stuck == 3 && f_fsidx >= 12) v = 1'b0;
-    else                   v = !rst_ramp && (h >= 2.0 * thr);
-    if (v && f_hit < 0) f_hit = h;
+    else if (rst_ramp)     v = c_below;
+    else                   v = (h >= 2.0 * thr);
+    if (rst_ramp) begin                                   // the ramp held at VZ
+      if (!smp && !selfs && clk) begin h_n = h_n + 1; h_t = $realtime; h_v = v; end
+      else v_window = v_window + 1;
+    end else begin
+      if (clk) f_rise = f_rise + 1; else f_fall = f_fall + 1;
+      f_last = h;
+      if (v && f_hit < 0) f_hit = h;
+    end
     cmp <= #2 v;
   end
 
@@ -122,8 +139,15 @@ module ctrl_bench;
     if (!en) begin
       seq = {seq, "a"};
     end else begin
+      // full-scale 1030; a conversion 2^N + 2, or up to the falling edge after the edge that reads
+      // its trip k (k + 2 clocks from the opening), after edge 0 when the hold strobe read cmp = 1
       want = f_selfs ? 1030 : (f_m8 ? 258 : 1026);
+      if (!f_selfs && f_below) want = 1;
+      else if (!f_selfs && f_hit >= 0 && f_hit / 2 + 2 < want) want = f_hit / 2 + 2;
       if (len != want) v_len = v_len + 1;
+      if (f_selfs || (f_rise == 0 && f_fall == 0)) begin   // no hold strobe but in a conversion
+        if (f_hold != 0) v_window = v_window + 1;
+      end else if (f_hold != 1) v_window = v_window + 1;
       if (f_selfs) begin
         seq = {seq, (f_fall > 0) ? "F" : "R"};
         if (n_fs < 64) begin fs_code[n_fs] = f_trim; fs_fall[n_fs] = (f_fall > 0); end
@@ -137,9 +161,11 @@ module ctrl_bench;
         seq = {seq, f_m8 ? "c" : "C"};
         pending = pending + 1;
         last_conv_trim = f_trim;
-        // F3: rising strobes 0 .. trip + 1, or to the window's last edge 2^N + 1
+        // F3: rising strobes 0 .. trip + 1, or to the window's last edge 2^N + 1; edge 0 alone when
+        // the hold strobe read cmp = 1 (D7)
         last_s = f_m8 ? 257 : 1025;
         if (f_hit >= 0 && f_hit / 2 + 1 < last_s) last_s = f_hit / 2 + 1;
+        if (f_below) last_s = 0;
         if (f_fall != 0 || f_rise != last_s + 1) v_conv = v_conv + 1;
       end
     end
@@ -224,10 +250,11 @@ module ctrl_bench;
       check("conversions", !bad, saw, want);
     end
     check("lines_steady_in_ramp", v_steady == 0, $sformatf("%0d changes", v_steady), "0 (F11, D15)");
-    check("strobes_in_window", v_window == 0, $sformatf("%0d strobes in reset", v_window), "0 (F3)");
+    check("strobes_in_window", v_window == 0, $sformatf("%0d strobes in reset", v_window),
+          "0 (F3), one hold strobe at edge -1 in each conversion (D7)");
     check("one_edge_a_frame", v_edges == 0, $sformatf("%0d mixed frames", v_edges), "0 (R4)");
     check("ramp_windows", v_len == 0, $sformatf("%0d wrong lengths", v_len),
-          "0 (1030 clocks full-scale, 1026 or 258 conversion, R1 and D6)");
+          "0 (1030 clocks full-scale; a conversion 1026 or 258, or k + 2 for a trip k, R1 and D6)");
     check("fs_strobes_whole_window", v_fs == 0, $sformatf("%0d frames short", v_fs), "0 (R1)");
     check("conv_strobes_end_at_trip", v_conv == 0, $sformatf("%0d frames", v_conv), "0 (F3)");
     check("done_pulses", v_spurious == 0 && v_missing == 0 && v_pulse == 0,
@@ -267,6 +294,7 @@ module ctrl_bench;
     read_int("nconv", c_nconv);
     read_int("param", c_param);
     read_int("limit", c_limit);
+    read_int("below", c_below);
     for (j = 0; j < 2; j = j + 1) begin
       read_int("table", n);
       if (n != j) $fatal(1, "ctrl_bench: case file: table %0d out of order", n);

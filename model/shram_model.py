@@ -3,8 +3,9 @@
 
 Conventions (architecture section 2): 25 MHz clock (T = 40 ns); the ramp's reset opens half a clock
 before counting edge 0; the comparator strobes on rising edges 0, 1, 2, ... (falling-edge strobes
-k + 1/2 in half-count readings); code = (first strobe edge k with CMP = 1) - 1; k = 0 -> code 0 and
-UNR; no trip by edge 2^N + 1 -> code 2^N - 1 and OVR.  LSB = 0.5 V / 2^N.
+k + 1/2 in half-count readings); code = (first strobe edge k with CMP = 1) - 1, k = 0 -> code 0; a
+conversion also strobes once at edge -1 with the ramp still held at VZ, and CMP = 1 there -> code 0
+and UNR (review D7); no trip by edge 2^N + 1 -> code 2^N - 1 and OVR.  LSB = 0.5 V / 2^N.
 
 The ramp.  VRAMP starts at V0 = VZ + v_step when the reset opens (v_step: the switch's charge and the
 drivers' coupling, the extracted core's start step) and rises with a local slope
@@ -220,14 +221,14 @@ class Model:
     def convert(self, vin, code, bits, noise_v=0.0):
         """(code, ovr, unr) of one conversion; noise_v is this conversion's noise draw in volts."""
         mode8 = bits == 8
+        if float(self.threshold(vin)) + noise_v < VZ:  # the hold strobe: VRAMP held at VZ above it
+            return 0, 0, 1
         x = float(self.crossing(vin, code, mode8)) + noise_v * self.counts_per_volt(code, mode8)
         full = 2 ** bits
         k = self.trip_edge(x, full + 1)
         if k is None:
             return full - 1, 1, 0
-        if k == 0:
-            return 0, 0, 1
-        return min(k - 1, full - 1), 0, 0
+        return min(max(k - 1, 0), full - 1), 0, 0
 
     def transitions(self, code, bits):
         """Input levels T(c), c = 1 .. 2^N - 1: the lowest input whose crossing reaches c (x = c).

@@ -1,7 +1,8 @@
 // SHRAM controller: conversion sequencer, 11-bit trip counter, trim register, comparator strobe,
 // ramp-slope calibration search and optional trim tracking.
 //
-// Frame (architecture section 2), in clocks of clk (25 MHz):
+// Frame (architecture section 2), in clocks of clk (25 MHz; ramp = the counting phase, in which a
+// conversion's reset closes once its trip has been read):
 //   10-bit conversion:           track 112 | hold 8 | ramp 1026 (= 2^10 + 2) | end 6 = 1152
 //   10-bit full-scale frame:     track 112 | hold 8 | ramp 1030              | end 2 = 1152
 //    8-bit conversion:           track  28 | hold 2 | ramp  258 (= 2^8  + 2) | end 0 =  288
@@ -9,23 +10,31 @@
 //   - The ramp's reset opens on the falling edge half a clock before edge 0 (rst_ramp comes from a
 //     falling-edge flip-flop), so the ramp has run half an LSB at edge 0 and a comparator lag of d
 //     clocks reads as d - 1/2 (review F2).  In a conversion it closes on the falling edge after
-//     edge 2^N + 1: open 2^N + 2 clocks, so the last strobe (edge 2^N + 1) is taken before it
-//     closes (review D6).  In a full-scale frame (calibration or tracking) it stays open 1030
+//     the edge that reads the trip k (edge k + 1, whose own strobe is the last), or after edge
+//     2^N + 1 with no trip: open at most 2^N + 2 clocks, so the last strobe is taken before it
+//     closes (review D6).  Closing at the trip gives VRAMP the rest of the frame to settle back to
+//     VZ (the reset's time constant is about 0.16 us; the 8-bit frame's end and track phase are
+//     only 30 clocks, 1.2 us, after a ramp that ran to 0.6 V).  In a full-scale frame (calibration or tracking) it stays open 1030
 //     clocks, to the falling edge after edge 1029, taking four of the six end clocks (review R1).
 //   - The comparator latch strobes on sclk, the controller's clock gated by kit clock-gate cells
-//     (shram_sclk).  A conversion strobes on rising edges 0, 1, 2, ... until its trip k has been
-//     read (edge k + 1 still strobes: its gate enable was latched before the read), or through
-//     edge 2^N + 1.  A full-scale frame strobes over its whole window, either on rising edges
+//     (shram_sclk).  A conversion strobes once at edge -1, the last hold edge, with the ramp still
+//     held at VZ (the hold strobe of review D7), then on rising edges 0, 1, 2, ... until its trip k
+//     has been read (edge k + 1 still strobes: its gate enable was latched before the read), or
+//     through edge 2^N + 1; when the hold strobe already reads cmp = 1 the strobes stop after
+//     edge 0.  A full-scale frame strobes over its whole window, either on rising edges
 //     0 .. 1029 or on falling edges 1/2 .. 1028 1/2 (sclk_fall; one latch, one edge a frame,
 //     review R4; a falling strobe at 1029 1/2 would race the closing reset).  No strobe while off,
-//     waiting or idle, in the T/H's track and hold phases, or in a discarded frame (review F3).
+//     waiting or idle, in the T/H's track phase, in the hold phase but for a conversion's hold
+//     strobe, or in a discarded frame (review F3).
 //     The capture flip-flop of the comparator output is clocked by the falling edge of the strobe:
 //     the strobe of rising edge k is read at edge k + 1 (LAT = 1); a falling strobe at k + 1/2 is
 //     captured at edge k + 1, just after the sequencer has sampled, and is read at edge k + 2.
 //   - trip = first strobe with cmp = 1, kept in 11 bits (it never passes edge 1029, so a late trip
-//     never wraps into a small code).  In a conversion: k = 0 -> code 0 and unr (at edge 0 the
-//     ramp has moved half an LSB less the comparator's lag of about half a clock: the input lies
-//     below 0.1 V);  k = 1 .. 2^N -> code k - 1;  k = 2^N + 1 -> code 2^N - 1 with no flag (the
+//     never wraps into a small code).  In a conversion: cmp = 1 at the hold strobe -> code 0 and
+//     unr (the input lies below the ramp's start, VZ = 0.1 V, by more than the comparator's offset;
+//     review D7);  k = 0 -> code 0 with no flag (at edge 0 the ramp has run half a clock, which
+//     the comparator's lag has not yet taken out: an input within about half an LSB above 0.1 V);
+//     k = 1 .. 2^N -> code k - 1;  k = 2^N + 1 -> code 2^N - 1 with no flag (the
 //     input lies within about one LSB of 0.6 V, on either side, so that ovr flags only an input
 //     above 0.6 V);  no trip by edge 2^N + 1 -> code 2^N - 1 and ovr (D7).
 // After en rises the controller waits 512 clocks for the analog bias, then runs one discarded frame;
@@ -121,6 +130,7 @@ module shram_ctrl (
   logic [10:0] cnt;        // clocks within a phase
   logic [10:0] trip;       // strobe of the first cmp = 1 (falling: the k of k + 1/2)
   logic        tripped;
+  logic        below;      // the hold strobe read cmp = 1: the input lies below the ramp's start
   logic        mode8_req;
   logic [7:0]  trim_reg;   // written by trim_we, the calibration and tracking; applied at frame starts
   logic        rst_d;      // rst_ramp as decided on the rising edge; applied on the falling edge
@@ -151,6 +161,12 @@ module shram_ctrl (
     full    = mode8_a ? 11'd256 : 11'd1024;
     last    = fs ? LAST_FS : full + 11'd1;      // last rising strobe edge
   end
+
+  // edge -2, the rising edge before the hold strobe: the last track edge when the hold is two
+  // clocks (8-bit), else inside the hold
+  logic at_m2;
+  assign at_m2 = (n_hold == 11'd2) ? (state == S_TRACK && cnt == n_track - 11'd1)
+                                   : (state == S_HOLD && cnt == n_hold - 11'd3);
 
   // the strobe that cmp_cap holds at this ramp edge m (cnt = m - 1)
   logic [10:0] k_now;
@@ -300,10 +316,14 @@ module shram_ctrl (
           code <= mode8_a ? 10'd255 : 10'd1023;
           ovr  <= 1'b0;
           unr  <= 1'b0;
-        end else if (trip == 11'd0) begin
+        end else if (below) begin              // cmp = 1 at the hold strobe (D7)
           code <= '0;
           ovr  <= 1'b0;
           unr  <= 1'b1;
+        end else if (trip == 11'd0) begin      // a trip at edge 0: code 0, in range
+          code <= '0;
+          ovr  <= 1'b0;
+          unr  <= 1'b0;
         end else begin
           code <= code_of(trip, mode8_a);
           ovr  <= 1'b0;
@@ -342,6 +362,7 @@ module shram_ctrl (
       cnt       <= '0;
       trip      <= '0;
       tripped   <= 1'b0;
+      below     <= 1'b0;
       en_a      <= 1'b0;
       smp       <= 1'b0;
       selfs     <= 1'b0;
@@ -420,10 +441,17 @@ module shram_ctrl (
               rst_d     <= 1'b0;
               sclk_rise <= (kind != K_DISC) && !fall;   // first rising strobe at edge 0
             end
-            if (cnt == n_hold - 11'd1) begin  // edge 0
+            if (cnt == n_hold - 11'd1) begin  // edge 0: cmp_cap holds the hold strobe's reading
               cnt       <= '0;
               trip      <= '0;
               tripped   <= 1'b0;
+              below     <= 1'b0;
+              if (kind == K_CONV && cmp_cap) begin      // below the ramp's start: code 0, unr
+                below     <= 1'b1;
+                tripped   <= 1'b1;
+                sclk_rise <= 1'b0;                      // edge 0 still strobes, none after it
+                rst_d     <= 1'b1;                      // reset closes after edge 0
+              end
               sclk_fall <= (kind != K_DISC) && fall;    // first falling strobe at edge 0 + 1/2
               state     <= S_RAMP;
             end
@@ -433,7 +461,10 @@ module shram_ctrl (
             if (kind != K_DISC && !tripped && cmp_cap && k_ok) begin
               tripped <= 1'b1;
               trip    <= k_now;
-              if (!fs) sclk_rise <= 1'b0;     // a conversion's trip is read: no more strobes
+              if (!fs) begin                  // a conversion's trip is read: no more strobes,
+                sclk_rise <= 1'b0;            // and the reset closes on the next falling edge
+                rst_d     <= 1'b1;
+              end
             end
             if (cnt == last - 11'd1) begin    // edge `last`: its strobe is the last one
               sclk_rise <= 1'b0;
@@ -462,6 +493,7 @@ module shram_ctrl (
           default: state <= S_OFF;
         endcase
       end
+      if (en && at_m2 && kind == K_CONV) sclk_rise <= 1'b1;   // the hold strobe at edge -1 (D7)
       if (trim_we) trim_reg <= trim_wdata;   // the host's write wins over the controller's
     end
   end

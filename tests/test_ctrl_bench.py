@@ -21,7 +21,7 @@ def test_case_file_holds_tables_draws_and_expectations_in_order():
     lines = cb.case_text(c, e).splitlines()
     keys = [ln.split()[0] for ln in lines if ln and ln[0].isalpha()]
     assert keys == ["case", "scenario", "mode8", "trim0", "stuck", "track_n", "nconv", "param", "limit",
-                    "table", "table", "noise", "exp_cal", "exp_seq", "exp_fs", "exp_conv", "end"]
+                    "below", "table", "table", "noise", "exp_cal", "exp_seq", "exp_fs", "exp_conv", "end"]
     t0 = lines.index("table 0")
     rows = [[float(v) for v in ln.split()] for ln in lines[t0 + 1:t0 + 257]]
     assert lines[t0 + 257] == "table 1"
@@ -30,6 +30,13 @@ def test_case_file_holds_tables_draws_and_expectations_in_order():
     n = lines.index(f"noise {len(e['noise'])}")
     assert [float(v) for v in lines[n + 1:n + 1 + len(e["noise"])]] == e["noise"]
     assert lines[lines.index("exp_fs 16") + 1] == "128 0"     # the first trial: code 128, rising
+
+
+def test_hold_strobe_answer_follows_the_threshold_against_vz():
+    # the hold strobe sees VRAMP at VZ: below 1 for an input 0.1 mV under 0.1 V, 0 for one 0.1 mV over
+    lo, hi = case("conv_just_below_0v1"), case("conv8_just_above_0v1")
+    assert cb.expect(lo)["below"] == 1 and "below 1" in cb.case_text(lo, cb.expect(lo)).splitlines()
+    assert cb.expect(hi)["below"] == 0 and "below 0" in cb.case_text(hi, cb.expect(hi)).splitlines()
 
 
 def test_draws_are_fixed_and_taken_one_per_full_scale_frame():

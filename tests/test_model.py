@@ -68,6 +68,21 @@ def test_range_ends_read_as_the_controller_flags_them():
     assert m.convert(0.1 + 100.5 * lsb(8), 128, 8) == (100, 0, 0)
 
 
+def test_unr_comes_from_the_hold_strobe_not_from_a_trip_at_edge_0():
+    # review D7: the hold strobe at edge -1 sees VRAMP held at VZ.  0.1 mV below 0.1 V flags UNR;
+    # 0.1 mV above, with a lag of a tenth of a clock, the ramp's first strobe (edge 0, half a clock
+    # into the ramp) trips: code 0 and no flag, in both ranges
+    m = Model(replace(Params.nominal(s128=1.0), tau=0.1 * T_CLK))
+    for bits in (8, 10):
+        assert m.convert(0.1 - 1e-4, 128, bits) == (0, 0, 1)
+        assert m.crossing(0.1 + 1e-4, 128, bits == 8) < 0          # trips at edge 0
+        assert m.convert(0.1 + 1e-4, 128, bits) == (0, 0, 0)
+    # the flag's edge moves with the comparator's threshold VH + off: at 0.5 mV above 0.1 V an offset
+    # of +1 mV (the comparator needs VRAMP 1 mV above VH) reads in range, one of -1 mV flags UNR
+    assert Model(Params.nominal(s128=1.0, off=(1e-3,))).convert(0.1005, 128, 8) == (0, 0, 0)
+    assert Model(Params.nominal(s128=1.0, off=(-1e-3,))).convert(0.1005, 128, 8) == (0, 0, 1)
+
+
 def test_leakage_shows_in_the_8_bit_gain():
     # equation (3): the mirror's current is 4x, the leakage drift d is not; a drift pulling VRAMP down
     # (d < 0) takes 1 % off the 10-bit slope and only a quarter of that off the 8-bit slope
