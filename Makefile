@@ -66,8 +66,9 @@ demo: deps netlists rtl layout
 edges: deps netlists rtl layout
 	SHRAM_VINS="0.09 0.1002 0.5998 0.62" signoff sim signoff/shram.toml conv10 --corner tt --out build/signoff/edges10 > build/edges10.txt 2>&1 & \
 	SHRAM_VINS="0.09 0.1005 0.599 0.62" signoff sim signoff/shram.toml conv8 --corner tt --out build/signoff/edges8 > build/edges8.txt 2>&1 & \
+	SHRAM_VINS="0.599 0.1005" signoff sim signoff/shram.toml conv8 --corner tt --out build/signoff/edges8t > build/edges8t.txt 2>&1 & \
 	wait
-	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt > docs/edges.md
+	$(PYTHON) benches/record_edges.py build/edges10.txt build/edges8.txt build/edges8t.txt > docs/edges.md
 
 # Plots for the docs from the last `signoff run` (needs matplotlib: ramp bow, the model's INL and DNL at
 # each corner, conversion codes on transistors) and the layout (KLayout's Python module,

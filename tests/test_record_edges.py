@@ -23,17 +23,38 @@ GOOD8 = {"vin_090mv_code": 0, "vin_090mv_ovr": 0, "vin_090mv_unr": 1,
          "vin_620mv_code": 255, "vin_620mv_ovr": 1, "vin_620mv_unr": 0}
 
 
-def run(tmp_path, f10, f8):
-    a, b = tmp_path / "e10.txt", tmp_path / "e8.txt"
+GOOD8T = {"vin_599mv_code": 255, "vin_599mv_ovr": 0, "vin_599mv_unr": 0,
+          "vin_100mv_code": 0, "vin_100mv_ovr": 0, "vin_100mv_unr": 0}
+
+
+def run(tmp_path, f10, f8, f8t=GOOD8T):
+    a, b, c = tmp_path / "e10.txt", tmp_path / "e8.txt", tmp_path / "e8t.txt"
     a.write_text(out(10, f10))
     b.write_text(out(8, f8))
-    return subprocess.run([sys.executable, SCRIPT, str(a), str(b)], capture_output=True, text=True)
+    c.write_text(out(8, f8t))
+    return subprocess.run([sys.executable, SCRIPT, str(a), str(b), str(c)], capture_output=True, text=True)
 
 
 def test_known_good_record_passes(tmp_path):
     p = run(tmp_path, GOOD10, GOOD8)
     assert p.returncode == 0, p.stderr
-    assert p.stdout.count("as asked") == 8
+    assert p.stdout.count("as asked") == 10
+
+
+def test_third_run_flag_after_full_scale_is_missed(tmp_path):
+    # 0.1005 V flagged UNR in the frame after 0.599 V (the reset's history) is a miss of its own line
+    p = run(tmp_path, GOOD10, GOOD8, dict(GOOD8T, vin_100mv_unr=1))
+    assert p.returncode == 1
+    assert [ln for ln in p.stdout.splitlines() if ln.endswith("MISSED |")] == \
+        ["| 8, third run | 0.1005 | 0 | 0 | 1 | 0 | 0 | 0 | MISSED |"]
+
+
+def test_third_run_must_be_given(tmp_path):
+    a, b = tmp_path / "e10.txt", tmp_path / "e8.txt"
+    a.write_text(out(10, GOOD10))
+    b.write_text(out(8, GOOD8))
+    p = subprocess.run([sys.executable, SCRIPT, str(a), str(b)], capture_output=True, text=True)
+    assert p.returncode == 2 and "usage" in p.stderr
 
 
 def test_below_range_must_flag_unr():

@@ -64,10 +64,14 @@ controls through buffers on the logic supply VCCD.
 
 LSB = 0.5 V / 2^N (488.3 µV at 10 bits, 1.953 mV at 8 bits); the ideal code is floor((Vin − 0.1 V)/LSB),
 so 0.6 V is the top edge of the last code. The ramp's reset opens half a clock before counting edge 0;
-the comparator is strobed on rising edges 0, 1, 2, …, and code = (first edge with CMP = 1) − 1.
-A trip at edge 0 (input below 0.1 V) gives code 0 and **UNR**; no trip by edge 2^N + 1 gives 2^N − 1
-and **OVR**; a trip at edge 2^N + 1 gives 2^N − 1 with no flag (an input within about one LSB of 0.6 V).
-The trip counter is 11 bits and saturates.
+a conversion strobes the comparator once at edge −1, the last hold edge, with the ramp still held at
+VZ, then on rising edges 0, 1, 2, …, and code = (first edge with CMP = 1) − 1, a trip at edge 0
+giving code 0. CMP = 1 at the hold strobe (input below VZ = 0.1 V, by the comparator's threshold)
+gives code 0 and **UNR**; no trip by edge 2^N + 1 gives 2^N − 1 and **OVR**; a trip at edge 2^N + 1
+gives 2^N − 1 with no flag (an input within about one LSB of 0.6 V). Once the trip has been read the
+ramp's reset closes, so VRAMP has the rest of the frame to return to VZ; the 8-bit frame after an
+input in the top few codes still starts up to about 0.5 mV (0.26 LSB8) high (docs/edges.md). The
+trip counter is 11 bits and saturates.
 
 ## Modes and timing (25 MHz clock)
 
@@ -75,8 +79,8 @@ The trip counter is 11 bits and saturates.
 |---|---|---|
 | off (en low) | bias off, no strobe | — |
 | start-up | 512 clocks of waiting, then one discarded frame | 20.5 µs + one frame |
-| 10-bit conversion | track 112, hold 8, ramp 1026 (reset open 2^10 + 2 clocks), end 6 clocks | 1152 clocks, 46.08 µs |
-| 8-bit conversion | track 28, hold 2, ramp 258 clocks | 288 clocks, 11.52 µs |
+| 10-bit conversion | track 112, hold 8 (its last edge strobes once), ramp 1026 (reset open up to the trip's read, at most 2^10 + 2 clocks), end 6 clocks | 1152 clocks, 46.08 µs |
+| 8-bit conversion | track 28, hold 2 (its last edge strobes once), ramp 258 clocks (reset open up to the trip's read, at most 2^8 + 2) | 288 clocks, 11.52 µs |
 | range change | one discarded frame in the new range | one frame |
 | calibration | 16 full-scale frames (T/H on VFS, 10-bit timing, reset open 1030 clocks, strobes over the whole window); from the 8-bit range one discarded frame before and one after | 0.74 ms (+ 2 frames) |
 | tracking reading | two full-scale frames (rising, then falling strobes) every track_n 10-bit conversions | 92.2 µs |
