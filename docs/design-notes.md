@@ -398,3 +398,81 @@ signoff's start-up settings.
   CI). tt and ff_hot ended after about 2 h 30 min (codes 97 and 191 against the model's 96 and
   191); ss_cold had not ended at 2 h 31 min. docs/calibrate.md holds the two by hand
   (`calibrate_record`).
+
+## Slope at the crossings: the reference resistor (crossing_slope)
+
+- **The low/low cold crossing lies beyond the trim.** Symptom: `make crossings` reads the
+  uncalibrated slope −33.1 % at ff, 1.98 V, 105 C, res/cap high and +31.2 % at ss, 1.62 V, −40 C,
+  res/cap low (extracted core); the second is past the trim (code 255 leaves the slope +2.7 % fast,
+  so its calibration would end pinned, CAL_ERR). Cause, split with slope runs at extra corners and a
+  resistor-only deck (product of the terms 1.9630 against 1.9629 measured): res_high_po's sheet and
+  head spread ×1.335, its width (poly CD at w 0.35) ×1.070, its TC over −40…105 C ×1.077, the MIM
+  (area and edge term, diluted by fixed parasitics) ×1.276, the transistors ×1.000. ss_cold and the
+  low/low crossing are both ss, 1.62 V, −40 C and differ only in res and cap, so their slope ratio is
+  1.335 × 1.276 = 1.704 whatever the resistor's width or TC; the locked row needs ss_cold ≥ 0.76 of
+  nominal and the trim reaches the crossing only if it is ≤ 1.2777 (C(255)/C(128) measured at cap
+  low: the 4 µm units lose more than the large plates), which allows at most 1.681. Attempts (slope
+  bench at the five corners, extracted core, schematic shram_vi; the model, conv and calibrate benches
+  not run):
+  1. four res_high_po 5.73 µm wide, 1897 µm, same 430 kΩ: the width term goes, the ratio 1.963 →
+     1.844; ss_cold −25.3 % (row missed); code 255 at the low/low crossing −0.4 % (reached), code 0 at
+     the high/high crossing −0.1 % (not reached).
+  2. the same resistor 1862 µm (422 kΩ, typical −5.4 %): ss_cold −23.9 % (row met by 0.07 %);
+     low/low at code 255 +1.5 % (not reached); V-to-I margin 68.3° at tt (73.6° now).
+  3. three 5.73 µm res_high_po plus n-diffusion (427.5 kΩ): ss_cold −23.9 %; low/low at 255 +0.4 %
+     (not reached); 67.7° at tt.
+  Every kit resistor was read: a wider res_high_po keeps its 1.335; res_xhigh_po spreads 1.353; only
+  n-diffusion spreads less (±10 %) but its TC (+1422 ppm/K) takes the gain back, and a TC mix cannot
+  help since both corners sit at −40 C. Fix: none within the locked row and the specification's
+  ±30 % trim; the resistor stays as it was (4 × 107.1 µm res_high_po, w 0.35). Out of reach, recorded
+  in signoff/pending with these figures.
+
+## Ramp-current noise (budget_ramp_noise), a study on the schematic
+
+- **Ramp-current noise over its 45 µV.** Symptom: 49.5 / 50.6 / 48.4 µV at tt / ss_cold / ff_hot
+  (model bench's ramp_noise deck, extracted core). Cause, from .noise per device at tt (µV² at the
+  calibrated 14.29 pF, 2448 in all): the four legs' channel noise 1829 (75 %; gm/I 8.8 /V, the hand
+  formula σ² = 2kTγ (gm/I) V_FS / C gives 42.9 µV for them against 42.8 simulated), the MODE8 gate
+  124, the M0 units 122, the on bottom-plate switches 153 (kT/C-like, independent of their size),
+  shram_vi 145. Attempts (schematic ramp core, plain ramp_noise deck through signoff, scaled to the
+  calibrated C as the model bench does):
+  1. MODE8 gate 4× wider: 48.5 / 48.3 / 48.1 µV, not met.
+  2. M0 units and legs as three 2/20 in series, with attempt 1: 44.6 / 44.5 / 44.2 µV, met by 1 %;
+     8-bit Vsd − Vsat at ss_cold 0.107 V (the rule's edge), V-to-I margin 61.1° at ff_hot: not kept.
+     The legs' gm/I is held up by that headroom rule (gm/I × Vsat is about 3 across unit shapes): this
+     route floors at about 44.5 µV.
+  3. C and the ramp current together 1.5× (six legs, 9 Cfix plates, trim unit 4.95 µm, bottom-plate
+     switches, reset and steering switches and their drivers 1.5×), with attempt 1: 41.0 / 40.7 /
+     40.5 µV, met with 9–10 % margin; slope and ramp_bow at tt and ss_cold, vi_loop at the three CI
+     corners, rc_loop at tt and the m0_ratio record (0.226 %, 40 seeds) stay within their limits on
+     the schematic; the model bench's worst fs_error 1.43 LSB (1.59 now).
+  Fix: attempt 3, on the schematic only. It is not in the design: the drawn core (layout/shram_ramp.tcl
+  checks the legs and unit counts against the netlist) would need a taller M0/leg array, nine plates
+  and larger trim sites (about 51 % more MIM area), so the budget stays pending with attempt 3 as its
+  way out.
+
+## Range-end flags: the hold strobe and the 8-bit reset (edge_flags)
+
+- **UNR at 0.1005 V in the 8-bit range came from the ramp's start, not from the comparator's lag.**
+  Symptom: `make edges` read 0.1005 V (8-bit, 0.26 LSB8 above 0.1 V) as code 0 with UNR. First fix
+  (attempt 2 of edge_flags): UNR as review D7 words it, from a strobe taken while the ramp is still
+  held: the controller strobes a conversion once at edge −1, the last hold edge (CMP = 1 there → code
+  0, UNR), and a trip at edge 0 reads code 0 with no flag; the model and ctrl_bench follow (cases
+  conv8_just_above_0v1, conv_just_below_0v1; on the earlier controller the bench reads 52 failures,
+  the hold-strobe check in 29 of its 36 cases and the ramp windows in 22). The same input still read UNR (conv8 at tt, code 96, run of 2026-12-25 in a
+  scratch folder). A scratch deck (the conv8 run with VRAMP, VH, the preamp outputs and SCLK saved)
+  showed why: at the hold strobe VRAMP sat 0.50 mV above VZ, VH 0.47 mV above it. Cause: the ramp's
+  reset brings VRAMP back from about 0.6 V with a time constant of about 0.16 µs (the reset switch,
+  W 0.42 / L 1, on about 14 pF), and the 8-bit frame gives it only its 30 end, track and hold clocks
+  (1.18 µs, 7.4 time constants) after a ramp that ran its whole window; in the 10-bit range it has
+  126 clocks. The model's start step (v_step8 −0.08 mV) comes from a settled reset, so it did not show.
+  Fix: a conversion's reset closes on the falling edge after the edge that reads its trip, so VRAMP
+  returns to VZ over the rest of the frame (RST open at most 2^N + 2 clocks, as review D6 asks; the
+  ctrl_bench checks each window against its trip). `make edges` of 2026-12-25 then read 0.1005 V
+  (after 0.09 V) as code 0 with no flag. What is left: after an input in the top few 8-bit codes the
+  ramp still runs to about 0.6 V with 30 clocks to settle, so the next 8-bit frame starts about
+  0.5 mV (0.26 LSB8) high; the third run of `make edges` (0.599 V, then 0.1005 V) reads UNR and stays
+  in the record as a miss. The first 8-bit conversion after a discarded frame (which ramps its whole
+  window) starts high the same way. Mend, not made: a reset switch about twice as wide (time constant
+  under 0.11 µs leaves under 10 µV), a change of the drawn core, weighed against its charge injection
+  (review D14); listed in signoff/pending (edge_flags).
