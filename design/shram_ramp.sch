@@ -328,8 +328,8 @@ N 740 -730 740 -710 {}
 N 980 -730 980 -710 {}
 C {devices/lab_wire.sym} 940 -730 0 0 {name=l60 lab=Y}
 C {sky130_fd_pr/nfet3_01v8.sym} 760 -680 0 1 {name=MS2 L=1 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 -680 0 1 {name=MS1 L=1 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 840 -570 0 0 {name=MRST L=1 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -680 0 1 {name=MS1 L=1 W=0.84 body=VSSA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 -570 0 0 {name=MRST L=1 W=0.84 body=VSSA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 800 -760 800 -680 {}
 N 800 -680 800 -570 {}
 N 800 -570 820 -570 {}
@@ -346,7 +346,8 @@ so their channel charges cancel on VRAMP
 MS2: dump switch: legs current into VZ during reset,
 cascode stays biased
 MRST: reset switch VRAMP to VZ, carries no current;
-L 1 for pA leakage at ff 105 C} 1000 -575 0 0 0.16 0.16 {}
+L 1 for pA leakage at ff 105 C; W 0.84: brings VRAMP
+back from 0.6 V within the 8-bit frame's 30 clocks} 1000 -575 0 0 0.16 0.16 {}
 T {local drivers from VDDA (static or
 slow edges: minimum inverters)} 1000 -1340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1080 -900 0 0 {name=IR1_P L=0.15 W=0.84 body=VDDA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

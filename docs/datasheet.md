@@ -69,9 +69,8 @@ VZ, then on rising edges 0, 1, 2, …, and code = (first edge with CMP = 1) − 
 giving code 0. CMP = 1 at the hold strobe (input below VZ = 0.1 V, by the comparator's threshold)
 gives code 0 and **UNR**; no trip by edge 2^N + 1 gives 2^N − 1 and **OVR**; a trip at edge 2^N + 1
 gives 2^N − 1 with no flag (an input within about one LSB of 0.6 V). Once the trip has been read the
-ramp's reset closes, so VRAMP has the rest of the frame to return to VZ; the 8-bit frame after an
-input in the top few codes still starts up to about 0.5 mV (0.26 LSB8) high (docs/edges.md). The
-trip counter is 11 bits and saturates.
+ramp's reset closes, so VRAMP has the rest of the frame to return to VZ (after an input at full
+scale, the 8-bit frame's 30 end, track and hold clocks). The trip counter is 11 bits and saturates.
 
 ## Modes and timing (25 MHz clock)
 

@@ -473,6 +473,15 @@ signoff's start-up settings.
   ramp still runs to about 0.6 V with 30 clocks to settle, so the next 8-bit frame starts about
   0.5 mV (0.26 LSB8) high; the third run of `make edges` (0.599 V, then 0.1005 V) reads UNR and stays
   in the record as a miss. The first 8-bit conversion after a discarded frame (which ramps its whole
-  window) starts high the same way. Mend, not made: a reset switch about twice as wide (time constant
-  under 0.11 µs leaves under 10 µV), a change of the drawn core, weighed against its charge injection
-  (review D14); listed in signoff/pending (edge_flags).
+  window) starts high the same way.
+  Attempt 3 (kept): the reset switch MRST twice as wide (W 0.84, L 1) and the steering switch MS1 with
+  it, so that their channel charges still cancel on VRAMP; the Magic script draws both from the
+  netlist. With it the same third run (0.599 V, then 0.1005 V, conv8 at tt, code 96, a scratch
+  folder) read 0.1005 V as code 0 with no flag. Cost, from runs of that day: the ramp core alone
+  (`signoff run signoff/shram_ramp.toml`: DRC, LVS, PEX and the layout fault as before) bows
+  0.0754 % FS against 0.0705 % (row 0.1 %, the reset edge's spike); the model bench at ff_hot reads
+  INL 0.224 LSB against 0.090, ENOB 9.61 against 9.66 bits and fs_error −1.33 against −1.24 LSB (rows
+  1.5 LSB, stretch 0.75 LSB and 9.3 bits, ±2 LSB), its VRAMP leakage 0.1–0.3 µV/µs larger; the
+  INL's rise was not traced further (the bow polynomial is fitted over a ramp that starts with the
+  larger spike). `make edges` of 2026-12-25 with attempt 3 (docs/edges.md): every input of the three
+  runs reads as asked; edge_flags is off the pending list.

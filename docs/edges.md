@@ -18,4 +18,4 @@ third run, 8-bit, with 0.1005 V in the frame after one at 0.599 V. A MISSED line
 | 8 | 0.599 | 255 | 0 | 0 | 255 | 0 | 0 | as asked |
 | 8 | 0.62 | 255 | 1 | 0 | 255 | 1 | 0 | as asked |
 | 8, third run | 0.599 | 255 | 0 | 0 | 255 | 0 | 0 | as asked |
-| 8, third run | 0.1005 | 0 | 0 | 1 | 0 | 0 | 0 | MISSED |
+| 8, third run | 0.1005 | 0 | 0 | 0 | 0 | 0 | 0 | as asked |

@@ -15,7 +15,7 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 | D4 | slope spread missed the MIM edge and poly-CD terms | Cfix in large plates, units only in the trim bits, res_high_po w = 0.35 µm, typical 3.5 % slow at code 128 | rows slope_uncal, slope_uncal_mismatch; crossings outside CI | CI corners shown: −22.97 % (ss_cold) to +13.91 % (ff_hot), mismatch −9.05 to −5.89 % (extracted core, CI runs of 2026-12-24 and 2026-12-25; Magic counts the MIM plates' coupling about 4.5 % high, docs/design-notes.md); crossings run (docs/crossings.md): −33 % / +31 % at the passives crossings, pending `crossing_slope` |
 | D5 | full-scale error after calibration over 2 LSB; target one count early | target the crossing of VFS at edge 1024, half-count reading (one latch, rising and falling strobes), 4 frames averaged at each final code; the model sweeps the slope across one trim step | row fs_error (model bench: the controller's search on the model at 16 slopes across a step, noise draws from the .noise estimate); ctrl_bench cases cal_ideal, cal_ff_quarter_bias | shown (model, CI run of 2026-12-25, commit e93aecf): worst −1.31 / +1.53 / −1.24 LSB at tt / ss_cold / ff_hot, no CAL_ERR in the 16 slopes of a sweep; ctrl_bench 0 failures |
 | D6 | 10-bit trip counter wrapped; last strobe raced RST | 11-bit saturating trip counter; RST open at most 2^N + 2 clocks (opens half a clock before edge 0; a conversion's closes on the falling edge after the edge that reads its trip, or after the last strobe at edge 2^N + 1) | rtl/shram_ctrl.sv; controller bench cases; `make edges` near and beyond 0.6 V | shown: ctrl_bench cases conv_trip1023, conv_trip1024, conv_trip1025, conv_trip1100, conv_no_trip, conv8_trip256 pass, each window checked against its trip (ramp_windows); docs/edges.md (`make edges` of 2026-12-25, model's code 96, controller with the hold strobe and the early reset): 0.62 V reads 1023/255 with OVR in both ranges, 0.5998 V (10-bit) and 0.599 V (8-bit) read 1022 and 255 with no flag |
-| D7 | input at or below 0.1 V read full scale | a conversion strobes once at edge −1 with the ramp held at VZ: CMP = 1 there → code 0, UNR; a trip at edge 0 → code 0, no flag; no trip by edge 2^N + 1 → 2^N − 1, OVR | controller bench cases; `make edges` (docs/edges.md) | shown: ctrl_bench cases conv_below_0v1, conv_above_0v6, conv8_below_0v1, conv8_above_0v6, conv8_just_above_0v1, conv_just_below_0v1 pass; on transistors (`make edges` of 2026-12-25) 0.09 V reads 0 with UNR in both ranges, 0.1002 V (10-bit) and 0.1005 V (8-bit, after 0.09 V) read 0 with no flag; 0.1005 V in the 8-bit frame after one at 0.599 V reads UNR: that frame's ramp starts about 0.5 mV high, the reset not settled in the 8-bit frame's 30 clocks (pending `edge_flags`, design notes) |
+| D7 | input at or below 0.1 V read full scale | a conversion strobes once at edge −1 with the ramp held at VZ: CMP = 1 there → code 0, UNR; a trip at edge 0 → code 0, no flag; no trip by edge 2^N + 1 → 2^N − 1, OVR | controller bench cases; `make edges` (docs/edges.md) | shown: ctrl_bench cases conv_below_0v1, conv_above_0v6, conv8_below_0v1, conv8_above_0v6, conv8_just_above_0v1, conv_just_below_0v1 pass; on transistors (`make edges` of 2026-12-25) 0.09 V reads 0 with UNR in both ranges, 0.1002 V (10-bit) and 0.1005 V (8-bit) read 0 with no flag, also in the 8-bit frame right after one at 0.599 V (the reset switch widened so that VRAMP settles in that frame's 30 clocks; design notes "Range-end flags") |
 | D8 | calibration failed silently at its limits | CAL_ERR and the previous trim kept when the search ends pinned at 0 or 255, a final frame has no trip, or the nearer code lies over 2 counts off; c − 1 and c at the top | controller bench cases | shown: ctrl_bench cases cal_slope_065, cal_slope_140, cal_stuck_high, cal_stuck_low, cal_pinned_top, cal_pinned_bottom, cal_cmp_lost pass (cal_err, trim kept) |
 | D9 | one calibration code does not hold over temperature | optional tracking: every N conversions a rising and a falling full-scale frame; the trim steps by one outside a dead band, and down when the crossing lies past the window | model record (benches/model.py prints it: die 20 K warmer than at calibration, reference resistor's TC1 only); ctrl_bench cases track_drift, track_drift_fast, track_past_window | shown (model, CI run of 2026-12-25): full-scale error with the code kept +9.27 / +9.48 / +9.43 LSB at tt / ss_cold / ff_hot; after 8 tracking readings −0.79 / +0.32 / +0.07 LSB; ctrl_bench cases pass; tracking on transistors not run |
 | D10 | 8-bit ×4 ratio never calibrated | same four legs in both ranges; MODE8 switches M0 from 4K to K units | row conv8_codes (`signoff run`, bench conv8) | shown in the CI run of 2026-12-25 at the model's calibration code: errors −0.1 / +0.5 / +0.1 LSB8 at tt (trim 96) and ss_cold (trim 32), −0.1 / −0.5 / +0.1 at ff_hot (trim 191); extracted core; met at every corner |
