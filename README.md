@@ -89,14 +89,15 @@ generator `benches/plot_ramp.py`). The spike at 0.1 V is the reset edge's coupli
 plots`, generator `benches/plot_model.py`).
 
 What is still open stands in `signoff/pending`, each with its figure: the trim array's uneven steps,
-the range-end flags just inside 0.1 and 0.6 V, the uncalibrated slope at the passives-against-
-transistors crossings, the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget) and the
-ramp current's noise (48–51 µV against 45 µV).
+the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget) and the ramp current's noise
+(48–51 µV against 45 µV; an attempt on the schematic meets it, the drawn core is not redrawn for it).
+The uncalibrated slope at the passives-against-transistors crossings (−33 % and +31 %) stands there as
+out of reach: the kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while
+the locked row holds at ss_cold (three recorded attempts, docs/design-notes.md).
 
 `make calibrate` (the controller's calibration search on the whole converter on transistors at each
-CI corner, beside the model's code) was run on 2026-12-25: at tt the transistors kept code 97 (model 96), at ff_hot 191
-(model 191), no CAL_ERR; ss_cold had not ended after 2 h 31 min (`docs/calibrate.md`, partial; pending
-`calibrate_record`). Records made outside CI,
+CI corner, beside the model's code) was run on 2026-12-25: the transistors kept codes 97 / 32 / 191 at
+tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR (`docs/calibrate.md`). Records made outside CI,
 committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
 over 40 seeds, conv8 over 10 seeds with 10 of 30 conversions outside ±2 LSB8), `docs/crossings.md`
 (`make crossings`), `docs/edges.md` (`make edges`: conversions at and beyond the range ends),

@@ -209,10 +209,11 @@ The drawn ramp core (`layout/shram_ramp.tcl`, 262.3 × 181.4 µm; generator `lay
 ## Open
 
 What is not met stands in `signoff/pending`, each with its figure: the trim array's uneven steps
-(`trim_bit_lines`), the range-end flags just inside 0.1 and 0.6 V (`edge_flags`, docs/edges.md), the
-uncalibrated slope at the passives-against-transistors crossings (`crossing_slope`, docs/crossings.md:
-−33 % / +31 %, beyond the trim's reach at one of them), the comparator's mismatch offset (σ 4.41 mV
-against a 1 mV budget, `budget_cmp_offset`) and the ramp current's noise (48–51 µV against 45 µV,
-`budget_ramp_noise`). The calibration search on transistors (`make calibrate`, outside CI, docs/calibrate.md): code 97 at
-tt (the model's 96) and 191 at ff_hot (the model's 191), no CAL_ERR; ss_cold had not ended after
-2 h 31 min (`calibrate_record`).
+(`trim_bit_lines`), the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget,
+`budget_cmp_offset`) and the ramp current's noise (48–51 µV against 45 µV, `budget_ramp_noise`; met
+on the schematic by a larger capacitor and current, the drawn core not redrawn for it). The
+uncalibrated slope at the passives-against-transistors crossings (`crossing_slope`,
+docs/crossings.md: −33 % / +31 %, the second beyond the trim's reach) stands there as out of reach
+after three recorded attempts. The calibration search on transistors (`make calibrate`, outside CI,
+docs/calibrate.md): codes 97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191,
+no CAL_ERR.

@@ -396,8 +396,9 @@ signoff's start-up settings.
   16 calibration frames of 1030 strobes each), and a strobed 10-bit frame costs several CPU-minutes
   (the supply bench's one over-range frame with its wait and discarded frame took 17.5 minutes in
   CI). tt and ff_hot ended after about 2 h 30 min (codes 97 and 191 against the model's 96 and
-  191); ss_cold had not ended at 2 h 31 min. docs/calibrate.md holds the two by hand
-  (`calibrate_record`).
+  191); ss_cold had not ended at 2 h 31 min. Fix: none to the bench (the search needs its 16
+  whole-window frames); ss_cold was run alone afterwards (2 h 15 min; code 32, the model's 32) and
+  docs/calibrate.md holds the three corners by hand.
 
 ## Slope at the crossings: the reference resistor (crossing_slope)
 

@@ -19,7 +19,7 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 | D8 | calibration failed silently at its limits | CAL_ERR and the previous trim kept when the search ends pinned at 0 or 255, a final frame has no trip, or the nearer code lies over 2 counts off; c − 1 and c at the top | controller bench cases | shown: ctrl_bench cases cal_slope_065, cal_slope_140, cal_stuck_high, cal_stuck_low, cal_pinned_top, cal_pinned_bottom, cal_cmp_lost pass (cal_err, trim kept) |
 | D9 | one calibration code does not hold over temperature | optional tracking: every N conversions a rising and a falling full-scale frame; the trim steps by one outside a dead band, and down when the crossing lies past the window | model record (benches/model.py prints it: die 20 K warmer than at calibration, reference resistor's TC1 only); ctrl_bench cases track_drift, track_drift_fast, track_past_window | shown (model, CI run of 2026-12-25): full-scale error with the code kept +9.27 / +9.48 / +9.43 LSB at tt / ss_cold / ff_hot; after 8 tracking readings −0.79 / +0.32 / +0.07 LSB; ctrl_bench cases pass; tracking on transistors not run |
 | D10 | 8-bit ×4 ratio never calibrated | same four legs in both ranges; MODE8 switches M0 from 4K to K units | row conv8_codes (`signoff run`, bench conv8) | shown in the CI run of 2026-12-25 at the model's calibration code: errors −0.1 / +0.5 / +0.1 LSB8 at tt (trim 96) and ss_cold (trim 32), −0.1 / −0.5 / +0.1 at ff_hot (trim 191); extracted core; met at every corner |
-| D11 | calibration on transistors too long for CI | conv benches take the code from the model's calibration search at their corner (the model's block decks run once per corner); the search on transistors is a record outside CI (`make calibrate`) | CI time printed by .ci/run; docs/calibrate.md | shown: 1504 s on 8 cores (clean clone, empty HOME, CI run of 2026-12-25); `make calibrate` of 2026-12-25 (docs/calibrate.md, partial): transistors 97 / 191 against the model's 96 / 191 at tt / ff_hot, no CAL_ERR; ss_cold not ended after 2 h 31 min (pending `calibrate_record`) |
+| D11 | calibration on transistors too long for CI | conv benches take the code from the model's calibration search at their corner (the model's block decks run once per corner); the search on transistors is a record outside CI (`make calibrate`) | CI time printed by .ci/run; docs/calibrate.md | shown: 1504 s on 8 cores (clean clone, empty HOME, CI run of 2026-12-25); `make calibrate` of 2026-12-25 (docs/calibrate.md, two runs): transistors 97 / 32 / 191 against the model's 96 / 32 / 191 at tt / ss_cold / ff_hot, no CAL_ERR, row calibrate_agreement met |
 | D12 | ENOB budget gave all error to noise | one rss budget; noise from .noise per block (comparator, ramp current, hold kT/C, and VRAMP's reset kT/C) | rows inl, enob_stretch (model) | shown (model, CI run of 2026-12-25): INL 0.081 / 0.058 / 0.090 LSB, ENOB 9.75 / 9.79 / 9.66 bits at tt / ss_cold / ff_hot; noise 90 / 80 / 105 µV (budget 115); ramp noise 48–51 µV over its 45 µV line, pending `budget_ramp_noise` |
 | D13 | PG and cascode gate floated with EN low | EN on shram_vi and shram_ramp pulls both to VDDA | row bias_startup (EN rising, bench startup); project row en_low_pg (bench supply_modes: PG with EN low, supply current idle and off) | shown (CI run of 2026-12-25): start-up ≤ 15.6 µs at every CI corner; PG within 0.034 mV of VDDA with EN low; VDDA current off 1.78 / 1.50 / 3.42 µA, idle 64.9 / 53.4 / 80.3 µA at tt / ss_cold / ff_hot |
 | D14 | reset switch carried the ramp current | legs steered to a dump node in reset | ramp_bow and conv benches; VRAMP leakage in the model's parameters (benches/leak.sp at codes 0, 128, 255) | shown: the reset switch carries no current (schematic); VRAMP leakage at ff_hot −90 pA at code 128, about −125 pA at code 0 (0.6 V; budget 180 pA), mostly the off bits' bottom-plate switches (model bench's leak deck, CI run of 2026-12-25); the RST edge's 0.33 mV spike on the extracted core lasts under 2 ns, before the first strobe (design notes) |
