@@ -30,6 +30,7 @@ measure).
 import concurrent.futures as cf
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -51,6 +52,12 @@ def env(name):
     return v
 
 
+# The controller's Icarus image.  ngspice lowercases the strings of a .model line, so d_cosim's
+# sim_args would lose the capitals of an absolute path (a project cloned under /tmp/ciF looked for
+# /tmp/cif/...): the decks name a copy in their own run folder instead (run() makes it).
+COSIM = "build/shram_cosim.vvp"
+
+
 def includes():
     """The corner's models (with .param vdd and vccd) and the leaf cells."""
     return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}"
@@ -63,7 +70,7 @@ def deck_from(bench, default, values):
     if default not in text:
         raise BenchError(f"benches/{bench}: its parameter line '{default.strip()}' has changed")
     title, rest = text.split("\n", 1)
-    rest = rest.replace(default, values)
+    rest = rest.replace(default, values).replace(f'"$ROOT/{COSIM}"', f'"./{os.path.basename(COSIM)}"')
     return "\n".join([title, includes(), rest.replace("$ROOT", ROOT)])
 
 
@@ -122,6 +129,11 @@ def run(deck_text, name):
     path = os.path.join(d, "run.sp")
     with open(path, "w") as fh:
         fh.write(deck_text)
+    if f'"./{os.path.basename(COSIM)}"' in deck_text:
+        try:
+            shutil.copyfile(os.path.join(ROOT, COSIM), os.path.join(d, os.path.basename(COSIM)))
+        except OSError as e:
+            raise BenchError(f"{name}: the controller's image {COSIM} cannot be copied ({e}); run `make rtl`")
     p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(d, "run.log"), "w") as fh:

@@ -67,3 +67,20 @@ def test_same_die_slope_deck_is_the_conversion_netlist(monkeypatch):
     # everything before the parameter line and the circuit after it are the conversion deck's
     circuit = lambda d: d[d.index(".param tclk"):d.index("actl [")]   # noqa: E731
     assert circuit(s) == circuit(c)
+
+
+def test_frame_decks_name_the_controller_image_in_their_own_folder(monkeypatch):
+    # ngspice lowercases a .model line's strings: an absolute path there loses its capitals
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    for deck in (conv.deck_from("frame.sp", conv.FRAME_LINE, conv.FRAME_LINE),
+                 conv.deck_from("calibrate.sp", "\n", "\n")):
+        assert 'sim_args=["./shram_cosim.vvp"]' in deck
+        assert "$ROOT" not in deck and conv.ROOT + "/build/shram_cosim.vvp" not in deck
+
+
+def test_a_missing_controller_image_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(conv, "COSIM", "build/no_such_image.vvp")
+    with pytest.raises(conv.BenchError, match="cannot be copied"):
+        conv.run('* t\n.model ctl d_cosim sim_args=["./no_such_image.vvp"]\n.end\n', "x")

@@ -20,6 +20,13 @@ outside signoff.
   ngspice's control language reads `>` as a redirect. Fix: `gt`.
 - **d_cosim bit order.** The first node of a d_cosim vector is the Verilog vector's MSB (checked with
   a three-bit loop-back); rtl/shram_cosim.sv lists its bits in that order.
+- **Whole-converter runs found no controller in a folder with capitals.** Symptom: `.ci/run` on a
+  clone under /tmp/ciF failed conv8 and conv10 (every measure "out of interval"; the supply benches,
+  plain decks, passed); the run log read "/tmp/cif/build/shram_cosim.vvp: Unable to open input file".
+  Cause: ngspice lowercases the strings of a .model line, so d_cosim's sim_args lost the path's
+  capitals (signoff's own plain decks name a copy in the run folder instead). Fix: benches/conv.py
+  names `./shram_cosim.vvp` in the decks it writes and copies the image into each run folder (tests
+  in tests/test_conv.py; an 8-bit frame run in /tmp/ciF/UpperT with the copy converted).
 
 ## shram_bias
 
