@@ -88,12 +88,14 @@ generator `benches/plot_ramp.py`). The spike at 0.1 V is the reset edge's coupli
 10-bit INL and DNL of the model at each corner at its own calibration code (CI run above; `make
 plots`, generator `benches/plot_model.py`).
 
-What is still open stands in `signoff/pending`, each with its figure: the trim array's uneven steps,
-the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget) and the ramp current's noise
-(48–51 µV against 45 µV; an attempt on the schematic meets it, the drawn core is not redrawn for it).
-The uncalibrated slope at the passives-against-transistors crossings (−33 % and +31 %) stands there as
-out of reach: the kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while
-the locked row holds at ss_cold (three recorded attempts, docs/design-notes.md).
+What is still open stands in `signoff/pending`, each with its figure: the trim array's uneven steps
+and the ramp current's noise (48–51 µV against 45 µV; an attempt on the schematic meets it, the drawn
+core is not redrawn for it). Two items stand there as out of reach after three recorded attempts each
+(docs/design-notes.md): the uncalibrated slope at the passives-against-transistors crossings (−33 %
+and +31 %: the kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while the
+locked row holds at ss_cold) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget:
+the input pair's area is held by the ramp's slope and bow; a 1.46 mV comparator broke the 8-bit rows
+at ff_hot).
 
 `make calibrate` (the controller's calibration search on the whole converter on transistors at each
 CI corner, beside the model's code) was run on 2026-12-25: the transistors kept codes 97 / 32 / 191 at

@@ -146,7 +146,7 @@ The trim acts on gain alone, so offsets are quoted before calibration. Fixed-see
 - uncalibrated 10-bit slope at trim 128: −9.05 … −5.89 % of nominal over 40 seeds (row
   slope_uncal_mismatch, CI); over the CI corners −22.97 % (ss_cold) … +13.91 % (ff_hot);
 - comparator input offset at CM 0.35 V: σ 4.41 mV (2.3 LSB8) over 40 seeds, against a 1 mV budget
-  (open, `budget_cmp_offset`);
+  (out of reach after three attempts, `budget_cmp_offset`);
 - the 8-bit range's own gain term, the M0 K-of-4K current ratio: σ 0.233 % over 40 seeds;
 - 8-bit conversions of 0.15, 0.35, 0.55 V with each die's own trim code: errors −3.9 … +2.1 LSB8 over
   10 seeds, 10 of 30 outside ±2 LSB8 (the comparator's offset); the row conv8_codes holds at the
@@ -209,11 +209,11 @@ The drawn ramp core (`layout/shram_ramp.tcl`, 262.3 × 181.4 µm; generator `lay
 ## Open
 
 What is not met stands in `signoff/pending`, each with its figure: the trim array's uneven steps
-(`trim_bit_lines`), the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget,
-`budget_cmp_offset`) and the ramp current's noise (48–51 µV against 45 µV, `budget_ramp_noise`; met
-on the schematic by a larger capacitor and current, the drawn core not redrawn for it). The
-uncalibrated slope at the passives-against-transistors crossings (`crossing_slope`,
-docs/crossings.md: −33 % / +31 %, the second beyond the trim's reach) stands there as out of reach
-after three recorded attempts. The calibration search on transistors (`make calibrate`, outside CI,
+(`trim_bit_lines`) and the ramp current's noise (48–51 µV against 45 µV, `budget_ramp_noise`; met on
+the schematic by a larger capacitor and current, the drawn core not redrawn for it). Two items stand
+there as out of reach after three recorded attempts: the uncalibrated slope at the
+passives-against-transistors crossings (`crossing_slope`, docs/crossings.md: −33 % / +31 %, the second
+beyond the trim's reach) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget,
+`budget_cmp_offset`). The calibration search on transistors (`make calibrate`, outside CI,
 docs/calibrate.md): codes 97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191,
 no CAL_ERR.

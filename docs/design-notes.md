@@ -493,3 +493,36 @@ signoff's start-up settings.
   INL's rise was not traced further (the bow polynomial is fitted over a ramp that starts with the
   larger spike). `make edges` of 2026-12-25 with attempt 3 (docs/edges.md): every input of the three
   runs reads as asked; edge_flags is off the pending list.
+
+## Comparator mismatch offset (budget_cmp_offset)
+
+- **Offset σ 4.41 mV against the 1 mV budget.** Symptom: `make mismatch`, cmp_offset at tt, CM 0.35 V,
+  40 seeds: σ 4.41 mV. Cause, split seed for seed (the kit's models vary only Vt, by A/√(W·L·mult);
+  mult = 10^6 on one device removes its draw and leaves every other device's draw as it was): the
+  input pair 24/0.5 (12 µm²; A = 10.89 mV·µm for pfet_01v8_lvt) 4.02 mV; all else 1.02 mV, of it
+  the latch 0.98 mV through the preamp's gain of 12.6 and the loads 0.44 mV; clamp, CMFB, tail and
+  resistors nothing. The pair's offset reaches the input one to one: no gain removes it. Its area is
+  held by the ramp: the pair's gate load on VRAMP moves the uncalibrated slope about −0.0067 % per µm²
+  (slope_uncal at ss_cold −23.54 / −23.81 / −23.97 / −24.49 % with 96 / 136 / 160 / 240 µm²), and
+  pairs of L 0.5 or 1.5–2 bent the ramp past the 0.1 % row at ff_hot where L = 1 does not; a
+  standard-Vt pair (half the mismatch constant) needs a Vsg of 1.19 V at ss_cold, which CM 0.6 V on
+  1.62 V does not leave. Attempts (schematic preamp and latch, ramp core extracted; cmp_offset of
+  records/shram_records.toml over the same 40 seeds at tt; the other rows the comparator sets by
+  their benches; conv8, conv10, supply and the model bench not run for attempts 1 and 2):
+  1. pair 96/1, output caps 9 × 9 µm (lag held): σ 1.70 mV; at tt cmp_noise 53.5 µV, cm_loop 56.3°,
+     ramp_bow 0.064 %, slope_uncal at ss_cold −23.54 %.
+  2. pair 160/1, output caps 8 × 8 µm, latch devices four times the area: σ 1.33 mV; slope_uncal at
+     ss_cold −23.97 % (0.03 % from the row): not kept.
+  3. pair 136/1 in 16 fingers, output caps 8 × 8 µm, latch four times the area (input pair 8/0.7,
+     cross-coupled 2/0.3 and 1/0.3, tail 4/0.15): σ 1.46 mV; over tt / ss_cold / ff_hot cmp_noise
+     ≤ 64.0 µV, cm_loop ≥ 51.2°, ramp_bow ≤ 0.068 %, slope_uncal at ss_cold −23.81 %, th_settle ≤
+     0.79 LSB, delay ≤ 2.06 ns, lag 0.40–0.84 clock; gain 18–23 (the plan's 10–20 exceeded, so that
+     the latch's share falls); the hold node's pull 0.16–0.40 mV (0.02–0.06 before).
+  The analysis design that reaches the budget (pair 300/1, caps 6 × 6 µm, latch ×4, loads 24/8)
+  measures σ 0.977 mV and breaks ramp_bow (0.109 % at ff_hot), slope_uncal (−24.88 % at ss_cold) and
+  th_settle (1.036 LSB at ss_cold). Attempt 3 then went through the whole sign-off (`.ci/run` on a
+  clean clone with it, 2026-12-25): conv8 at ff_hot read 25 / 129 / 232 at trim 185 against the
+  model's 25 / 128 / 230, so conv8_codes read 2.1 LSB8 (row ±2) and model_agreement 2 (row 1), and
+  the model's INL at ff_hot rose to 0.67 LSB (0.22 without it; stretch 0.75); every other row held.
+  Fix: none kept; the comparator stays as it was (24/0.5 pair, σ 4.41 mV) and the budget stands as
+  out of reach: 1 mV breaks three locked rows, and 1.46 mV already breaks two in the converter.
