@@ -35,9 +35,9 @@ docs/layout-notes.md):
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (commit e93aecf, "Supply
-bench: one converting frame…"): `signoff run signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of
-3 planted faults caught) and `signoff run signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1504 s
+Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (commit b547b55, "Comparator
+mismatch offset: three attempts recorded…"): `signoff run signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of
+3 planted faults caught) and `signoff run signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1743 s
 on 8 cores. Corners: tt; ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C,
 res/cap low. Every bench that holds the ramp core runs it as Magic extracted it from the layout
 (**extracted**); the other blocks are the xschem leaves' netlists with junction areas and estimated
@@ -47,22 +47,22 @@ corner (`benches/model.py`).
 
 | row | limit | figure (worst, where) | source | state |
 |---|---|---|---|---|
-| ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0738 % FS (ff_hot, 10-bit); 0.049–0.074 over all | extracted | met |
+| ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0755 % FS (ff_hot, 10-bit); 0.060–0.075 over all | extracted | met |
 | ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0705 % FS (ff_hot, 10-bit) | extracted | met |
-| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.97 % (ss_cold) … +13.91 % (ff_hot); −7.16 % at tt | extracted | met |
-| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −9.05 … −5.89 % | extracted | met |
-| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | +1.53 LSB (ss_cold); −1.31 (tt), −1.24 (ff_hot) | model | met |
-| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.090 / 0.0006 LSB (ff_hot) | model | met |
-| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 96 / 32 / 191) | ±2 LSB | −0.5 … +0.5 LSB (codes 25/128/230 at tt and ss_cold, 25/127/230 at ff_hot) | extracted core, rest schematic | met |
-| model_agreement (conv8) | ≤ 1 LSB | 1 (ss_cold, ff_hot); 0 at tt | model against transistors | met |
-| conv10_typical (tt, code 96) | ±4 LSB | codes 102 / 512 / 920: +0.1 / +0.5 / −1.1 LSB | extracted core, rest schematic | met |
-| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.52 µA (8-bit); 69.00 µA (10-bit) | extracted core, rest schematic | met |
+| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.99 % (ss_cold) … +13.87 % (ff_hot) | extracted | met |
+| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −9.08 … −5.92 % | extracted | met |
+| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | −1.63 LSB (ss_cold); −1.28 (tt), −1.33 (ff_hot) | model | met |
+| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.224 / 0.0012 LSB (ff_hot) | model | met |
+| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 96 / 32 / 191) | ±2 LSB | −0.1 … +1.1 LSB (codes 25/128/230 at tt and ss_cold, 25/128/231 at ff_hot) | extracted core, rest schematic | met |
+| model_agreement (conv8) | ≤ 1 LSB | 1 (ff_hot); 0 at tt and ss_cold | model against transistors | met |
+| conv10_typical (tt, code 96) | ±4 LSB | codes 102 / 511 / 921: +0.1 / −0.5 / −0.1 LSB | extracted core, rest schematic | met |
+| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.55 µA (8-bit); 69.00 µA (10-bit) | extracted core, rest schematic | met |
 | vi_stability (both ranges) | ≥ 60° | 68.95° (ff_hot, 10-bit); 68.95–87.49° | extracted | met |
 | cascode_stability (both ranges) | ≥ 60° | 66.27° (ff_hot, 10-bit); 66.27–78.18° | extracted | met |
 | bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.56 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
-| ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 392 checks of 34 cases / 0 unknown outputs | RTL, Icarus | met |
+| ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 412 checks of 36 cases / 0 unknown outputs | RTL, Icarus | met |
 | ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.59 ns (slow), hold 0.19 ns (fast) | stock OpenROAD flow | met |
-| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.090 LSB / 9.66 bit (ff_hot) | model | met |
+| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.224 LSB / 9.61 bit (ff_hot) | model | met |
 | project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.59 / 1.59 ns (ss_cold) | schematic, INP from the extracted core | met |
 | project: comparator noise (estimate from .noise) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin (CM 0.1–0.6 V) | ≥ 45° | 52.3° (ss_cold) | schematic | met |

@@ -18,9 +18,8 @@ line says otherwise, figures come from the CI run named in "Run" below. Corners:
 ## Run
 
 Figures marked CI come from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, commit
-e93aecf ("Supply bench: one converting frame with the input above full scale…"): `signoff run
-signoff/shram.toml` and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF PASS**; CI time
-1504 s on 8 cores. signoff words its table "met on the schematic" for every transistor row; the
+b547b55 ("Comparator mismatch offset: three attempts recorded…"): `signoff run signoff/shram.toml`
+and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF PASS**; CI time 1743 s on 8 cores. signoff words its table "met on the schematic" for every transistor row; the
 benches that hold the ramp core run it as Magic extracted it (`signoff/shram.toml` configures it so).
 Records made outside CI name their own runs.
 
@@ -102,28 +101,28 @@ stuck low walks the trim down one code a reading.
 
 | row | limit | figure (worst, where; others) | source | state |
 |---|---|---|---|---|
-| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0738 % FS (ff_hot, 10-bit); 0.049–0.074 | extracted core | met |
-| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0705 % FS (ff_hot, 10-bit); 0.048–0.071 | extracted core | met |
-| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V | ±24 % | −22.97 % (ss_cold, 1.62 V) … +13.91 % (ff_hot); −7.16 % at tt | extracted core | met |
-| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −9.05 … −5.89 % | extracted core | met |
-| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | +1.53 LSB (ss_cold); −1.31 (tt), −1.24 (ff_hot) | model | met |
-| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.090 LSB (ff_hot); 0.058–0.090 | model | met |
-| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0006 LSB (ff_hot) | model | met |
-| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | ±0.5 LSB8: codes 25 / 128 / 230 at tt (trim 96) and ss_cold (trim 32), 25 / 127 / 230 at ff_hot (trim 191) | transistors (extracted core, other blocks schematic) | met |
-| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.52 µA (8-bit); 69.00 µA (10-bit) | transistors | met |
-| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 1 (ss_cold at 0.15 V; ff_hot at 0.35 and 0.55 V); 0 at tt | model against transistors | met |
-| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (96) | ±4 LSB | codes 102 / 512 / 920: +0.1 / +0.5 / −1.1 LSB (model 102 / 511 / 920) | transistors | met |
+| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0755 % FS (ff_hot, 10-bit); 0.060–0.075 | extracted core | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0754 % FS (ff_hot, 10-bit) | extracted core | met |
+| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V | ±24 % | −22.99 % (ss_cold, 1.62 V) … +13.87 % (ff_hot) | extracted core | met |
+| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −9.08 … −5.92 % | extracted core | met |
+| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | −1.63 LSB (ss_cold); −1.28 (tt), −1.33 (ff_hot) | model | met |
+| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.224 LSB (ff_hot); 0.060–0.224 | model | met |
+| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0012 LSB (ff_hot) | model | met |
+| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | −0.1 … +1.1 LSB8: codes 25 / 128 / 230 at tt (trim 96) and ss_cold (trim 32), 25 / 128 / 231 at ff_hot (trim 191) | transistors (extracted core, other blocks schematic) | met |
+| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.55 µA (8-bit); 69.00 µA (10-bit) | transistors | met |
+| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 1 (ff_hot at 0.55 V); 0 at tt and ss_cold | model against transistors | met |
+| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (96) | ±4 LSB | codes 102 / 511 / 921: +0.1 / −0.5 / −0.1 LSB (model 102 / 511 / 920) | transistors | met |
 | vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 68.95° (ff_hot, 10-bit); 68.95–87.49° | extracted core | met |
 | cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 66.27° (ff_hot, 10-bit); 66.27–78.18° | extracted core | met |
 | bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 15.56 µs (ss_cold, supply in 2 µs) | transistors | met |
-| ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 392 checks in 34 cases | RTL (Icarus) | met |
+| ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 412 checks in 36 cases | RTL (Icarus) | met |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | RTL (Icarus) | met |
 | ctrl_route: detailed-routing violations, stock OpenROAD flow | 0 | 0 | routed controller | met |
-| ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.59 ns (slow, ss_100C_1v60); 5.21 ns (fast, ff_n40C_1v95) | routed controller | met |
-| ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.19 ns (fast); 0.37 ns (slow) | routed controller | met |
-| inl_stretch (stretch) | ≤ 0.75 LSB | 0.090 LSB (ff_hot) | model | met |
-| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.66 bit (ff_hot); 9.75 (tt), 9.79 (ss_cold) | model | met |
-| project: comparator delay at CM 0.1 / 0.6 V, 0.5 mV overdrive | ≤ 20 ns | 1.59 / 1.59 ns (ss_cold) | transistors (model bench's comparator deck) | met |
+| ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.80 ns (slow, ss_100C_1v60); 5.21 ns (fast, ff_n40C_1v95) | routed controller | met |
+| ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.18 ns (fast); 0.35 ns (slow) | routed controller | met |
+| inl_stretch (stretch) | ≤ 0.75 LSB | 0.224 LSB (ff_hot) | model | met |
+| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.61 bit (ff_hot); 9.73 (tt), 9.78 (ss_cold) | model | met |
+| project: comparator delay at CM 0.1 / 0.6 V, 0.5 mV overdrive | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | transistors (model bench's comparator deck) | met |
 | project: comparator input-referred noise (.noise estimate) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin, CM 0.1–0.6 V | ≥ 45° | 52.3° (ss_cold) | schematic | met |
 | project: PG below VDDA with EN low | ≤ 10 mV | 0.034 mV (ss_cold) | transistors | met |
@@ -143,8 +142,8 @@ and `tests/faults/layout_cascode_well.patch` (the cascode's n-well tied to VDDA;
 The trim acts on gain alone, so offsets are quoted before calibration. Fixed-seed mismatch runs at tt
 (`make mismatch`, docs/mismatch.md; extracted ramp core, other blocks schematic):
 
-- uncalibrated 10-bit slope at trim 128: −9.05 … −5.89 % of nominal over 40 seeds (row
-  slope_uncal_mismatch, CI); over the CI corners −22.97 % (ss_cold) … +13.91 % (ff_hot);
+- uncalibrated 10-bit slope at trim 128: −9.08 … −5.92 % of nominal over 40 seeds (row
+  slope_uncal_mismatch, CI); over the CI corners −22.99 % (ss_cold) … +13.87 % (ff_hot);
 - comparator input offset at CM 0.35 V: σ 4.41 mV (2.3 LSB8) over 40 seeds, against a 1 mV budget
   (out of reach after three attempts, `budget_cmp_offset`);
 - the 8-bit range's own gain term, the M0 K-of-4K current ratio: σ 0.233 % over 40 seeds;

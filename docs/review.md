@@ -19,7 +19,7 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 | D8 | calibration failed silently at its limits | CAL_ERR and the previous trim kept when the search ends pinned at 0 or 255, a final frame has no trip, or the nearer code lies over 2 counts off; c − 1 and c at the top | controller bench cases | shown: ctrl_bench cases cal_slope_065, cal_slope_140, cal_stuck_high, cal_stuck_low, cal_pinned_top, cal_pinned_bottom, cal_cmp_lost pass (cal_err, trim kept) |
 | D9 | one calibration code does not hold over temperature | optional tracking: every N conversions a rising and a falling full-scale frame; the trim steps by one outside a dead band, and down when the crossing lies past the window | model record (benches/model.py prints it: die 20 K warmer than at calibration, reference resistor's TC1 only); ctrl_bench cases track_drift, track_drift_fast, track_past_window | shown (model, CI run of 2026-12-25): full-scale error with the code kept +9.27 / +9.48 / +9.43 LSB at tt / ss_cold / ff_hot; after 8 tracking readings −0.79 / +0.32 / +0.07 LSB; ctrl_bench cases pass; tracking on transistors not run |
 | D10 | 8-bit ×4 ratio never calibrated | same four legs in both ranges; MODE8 switches M0 from 4K to K units | row conv8_codes (`signoff run`, bench conv8) | shown in the CI run of 2026-12-25 at the model's calibration code: errors −0.1 / +0.5 / +0.1 LSB8 at tt (trim 96) and ss_cold (trim 32), −0.1 / −0.5 / +0.1 at ff_hot (trim 191); extracted core; met at every corner |
-| D11 | calibration on transistors too long for CI | conv benches take the code from the model's calibration search at their corner (the model's block decks run once per corner); the search on transistors is a record outside CI (`make calibrate`) | CI time printed by .ci/run; docs/calibrate.md | shown: 1504 s on 8 cores (clean clone, empty HOME, CI run of 2026-12-25); `make calibrate` of 2026-12-25 (docs/calibrate.md, two runs): transistors 97 / 32 / 191 against the model's 96 / 32 / 191 at tt / ss_cold / ff_hot, no CAL_ERR, row calibrate_agreement met |
+| D11 | calibration on transistors too long for CI | conv benches take the code from the model's calibration search at their corner (the model's block decks run once per corner); the search on transistors is a record outside CI (`make calibrate`) | CI time printed by .ci/run; docs/calibrate.md | shown: 1743 s on 8 cores (clean clone, empty HOME, CI run of 2026-12-25 at b547b55); `make calibrate` of 2026-12-25 (docs/calibrate.md, two runs): transistors 97 / 32 / 191 against the model's 96 / 32 / 191 at tt / ss_cold / ff_hot, no CAL_ERR, row calibrate_agreement met |
 | D12 | ENOB budget gave all error to noise | one rss budget; noise from .noise per block (comparator, ramp current, hold kT/C, and VRAMP's reset kT/C) | rows inl, enob_stretch (model) | shown (model, CI run of 2026-12-25): INL 0.081 / 0.058 / 0.090 LSB, ENOB 9.75 / 9.79 / 9.66 bits at tt / ss_cold / ff_hot; noise 90 / 80 / 105 µV (budget 115); ramp noise 48–51 µV over its 45 µV line, pending `budget_ramp_noise` |
 | D13 | PG and cascode gate floated with EN low | EN on shram_vi and shram_ramp pulls both to VDDA | row bias_startup (EN rising, bench startup); project row en_low_pg (bench supply_modes: PG with EN low, supply current idle and off) | shown (CI run of 2026-12-25): start-up ≤ 15.6 µs at every CI corner; PG within 0.034 mV of VDDA with EN low; VDDA current off 1.78 / 1.50 / 3.42 µA, idle 64.9 / 53.4 / 80.3 µA at tt / ss_cold / ff_hot |
 | D14 | reset switch carried the ramp current | legs steered to a dump node in reset | ramp_bow and conv benches; VRAMP leakage in the model's parameters (benches/leak.sp at codes 0, 128, 255) | shown: the reset switch carries no current (schematic); VRAMP leakage at ff_hot −90 pA at code 128, about −125 pA at code 0 (0.6 V; budget 180 pA), mostly the off bits' bottom-plate switches (model bench's leak deck, CI run of 2026-12-25); the RST edge's 0.33 mV spike on the extracted core lasts under 2 ns, before the first strobe (design notes) |
@@ -30,7 +30,7 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 Cases found by reading the plan; each concerns the calibration search or tracking, built in
 rtl/shram_ctrl.sv (its header states the rules) and in model/shram_cal.py as the model runs it, and
 each is shown by cases of the controller's self-checking bench (benches/ctrl_bench.py, row ctrl_bench,
-0 failures in 392 checks of 34 cases).
+0 failures in 412 checks of 36 cases).
 
 | id | case | rule for the calibration search | status |
 |---|---|---|---|
@@ -45,7 +45,7 @@ each is shown by cases of the controller's self-checking bench (benches/ctrl_ben
 |---|---|---|---|---|
 | F1 | leaves were label-joined device grids | each leaf redrawn as a wired xschem schematic; arrays as vector instances; generators retired | netgen of each redrawn leaf against the netlist it replaced (docs/schematics.md); SVG renders looked at (not committed) | shown: six leaves "Circuits match uniquely" (shram_ramp without its wire-load estimates, which the layout replaces) |
 | F2 | 8-bit codes read +0.7 to +1.6 counts high | ramp started half a clock before edge 0 (rst_ramp from a falling-edge flip-flop); slope and bow benches load VRAMP with the comparator and its 22 fF wire; the comparator bench takes INM from shram_th holding and INP from the ramp core | row conv8_codes at every corner; cmp bench | shown: conv8 codes 25/128/230 at tt and ss_cold, 25/127/230 at ff_hot (errors −0.5…+0.5 LSB8 at the model's code, extracted core, CI run of 2026-12-25) |
-| F3 | a 10-bit whole-converter run cost ≈ 45 CPU-minutes | one latch strobed by SCLK, the controller's clock gated by kit sky130_fd_sc_hd__dlclkp cells (rtl/shram_sclk.sv): strobes from ramp edge 0 until the trip is read or edge 2^N, none while off, waiting, idle, tracking, holding or in a discarded frame, but for a conversion's one hold strobe at edge −1 (D7); the capture flip-flop on the strobe's falling edge; supply taken also at an input above full scale | CI time printed by `.ci/run`; row supply_current at 0.65 V | shown: CI time 1504 s with the model and the controller's flow added (clean clone, empty HOME, 2026-12-25; the previous design's run took 2924 s); supply at tt, input 0.65 V: 69.00 µA (10-bit), 69.52 µA (8-bit) |
+| F3 | a 10-bit whole-converter run cost ≈ 45 CPU-minutes | one latch strobed by SCLK, the controller's clock gated by kit sky130_fd_sc_hd__dlclkp cells (rtl/shram_sclk.sv): strobes from ramp edge 0 until the trip is read or edge 2^N, none while off, waiting, idle, tracking, holding or in a discarded frame, but for a conversion's one hold strobe at edge −1 (D7); the capture flip-flop on the strobe's falling edge; supply taken also at an input above full scale | CI time printed by `.ci/run`; row supply_current at 0.65 V | shown: CI time 1743 s with the model and the controller's flow added (clean clone, empty HOME, 2026-12-25 at b547b55; the previous design's run took 2924 s); supply at tt, input 0.65 V: 69.00 µA (10-bit), 69.55 µA (8-bit) |
 | F4 | Magic clamps MIM plates to 30 µm | Cfix 6 × 28.5 µm, Cc 5 × 26.5 µm, hold cap 3 × 29.9 µm; the layout script checks every MIM's W and L | LVS of the drawn core; slope_uncal on the extracted core | shown: LVS match (474 devices); slope −22.97 / −7.16 / +13.91 % at ss_cold / tt / ff_hot (extracted, CI runs of 2026-12-24 and 2026-12-25) |
 | F5 | benches reached devices by name | loops opened by a probe across a series resistor between labelled nets; op tables from node voltages; every probed net labelled in the layout's top cell | ramp_bow, rc_loop, slope, vi_loop, startup on the extracted core | shown: they run on the extracted core in the CI runs of 2026-12-24 and 2026-12-25 (README figures) |
 | F6 | ramp_bow held INM at 0.35 V | bow at INM 0.6 V and 0.35 V, worst printed | row ramp_bow | shown: both printed; 0.049–0.074 % FS (extracted, tt/ss_cold/ff_hot, both ranges, CI runs of 2026-12-24 and 2026-12-25) |
