@@ -9,9 +9,10 @@ one LSB above 0.1 V or below 0.6 V) -> its code within 4 and neither flag (UNR f
 below 0.1 V, OVR only one above 0.6 V).  The inputs on the range ends, 0.10 and
 0.60 V, sit on a comparator decision: 0.10 V must give a code within 4 of 0 and no OVR, 0.60 V a code
 within 4 of 2^N - 1 and no UNR; their other flag may go either way.
-A third file, the 8-bit range with 0.599 V and then 0.1005 V, records the reset's history: the 8-bit
-frame leaves the reset 30 clocks to bring VRAMP back from about 0.6 V (docs/design-notes.md), so the
-frame after a full-scale input starts a little high; its inputs are judged by the same rules.
+A third file, the 8-bit range with 0.599 V and then 0.1005 V, checks the reset's history: the 8-bit
+frame leaves the reset 30 clocks to bring VRAMP back from about 0.6 V (docs/design-notes.md), and a
+reset too slow for that makes the frame after a full-scale input start high; its inputs are judged
+by the same rules.
 Exits non-zero when a figure is missing or an input misses what it asks.
 """
 import os

@@ -13,8 +13,8 @@
 //     the edge that reads the trip k (edge k + 1, whose own strobe is the last), or after edge
 //     2^N + 1 with no trip: open at most 2^N + 2 clocks, so the last strobe is taken before it
 //     closes (review D6).  Closing at the trip gives VRAMP the rest of the frame to settle back to
-//     VZ (the reset's time constant is about 0.16 us; the 8-bit frame's end and track phase are
-//     only 30 clocks, 1.2 us, after a ramp that ran to 0.6 V).  In a full-scale frame (calibration or tracking) it stays open 1030
+//     VZ (the 8-bit frame's end, track and hold phases are only 30 clocks, 1.2 us, after a ramp
+//     that ran to 0.6 V).  In a full-scale frame (calibration or tracking) it stays open 1030
 //     clocks, to the falling edge after edge 1029, taking four of the six end clocks (review R1).
 //   - The comparator latch strobes on sclk, the controller's clock gated by kit clock-gate cells
 //     (shram_sclk).  A conversion strobes once at edge -1, the last hold edge, with the ramp still
