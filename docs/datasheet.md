@@ -155,9 +155,9 @@ The trim acts on gain alone, so offsets are quoted before calibration. Fixed-see
 
 | mode | tt (1.8 V, 27 °C) | ss_cold (1.62 V, −40 °C) | ff_hot (1.98 V, 105 °C) | source |
 |---|---|---|---|---|
-| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.3 / 66.9 / 68.6 µA | — | — | conv10 frames |
+| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.4 / 67.0 / 68.6 µA | — | — | conv10 frames |
 | converting, 10-bit, 0.65 V (strobes the whole window) | 69.0 µA | — | — | supply (row supply_current) |
-| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 65.8 / 67.4 / 69.1 µA | 54.3 / 55.8 / 57.3 µA | 81.3 / 83.0 / 84.9 µA | conv8 frames |
+| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 66.0 / 67.6 / 69.2 µA | 54.4 / 56.0 / 57.4 µA | 81.4 / 83.2 / 84.9 µA | conv8 frames |
 | converting, 8-bit, 0.65 V | 69.5 µA | — | — | supply (row supply_current) |
 | idle (EN high, T/H tracking, ramp in reset, no strobe) | 64.9 µA | 53.4 µA | 80.3 µA | supply_modes |
 | off (EN low) | 1.78 µA | 1.50 µA | 3.42 µA | supply_modes |
@@ -171,9 +171,9 @@ gates) is not included.
 The slope follows the reference resistor (res_high_po, TC1 +514 ppm/K): one calibration code does not
 hold over temperature. From the model (CI, model bench's D9 record, reference resistor's TC1 only; the MIM's
 temperature coefficient is left out): a die 20 K warmer than at its calibration reads full scale
-+9.27 / +9.48 / +9.43 LSB high at tt / ss_cold / ff_hot with the code kept; after 8 tracking readings
++9.29 / +9.78 / +9.70 LSB high at tt / ss_cold / ff_hot with the code kept; after 8 tracking readings
 (one every track_n conversions) the code has stepped 3 / 2 / 5 codes down and the error is
-−0.79 / +0.32 / +0.07 LSB. Tracking on transistors was not run.
+−0.77 / +0.62 / +0.35 LSB. Tracking on transistors was not run.
 
 ## Noise
 
@@ -181,7 +181,7 @@ Input-referred, from .noise (an estimate, CI, model bench at each corner): compa
 85.3 µV, ramp current at the calibrated slope 49.5 / 50.6 / 48.4 µV, hold kT/C 27.4 / 22.8 / 32.7 µV,
 VRAMP's reset kT/C 17.0 / 15.5 / 18.4 µV; total 90.3 / 79.9 / 105.0 µV at tt / ss_cold / ff_hot
 (budget 115 µV). The ramp current's share is over its 45 µV line (open, `budget_ramp_noise`). The
-model turns the total into ENOB 9.75 / 9.79 / 9.66 bits (10-bit, full-scale sine).
+model turns the total into ENOB 9.73 / 9.78 / 9.61 bits (10-bit, full-scale sine).
 
 ## Curves
 
