@@ -397,13 +397,14 @@ N 2460 -600 2640 -600 {}
 N 2640 -600 2820 -600 {}
 N 2820 -600 3000 -600 {}
 C {devices/lab_wire.sym} 1300 -600 0 0 {name=l70 lab=VRAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -570 0 0 {name=CF[5:0] model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -570 0 0 {name=CF[5:0] model=cap_mim_m3_1 W=28.5 L=28.1 MF=1 spiceprefix=X}
 N 1360 -540 1360 -520 {}
 C {devices/lab_pin.sym} 1360 -520 0 1 {name=l71 lab=VSSA}
-T {CF: Cfix plates, 6 x 1.65 pF = 0.68 C(128): 28.5 um, so that with the
-drawn core's wiring on VRAMP (about 0.3 pF at code 128, extracted) the slope
-at code 128 lies about 19 % slow at ss_cold and 19 % fast at ff_hot
-(docs/design-notes.md); large plates keep the edge term under 0.5%} 1320 -700 0 0 0.16 0.16 {}
+T {CF: Cfix plates, 6 x 1.62 pF = 0.63 C(128): 28.5 x 28.1 um, so that with the
+drawn core's wiring, shields and off bits' lines (about 0.56 pF at code 128, extracted)
+the slope at code 128 lies about 23 % slow at ss_cold and 14 % fast at ff_hot,
+slow enough that the trim still reaches the fast crossings (docs/design-notes.md);
+large plates keep the edge term under 0.5%} 1320 -700 0 0 0.16 0.16 {}
 T {CU: trim unit 4x4 um (~34.4 fF), 128 of them = 0.30 C(128);
 bank k = 2^k units between VRAMP and its bottom plate Bk
 MT0..MT7: bottom-plate switches, W 0.42 (MT0..MT4), 1, 2, 4 / L 0.5:

@@ -405,8 +405,14 @@ W m2 0.5 $xX [expr {$ay0 + 17*$apitch - 0.5}] $xX $ATOP
 # ================================================================================================
 # 2. Trim capacitor array: 255 MIM units 4 x 4 um (top plate VRAMP on m4, bottom plate Bi on m3)
 # ================================================================================================
-# 19 x 18 sites at 7.1 x 5.7 um: the kit's unit carries its bottom-plate contact on its right, and
-# a MIM plate must stay 1.34 um from any other net's metal 3, which sets the pitch.  The outer ring
+# 19 x 18 sites at 7.1 x 7.0 um: the kit's unit carries its bottom-plate contact on its right, and
+# a MIM plate must stay 1.34 um from any other net's metal 3, which sets the pitch across.  Up the
+# array the pitch also holds a VSSA shield (metal 3, 0.3 um, 1.35 um from the plates on either
+# side) in every gap between two rows: without it neighbouring rows' bottom plates, which are other
+# bits, couple sideways (B6-B7 51 fF, B5-B7 23 fF extracted at the 5.7 um pitch without shields),
+# and two off bits then float together, so a bit's weight depended on the others' states (1/slope
+# bent 0.6-0.8 % from its line through codes 0 and 255).  With the shields that coupling goes to
+# ground and the bits add.  The outer ring
 # of sites is dummies (both plates VSSA).  Inside it: a 16 x 16 block (site columns 1..16) for
 # B3..B7, and one edge column (site column 17), next to the switches, for B0..B2.
 # B3..B7 are point-symmetric about the block's centre, so their centroids coincide; inner rows by
@@ -420,28 +426,29 @@ W m2 0.5 $xX [expr {$ay0 + 17*$apitch - 0.5}] $xX $ATOP
 # in one block a row (B4 8, B3 4), and their tracks run in metal 1, further from the plates above
 # than metal 2.  The dummies at the row ends join the ring of dummies in metal 3: no track.
 # B0..B2 (7 units, 0.2 % of the array) give up the common centroid: they stand in the edge column
-# beside their switches, B2 in site rows 1..4, B1 in 5..6, B0 in 7, each bit's plates joined in
+# beside their switches, B2 in site rows 1..4, B0 in 5, B1 in 6..7, each bit's plates joined in
 # metal 3 and taken by one straight metal-2 track at its switch slice's height to the switch, so
 # their bit lines are a few um long.  The edge column's other sites are dummies.
 set tx0 [expr {$cx1 + 21.8 + 9.0}]
 set ty0 8.0
 set tpx 7.1
-set tpy 5.7
+set tpy 7.0
 set NC 19
 set NR 18
 set EDGEC 17
 set cu [mim CU7_000]
 set MIXA {D D D D 4 4 4 4 4 4 4 4 3 3 3 3}
 set MIXB {3 3 3 3 4 4 4 4 4 4 4 4 D D D D}
-array set EDGEBIT {1 2 2 2 3 2 4 2 5 1 6 1 7 0}
+array set EDGEBIT {1 2 2 2 3 2 4 2 5 0 6 1 7 1}
 # track offsets (from the row's centre) and layers in the two mixed rows (extracted, metal 1
 # instead of metal 2 took B3's line from 37.7 to 32.9 fF and B4's from 42.6 to 38.3 fF)
 array set TOFF {4 -0.8 3 0.8}
 array set TLAY {4 m1 3 m1}
 # The switch slices (section 5), bottom to top, and their pitch: each slice's Bi track lies at
-# yTZ0 + 6.5 + tzp*k, which is where B0..B2 leave the edge column.
-set SLICEBITS {2 1 0 4 3 7 5 6}
-set yTZ0 25.85
+# yTZ0 + 6.5 + tzp*k, which is where B0..B2 leave the edge column (B2 1.5 um below row 4's track,
+# B0 below row 5's, B1 below row 7's), and where no other bit's row track runs.
+set SLICEBITS {2 0 1 4 3 7 5 6}
+set yTZ0 28.0
 set tzp 7.0
 for {set k 0} {$k < 8} {incr k} { set YB([lindex $SLICEBITS $k]) [expr {$yTZ0 + 6.5 + $tzp*$k}] }
 proc tbit {r c} {
@@ -569,6 +576,17 @@ for {set r 0} {$r < $NR-1} {incr r} {
         P m3 [expr {[tux $c]-2.0}] [expr {[tuy $r]+2.1}] [expr {[tux $c]+0.5}] [expr {[tuy [expr {$r+1}]]-2.1}]
     }
 }
+# shields: one VSSA metal-3 line in every gap between two rows, from the ring's left column (where
+# it joins the ring's metal 3) to the block's right edge, 1.35 um from every plate above and below
+# and from the edge column's plates; under it a metal-2 line, tied to it by a via in the ring's
+# column, between the rows' metal-2 tracks (extracted: without it B6's row tracks alone coupled
+# 7 fF to B7)
+for {set r 0} {$r < $NR-1} {incr r} {
+    set ys [expr {[tuy $r] + $tpy/2.0}]
+    P m3 [expr {[tux 0]+0.3}] [expr {$ys-0.15}] [expr {[tux 16]+3.0}] [expr {$ys+0.15}]
+    W m2 0.3 [expr {[tux 0]-0.75}] $ys [expr {[tux 16]+3.0}] $ys
+    V2 [expr {[tux 0]-0.75}] $ys
+}
 # top plates: one m4 stripe per inner column over each run of active sites, joined by three bars
 # in the row gaps, which leave the array on the left to the VRAMP bus (between two dummies of the
 # left column); a run that ends at a bar's gap reaches into it
@@ -590,8 +608,8 @@ for {set c 1} {$c < $NC-1} {incr c} {
         }
         if {!$ok} {
             foreach br $BARS {
-                if {$br == $e} { set hi [expr {[tuy $e] + 3.2}]; set ok 1; break }
-                if {$br == $s - 1} { set lo [expr {[tuy $br] + 2.5}]; set ok 1; break }
+                if {$br == $e} { set hi [expr {[tuy $e] + $tpy/2.0 + 0.35}]; set ok 1; break }
+                if {$br == $s - 1} { set lo [expr {[tuy $br] + $tpy/2.0 - 0.35}]; set ok 1; break }
             }
         }
         if {!$ok} { error "trim array: column $c, rows $s..$e reach no VRAMP bar" }
@@ -611,7 +629,7 @@ foreach r $BARS {
 # that runs between the trim array and Cfix, which the trim array's bus also reaches.
 set cf [mim CF1]
 set fx0 [expr {$tx0 + 12.6}]
-set fy0 124.0
+set fy0 [expr {[tuy 17] + 19.1}]
 set fpx 31.2
 set fpy 30.2
 set k 1
@@ -624,13 +642,16 @@ foreach m {0 1} {
     }
 }
 P m3 [expr {$fx0-15.53}] [expr {$fy0-14.8}] [expr {$fx0+2*$fpx+15.53}] [expr {$fy0+$fpy+14.8}]
-set ySP0 107.6; set ySP1 108.8
+set ySP0 [expr {[tuy 17] + 2.7}]; set ySP1 [expr {[tuy 17] + 3.9}]
 P m4 $xVB0 [expr {[tuy 4]+$tpy/2.0-0.35}] $xVB1 $ySP1
 P m4 $xVB0 $ySP0 [expr {$fx0+2*$fpx+13.0}] $ySP1
+# straps from the spine to the lower plates' top plates and from them to the upper ones, reaching
+# 0.25 um into each plate's MIM (L up the page)
+set fh [expr {[prm_of CF1 l]/2.0 - 0.25}]
 foreach i {0 1 2} {
     set x [expr {$fx0 + $fpx*$i}]
-    P m4 [expr {$x-14.0}] $ySP0 [expr {$x+12.0}] [expr {$fy0-14.0}]
-    P m4 [expr {$x-14.0}] [expr {$fy0+14.0}] [expr {$x+12.0}] [expr {$fy0+$fpy-14.0}]
+    P m4 [expr {$x-14.0}] $ySP0 [expr {$x+12.0}] [expr {$fy0-$fh}]
+    P m4 [expr {$x-14.0}] [expr {$fy0+$fh}] [expr {$x+12.0}] [expr {$fy0+$fpy-$fh}]
 }
 
 # ================================================================================================
@@ -1031,6 +1052,16 @@ for {set b 0} {$b < 8} {incr b} {
     set BLY($b) [concat $BLY($b) $ty]
     W m3 0.4 $xB($b) [tcl::mathfunc::min {*}$BLY($b)] $xB($b) [tcl::mathfunc::max {*}$BLY($b)]
 }
+# shields between neighbouring bit lines (VSSA, metal 3, 0.35 um from each line), from the shield
+# under row 1, which runs on under the edge column to here, up past the highest line's end: an off
+# bit's line then sees ground beside it, not another bit's line
+set ytopB 0
+for {set b 3} {$b < 8} {incr b} { set ytopB [expr {max($ytopB, [tcl::mathfunc::max {*}$BLY($b)])}] }
+set ys0 [expr {[tuy 0] + $tpy/2.0}]
+P m3 [expr {[tux 16]+3.0}] [expr {$ys0-0.15}] [expr {$xB(4)+0.85}] [expr {$ys0+0.15}]
+for {set b 4} {$b < 8} {incr b} {
+    W m3 0.3 [expr {$xB($b)+0.7}] $ys0 [expr {$xB($b)+0.7}] [expr {$ytopB+0.5}]
+}
 
 # ================================================================================================
 # 6. Supplies, the ring round the cell, labels
@@ -1038,7 +1069,7 @@ for {set b 0} {$b < 8} {incr b} {
 # VDDA: the channel's VDDA track (the VDDA wells, the M0 array's ring, RB) and, for the drivers'
 # well, a metal-3 line along the top of the cell, entered from the analog PMOS well B, which comes
 # down the right edge in metal 2.
-set ytop [expr {max($yRr1 + 1.5, [lindex [T CCA cap] 3] + 1.34 + 0.6)}]
+set ytop [expr {max($yRr1 + 1.5, [lindex [T CCA cap] 3] + 1.34 + 0.6, $fy0 + $fpy + 16.0)}]
 lassign $WELL(B) a b
 set x [freex VDDA [expr {$xRr1 + 0.8}] [expr {$b - 0.5}] $yPr1 $ytop]
 V1 $x $yPr1; stub VDDA $x $yPr1 $ytop; V2 $x $ytop

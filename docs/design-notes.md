@@ -247,8 +247,9 @@ signoff's start-up settings.
 - **Small trim bits lost weight.** Symptom: from the extraction, B0-B2 weighed 65-85 % of their units.
   Cause: an off bit's bottom plate floats, so its line's capacitance to ground sits in series with its
   units. Fix: B0-B2 (7 units) beside their switches with short lines; largest trim step error from about
-  +3.3 to +1.0 average steps (capacitance estimate, docs/layout-notes.md). Holding an off bottom plate
-  at a fixed voltage would remove the effect; not done.
+  +3.3 to +1.0 average steps (capacitance estimate, docs/layout-notes.md). (Holding an off bottom
+  plate at a fixed voltage is no way out: the plate is then AC ground and the bit is on. The
+  coupling between bits was mended later with shields: "Trim bit lines: row and line shields".)
 - **The ramp's start dominates the extracted bow.** Figure (ramp_bow, extracted, tt): 0.066 % FS
   against 0.029 % on the schematic; the largest residual is a 0.37 mV step within the first 0.3 µs
   after RST opens (reset and steering switches' charge and the switch drivers' coupling onto VRAMP),
@@ -341,8 +342,8 @@ signoff's start-up settings.
   bit in C (`trim_bit_lines`), so a bit's weight depends on which others are off. Fix, in the model:
   1/S10 measured at the 16 codes 16 h, the four low bits' weights added within a group (their sum at
   240 is 0.16–0.21 % or about 0.8 codes off the code 255 measured), and the 17 codes around the target
-  measured outright, since the search ends there (benches/model.py, `trim_law`). The array itself is
-  not mended.
+  measured outright, since the search ends there (benches/model.py, `trim_law`). The array was
+  mended later ("Trim bit lines: row and line shields"); the model still measures the law the same way.
 - **Leakage bench read the legs' off current.** Symptom: leak at ff_hot, code 128, read +21 to
   +28 µV/µs (VRAMP rising), over the 12 µV/µs budget, with PG pulled to VDDA and X free. Cause: at
   Vsg = 0 the lvt legs still carry 0.38 nA at ff 105 °C, and the aux amp kept X = VR by passing it
@@ -434,6 +435,31 @@ signoff's start-up settings.
   help since both corners sit at −40 C. Fix: none within the locked row and the specification's
   ±30 % trim; the resistor stays as it was (4 × 107.1 µm res_high_po, w 0.35). Out of reach, recorded
   in signoff/pending with these figures.
+
+## Trim bit lines: row and line shields (trim_bit_lines)
+
+- **The bits of the trim array did not add.** Symptom: the model bench's 1/slope bent 0.61–0.77 %
+  from its line through codes 0 and 255 (`trim_law_bend_pct`, tt / ss_cold / ff_hot, CI run at
+  b547b55), and the four low bits' weights set at code 0 missed code 255 by 0.16–0.21 %. Cause: an
+  off bit's bottom plate follows VRAMP (its units against a few per cent of ground), so a coupling
+  between two bits loads VRAMP whenever one is on and the other off; neighbouring rows of the array
+  are other bits and their bottom plates coupled sideways (B6–B7 51 fF, B5–B7 23 fF extracted). The
+  whole capacitance network of the extraction gave a bend of 0.685 % at tt; with each coupling moved
+  to ground in turn, the row gaps carried it. Fix (layout/shram_ramp.tcl): a VSSA shield in every
+  row gap, metal 3 between the plates and metal 2 between the rows' tracks, and metal-3 shields
+  between the bit lines; the row pitch went from 5.7 to 7.0 µm (cell 262.3 × 181.4 → 193.0 µm).
+  Network bend 0.163 %; model bench 0.164 / 0.149 / 0.197 % and 0.144 / 0.130 / 0.169 %
+  (`signoff sim signoff/shram.toml model --corner C`, extracted core). Steps by estimate now 0.45 to
+  1.83 average steps, the largest where an upper bit turns on (docs/layout-notes.md).
+- **The shields slowed the ramp.** Symptom: slope_uncal at ss_cold −23.58 % (−22.99 % before, row
+  ±24 %), ff_hot +12.77 % (slope bench, extracted core). Cause: about 0.13 pF more on VRAMP at code
+  128: the top plates' stripes and bars over the shields, and the off bits' lines now loaded by
+  ground. Fix: the six Cfix plates 28.5 × 28.1 µm instead of 28.5 × 28.5 µm (0.14 pF less): −22.90 %
+  and +13.79 %, the centring kept where it was set against the crossings (section "Slope at the
+  crossings"). A first layout of the smaller plates left their top plates unconnected (LVS: six
+  MIM top plates on nets of their own): the straps to them stopped at a fixed 14.0 µm from the
+  plate's centre, past the smaller plate's top-plate contact; they now reach 0.25 µm into the MIM
+  from the plate's L in the netlist.
 
 ## Ramp-current noise (budget_ramp_noise), a study on the schematic
 

@@ -9,23 +9,27 @@ and `build/layout/shram_ramp.gds`.  The schematic has no wire-load capacitors, s
 `signoff/shram_ramp.toml` compares the layout with `build/xschem/shram_ramp.spice` itself.  Plot:
 `docs/plots/shram_ramp_layout.png` (`$PYTHON_EXE layout/plot_layout.py`).
 
-Cell: **262.3 x 181.4 um** (47 575 um², signoff's `shram_ramp.area_um2`).
+Cell: **262.3 x 193.0 um** (50 621 um², signoff's `shram_ramp.area_um2`; 47 575 um² before the trim
+array's row shields, section "Trim bit lines and step linearity").
 
 ## Floorplan
 
 ```
- y 181 +-------------------------------------------------------------------------------------+
-       | resistors RB (4 x 31 um), RXA, RXB | CCA 22 um |                                   |
+ y 193 +------------------------------------------+-------------------------------------------+
+       |                                          | Cfix: 6 MIM plates 28.5 x 28.1 um (2 rows) |
+       | resistors RB (4 x 31 um), RXA, RXB | CCA |                                            |
        | PMOS row: MPBD well | MPB MP1 MP2 MPC1 MPC2 MPUC | MC well | drivers' PMOS, MSWP MPU48 |
-       | channel: 27 m3 tracks (one net each)              | Cfix: 6 x 29.2 um MIM (2 rows)   |
-       | NMOS row: bias mirror, MN1/2, MA1/2, MSWN, drivers' NMOS, MS2 MS1 MRST                |
- y 127 +-------------------------------+---+ VRAMP spine (m4) ---------------------+         |
+       | channel: 27 m3 tracks (one net each)     |                                            |
+       | NMOS row: bias mirror, MN1/2, MA1/2, MSWN, drivers' NMOS, MS2 MS1 MRST                 |
+ y 127 +-------------------------------+---+  VRAMP spine (m4), y 131 -----------+           |
        | M0/leg array                  | V |  trim array: 19 x 18 MIM sites    B3..B7  MT0..7 |
        | 2 columns x 36 units          | R |  B3..B7: 16 x 16 block            bit     + TRIM |
        | lvt PMOS 2/20 + 2/20 series   | A |  B0..B2: edge column (right)      lines   drivers|
-       | n-well, ntap ring + strips    | M |  (255 units 4 x 4 um, 87 dummies)                 |
- y 0   +-------------------------------+-P-+--------------------------------------------------+
+       | n-well, ntap ring + strips    | M |  (255 units 4 x 4 um, 87 dummies,                 |
+       |                               | P |   a VSSA shield in every row gap)                 |
+ y 0   +-------------------------------+---+--------------------------------------------------+
         x 0                         x 94 x 100                                    x 240      x 262
+```
 ```
 
 - **M0/leg array** (left, bottom; 92 x 122 um).  One unit is the schematic's series pair, drawn as
@@ -43,11 +47,12 @@ Cell: **262.3 x 181.4 um** (47 575 um², signoff's `shram_ramp.area_um2`).
   own n-well and ring tied to X (its source), MPBD its own tied to NRB.  The pairs sit side by
   side: MA1/MA2, MN1/MN2, MP1/MP2, MPC1/MPC2, the bias mirror MAB/MNB1/MAT/MNB2.  RB (124 um) is
   four 31 um segments in series; RXA and RXB (X - XM - XS) lie on a fifth row.
-- **Trim array** (middle, bottom), **Cfix** above it (six plates over one bottom plate, VSSA), and
+- **Trim array** (middle, bottom; 135 x 126 um), **Cfix** above it (six plates over one bottom
+  plate, VSSA; it reaches above the left half's resistor band, which sets the cell's height), and
   **VRAMP** in m4: the array's top plates join a bus at its left edge, which runs up to a spine
   between the array and Cfix and on up to the channel's VRAMP track (MS1, MRST).
 - **Bottom-plate switches and TRIM drivers** (right): eight slices 7 um apart, bottom to top
-  B2 B1 B0 B4 B3 B7 B5 B6; B0..B2's slices stand where their tracks leave the array's edge
+  B2 B0 B1 B4 B3 B7 B5 B6; B0..B2's slices stand where their tracks leave the array's edge
   column, B3 and B4 beside the mixed rows.  In each slice the switch MTi and the drivers' NMOS
   stand in the substrate column next to the bit lines, the drivers' PMOS in an n-well column right
   of it, so each Bi's own track in the slice is a few um long.
@@ -80,8 +85,14 @@ M0 array centroid LEG  ( 4 units): x = 48.690 um, y = 66.625 um
 
 ## Capacitor pattern
 
-19 x 18 sites at 7.1 x 5.7 um.  The pitch is set by the MIM rule that a plate keeps 1.34 um from any
-other net's metal 3 (capm.11), with the kit unit's bottom-plate contact on its right.  The ring of
+19 x 18 sites at 7.1 x 7.0 um.  Across, the pitch is set by the MIM rule that a plate keeps 1.34 um
+from any other net's metal 3 (capm.11), with the kit unit's bottom-plate contact on its right.  Up
+the array it holds a shield in every gap between two rows: a VSSA metal-3 line 0.3 um wide, 1.35 um
+from the plates above and below, from the ring's left column (where it joins the ring's metal 3) to
+the block's right edge, and under it a metal-2 line between the rows' metal-2 tracks, tied to it by
+a via in the ring's column.  The row under the block's first row carries its shield on under the
+edge column to the bit lines, where four more VSSA metal-3 lines run up between neighbouring bit
+lines (B7|B6|B5|B4|B3, 0.35 um from each).  Why: section "Trim bit lines and step linearity".  The ring of
 sites is dummies (both plates VSSA, their top plates strapped to their own bottom-plate contacts).
 Inside the ring: a 16 x 16 block for B3..B7 and, on its right, one edge column for B0..B2, next to
 their switches.
@@ -106,9 +117,10 @@ dummies in metal 3 (no track).  Metal 1 instead of metal 2 in those two rows too
 to 32.9 fF and B4's from 42.6 to 38.3 fF (extracted).
 
 **B0..B2, beside their switches.**  They give up the common centroid (7 units, 0.2 % of the array):
-B2 in site rows 1-4 of the edge column, B1 in 5-6, B0 in 7; the column's other nine sites are
+B2 in site rows 1-4 of the edge column, B0 in 5, B1 in 6-7; the column's other nine sites are
 dummies, joined to the ring in metal 3.  A bit's plates are joined in metal 3 on their right side,
-and one straight m2 track at its slice's height (B2 32.35 um, B1 39.35 um, B0 46.35 um) takes it
+and one straight m2 track at its slice's height (B2 34.5 um, B0 41.5 um, B1 48.5 um, each 1.5 um
+below a row's track) takes it
 under the ring of dummies and across the B3..B7 bit lines to its switch: 16 um of track.
 
 Top plates: one m4 stripe per inner column over each run of active sites, joined by three bars in
@@ -119,15 +131,15 @@ measures every MIM plate it draws against the netlist's W and L (262: 255 units,
 after the kit's own parameter check, and stops on any difference.  Centroids printed (`make layout`):
 
 ```
-trim array centroid B0 (  1 units): x = 223.280 um, y = 47.900 um
-trim array centroid B1 (  2 units): x = 223.280 um, y = 39.350 um
-trim array centroid B2 (  4 units): x = 223.280 um, y = 22.250 um
-trim array centroid B3 (  8 units): x = 162.930 um, y = 56.450 um
-trim array centroid B4 ( 16 units): x = 162.930 um, y = 56.450 um
-trim array centroid B5 ( 32 units): x = 162.930 um, y = 56.450 um
-trim array centroid B6 ( 64 units): x = 162.930 um, y = 56.450 um
-trim array centroid B7 (128 units): x = 162.930 um, y = 56.450 um
-trim array: B3..B7 block centre x = 162.930 um, y = 56.450 um; 87 dummy units
+trim array centroid B0 (  1 units): x = 223.280 um, y = 43.000 um
+trim array centroid B1 (  2 units): x = 223.280 um, y = 53.500 um
+trim array centroid B2 (  4 units): x = 223.280 um, y = 25.500 um
+trim array centroid B3 (  8 units): x = 162.930 um, y = 67.500 um
+trim array centroid B4 ( 16 units): x = 162.930 um, y = 67.500 um
+trim array centroid B5 ( 32 units): x = 162.930 um, y = 67.500 um
+trim array centroid B6 ( 64 units): x = 162.930 um, y = 67.500 um
+trim array centroid B7 (128 units): x = 162.930 um, y = 67.500 um
+trim array: B3..B7 block centre x = 162.930 um, y = 67.500 um; 87 dummy units
 ```
 
 B0..B2 sit 60 um right of the block's centre.  A gradient of 1 % across the array (135 um) would
@@ -143,16 +155,22 @@ signoff extract signoff/shram_ramp.toml shram_ramp         # build/extracted/shr
 signoff run signoff/shram_ramp.toml --only faults
 ```
 
-- DRC: Magic's full rules **0** ("No errors found"), KLayout's deck **0** ("no violation").
-- LVS: **match**, "474 devices and 18 ports match" (the dummies are dropped as shorted).
-- PEX: 4379 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance).
-- Not run: the spec group (ramp_bow on the extracted core).
+Figures of the layout with the row and bit-line shields (the first three lines as signoff printed
+them; the table and the network figures from `build/extracted/shram_ramp.spice` by a short script
+that is not part of the project):
+
+- DRC: Magic's full rules **0** ("No errors found"), KLayout's deck **0**.
+- LVS: **match** ("Circuits match uniquely"; 239 devices a side after netgen merges parallel ones,
+  the dummies dropped as shorted).
+- PEX: 4588 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance; 4379 fF
+  before the shields).
+- The spec group (ramp_bow on the extracted core) runs in CI; its figure is in the README.
 
 Extracted wiring capacitance (sum of the `Cw` elements on the net, fF; the largest partners):
 
 | net | total | largest parts | schematic estimate |
 |---|---|---|---|
-| VRAMP | 1146 | VSSA 550, B7 291, B6 146, B5 79, ... | 20 |
+| VRAMP | 1215 | VSSA 632, B7 286, B6 146, B5 75, ... | 20 |
 | X | 24.3 | VSSA 7.9, VR 6.2, VDDA 4.7 | 20 |
 | PG | 391 | VDDA 264, G48 105 | 30 |
 | G48 | 778 | VDDA 632, PG 105 | 30 |
@@ -161,9 +179,13 @@ Extracted wiring capacitance (sum of the `Cw` elements on the net, fF; the large
 
 PG and G48 are against the M0 gates' own capacitance (tens of pF), so their wiring hardly counts.
 Most of VRAMP's is not wiring (next section).  At code 128 (off bits floating, as in the network
-figure below) the extracted core carries 1.09 pF more on VRAMP than the schematic's 14.8 pF (7.4 %;
-1.10 pF before): about 0.67 pF of Magic's plate-to-plate term (Cfix and B7) and 0.42 pF of wiring
-and off bits' lines.  Its simulated slope will be lower by about as much (not simulated).
+figure below) the extracted core carries 1.21 pF more on VRAMP than the schematic's 14.15 pF
+(8.5 %): about 0.67 pF of Magic's plate-to-plate term (Cfix and B7) and 0.54 pF of wiring, shields
+and off bits' lines.  The shields added about 0.13 pF at code 128 (the m4 top plates and bars over
+them, and the off bits' lines now loaded by ground); the Cfix plates went from 28.5 to 28.1 um in
+one side (0.14 pF less), which puts C(128) back where it was (15.36 pF by the network figure,
+15.37 before) and slope_uncal with it: -22.90 % at ss_cold and +13.79 % at ff_hot (slope bench,
+`signoff sim ... slope`, extracted core) against -22.99 % and +13.87 % before.
 
 ## MIM plates: the device and Magic's extra term
 
@@ -187,10 +209,13 @@ with its units.  From `build/extracted/shram_ramp.spice`, for each bit: C(Bi-res
 off = on in series with C(Bi-rest) (Bi floating); w = on - off.  (A short script computed this; it is
 not part of the project.)
 
-C(Bi-rest), fF, before (the previous layout: B0..B4 in two mixed rows at the array's centre, tracks
-across the whole array) and now:
+The tables below trace the array through three layouts: "before" (B0..B4 in two mixed rows at the
+array's centre, tracks across the whole array), "edge column" (B0..B2 beside their switches, 5.7 um
+row pitch, no shields) and, in the last subsection, the layout drawn now (row and bit-line shields).
 
-| bit | units | before | now | largest parts now |
+C(Bi-rest), fF:
+
+| bit | units | before | edge column | largest parts, edge column |
 |---|---|---|---|---|
 | B0 | 1 | 18.2 | **5.7** | VSSA 3.2, B7 1.2, T0D 0.4, B1 0.4 |
 | B1 | 2 | 30.9 | **7.4** | VSSA 3.8, B6 1.1, B7 1.1, T1D 0.4 |
@@ -203,12 +228,12 @@ across the whole array) and now:
 
 Each unit's own bottom plate has 1.36 fF to the substrate (the kit cell extracted alone), so B0's
 5.7 fF is its plate, 16 um of m2 track, the row track of B7 that passes under its plate, and the
-slice's few um of m3.  C(VRAMP-Bi) now: B0 1.92 (1.74 of Magic's term + 0.17 wiring), B1 4.27,
+slice's few um of m3.  C(VRAMP-Bi), edge column: B0 1.92 (1.74 of Magic's term + 0.17 wiring), B1 4.27,
 B2 8.37, B3 19.1, B4 39.4, B5 79.1, B6 146.3, B7 290.8 fF.
 
 Weights w_i / (2^i x 34.62 fF):
 
-| bit | before, with Magic's term | now, with | now, without |
+| bit | before, with Magic's term | edge column, with | edge column, without |
 |---|---|---|---|
 | B0 | 0.726 | 0.913 | 0.864 |
 | B1 | 0.757 | 0.965 | 0.915 |
@@ -221,7 +246,7 @@ Weights w_i / (2^i x 34.62 fF):
 
 Code steps from C(code) = the sum of each bit's on or off capacitance, in average steps over 0..255:
 
-| | before | now, with Magic's term | now, without |
+| | before | edge column, with Magic's term | edge column, without |
 |---|---|---|---|
 | largest step error | +3.32 (127 -> 128) | +0.92 (95 -> 96) | +0.96 (95 -> 96) |
 | step 127 -> 128 | 4.32 | 1.79 | 1.82 |
@@ -239,21 +264,75 @@ computed from the same extraction:
   neighbouring rows and tracks under other bits), and two off bits float together, so a bit's loss
   depends on its neighbours' states.  Solved as the whole capacitance network (off bits floating,
   every other net AC ground), the largest step error is +1.05 (31 -> 32; steps 0.60 to 2.05, INL
-  2.8) now, against +1.48 (31 -> 32; steps 0.71 to 2.48, INL 3.4) before (with Magic's term; without
+  2.8) with the edge column, against +1.48 (31 -> 32; steps 0.71 to 2.48, INL 3.4) before (with Magic's term; without
   it +1.10 and +1.54).  The sum-of-bits figure above is the one the bit lines set; the rest is the
   coupling between bits.  Grouping the rows by bit (B7 in four adjacent rows at each end) was tried
   (network, without Magic's term): INL 1.6 against 3.0, but the largest step error +1.32 against
   +1.10, so the interleaved rows stay.
 
-Not simulated: a slope or conversion run on the extracted core; these are capacitance estimates.
+### Row and bit-line shields (the layout drawn now)
+
+The model bench measured what the network figure predicted: with the edge column, 1/slope at the 16
+knots bent 0.61-0.77 % from the line through codes 0 and 255 (`trim_law_bend_pct`, tt / ss_cold /
+ff_hot), and the four low bits set at code 0 missed code 255 by 0.16-0.21 % (`trim_law_resid_pct`).
+The network said why: an off bit's plate follows VRAMP to within a few per cent (its units against a
+few per cent of ground), so a coupling C_ij between two bits adds about C_ij to VRAMP's load whenever
+one of them is on and the other off, and nothing when both are alike; 51 fF between B6 and B7 is
+then a bump of a unit and a half over codes 64..191.  Taking each coupling out of the network one at
+a time (moved to ground) showed the row gaps (B6-B7, B5-B7, B5-B6, B4-B7, B3-B7) carry the bend;
+B3-B4 (their metal-1 tracks side by side in the mixed rows) hardly moves it.  The mend is the
+shields of section "Capacitor pattern", at the cost of the row pitch (5.7 -> 7.0 um, the cell
+181.4 -> 193.0 um tall):
+
+| step | B6-B7 | B5-B7 | bend, network (tt) |
+|---|---|---|---|
+| edge column, no shields | 51.0 fF | 22.9 fF | 0.685 % |
+| metal-3 shield in every row gap | 15.4 | 4.8 | 0.261 % |
+| + shields between the bit lines | 10.6 | 4.8 | 0.216 % |
+| + metal-2 line under each row shield | 2.9 | 1.0 | 0.163 % |
+
+(A scratch layout with B6's row tracks cut back to the edge column showed where the 10.6 fF stood
+after the first two steps: 7 fF of it was B6's metal-2 row tracks against B7's, seen past the
+metal-3 shield.)  C(Bi-rest) and C(VRAMP-Bi) now, fF:
+
+| bit | units | C(Bi-rest) | largest parts | C(VRAMP-Bi) |
+|---|---|---|---|---|
+| B0 | 1 | 5.7 | VSSA 3.2, B7 1.2, T0D 0.4 | 2.13 |
+| B1 | 2 | 7.7 | VSSA 4.5, B6 1.3, B7 1.0 | 4.16 |
+| B2 | 4 | 11.8 | VSSA 7.0, B7 1.9, B5 1.2 | 8.64 |
+| B3 | 8 | 34.9 | VSSA 26.0, B4 7.6, B7 0.6 | 17.6 |
+| B4 | 16 | 47.6 | VSSA 38.6, B3 7.6, B7 0.6 | 37.6 |
+| B5 | 32 | 75.1 | VSSA 71.7, B2 1.2, B7 1.0 | 75.2 |
+| B6 | 64 | 141.4 | VSSA 135.4, B7 2.9, B1 1.3 | 145.5 |
+| B7 | 128 | 260.6 | VSSA 250.8, B6 2.9, B2 1.9 | 286.0 |
+
+Whole network (with Magic's term): 1/slope's bend 0.163 % (0.685 % with the edge column), INL
+between the end points -0.31 to +0.75 average steps (-0.11 to +2.82), steps 0.45 to 1.83 (0.60 to
+2.05).  What is left is the bits' ground capacitance per unit, which is no longer equal: B7 1.96 fF,
+B6 2.12, B5 2.24, B4 2.41, B3 3.25 (the mixed rows' tracks under other plates), so the upper bits
+weigh up to 1-6 % more per unit than the lower ones and the largest steps stand where an upper bit
+turns on: 127 -> 128 1.83, 191 -> 192 and 223 -> 224 1.53 average steps (the edge column had its
+largest at 31 -> 32, 2.05, and 95 -> 96, 2.00).
+
+Simulated (model bench, `signoff sim signoff/shram.toml model --corner C`, extracted core):
+
+| corner | trim_law_bend_pct | trim_law_resid_pct | model's calibration code | fs_error |
+|---|---|---|---|---|
+| tt | 0.164 (was 0.61-0.77 over the three) | 0.144 | 97 | -1.35 LSB |
+| ss_cold | 0.149 | 0.130 | 30 | -1.50 LSB |
+| ff_hot | 0.197 | 0.169 | 192 | -1.65 LSB |
+
+fs_error moved with the steps at the codes where each corner's calibration ends: -1.28 / -1.63 /
+-1.33 LSB before at tt / ss_cold / ff_hot (CI run at b547b55), so its worst stays at about -1.65
+(row +-2).
 
 ## Planted fault
 
 `tests/faults/layout_cascode_well.patch` (in `signoff/shram_ramp.toml`, `build = "make layout"`,
 `fails = "lvs"`): the stub that ties the cascode MC's n-well ring to its net goes to the VDDA track
 instead of X; MC's source is strapped to that ring, so X and VDDA become one net.  Applied with
-`patch -p1` in a copy of the project (it applies 86 lines further down the script than its header
-says), `make layout` built and LVS failed there ("port VDDA also has 1 pfet_01v8_lvt body,
+`patch -p1` in a copy of the project (its hunk header names the script's line as it stands with
+the row shields), `make layout` built and LVS failed there ("port VDDA also has 1 pfet_01v8_lvt body,
 1 pfet_01v8_lvt source/drain; unmatched nets ... x"); `signoff run ... --only faults` reports it
 caught (PASS).
 
@@ -300,5 +379,10 @@ caught (PASS).
   centroid for an edge column beside their switches (one straight track each), B3 and B4 stand in
   one block a row with their tracks in metal 1, and the switch in each slice moved next to the bit
   lines: B0 5.7, B1 7.4, B2 11.2, B3 32.9, B4 38.3 fF, largest step error +0.92 average steps (sum
-  of bits) or +1.05 (whole network).  In the circuit, an off bit's bottom plate held at a defined
-  potential would remove the effect altogether; that choice is the schematic's.
+  of bits) or +1.05 (whole network).  (Holding an off bit's bottom plate at a fixed potential is
+  no way out: the plate is then AC ground and the bit is on.)
+- **Bits that did not add (design, not DRC).**  Symptom: the model bench's 1/slope bent 0.61-0.77 %
+  from its line through codes 0 and 255.  Cause: neighbouring rows' bottom plates (other bits)
+  coupled sideways, 51 fF between B6 and B7, and two off bits float together.  Fix: a VSSA shield
+  in every row gap (metal 3 and metal 2) and between the bit lines; row pitch 5.7 -> 7.0 um; bend
+  0.15-0.20 % (section "Trim bit lines and step linearity").
