@@ -58,7 +58,7 @@ over 40 seeds (one 2/20: 0.42%, wider units sit nearer weak inversion
 and gain little); Vdsat about 0.14 V (10-bit) 0.25 V (8-bit) at
 ss -40 C under Vsd 0.42 V. M0A/M0B: units 0..15 on PG;
 M0C/M0D: units 16..63 on G48} -2000 -860 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet3_01v8.sym} -1720 -1010 0 0 {name=MSWP L=0.5 W=1 body=VDDA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -1720 -1010 0 0 {name=MSWP L=0.5 W=4 body=VDDA nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1480 -1010 0 1 {name=MSWN L=0.15 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} -1340 -1010 0 0 {name=MPU48 L=0.5 W=0.42 body=VDDA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -1700 -1040 -1600 -1040 {}
@@ -75,7 +75,8 @@ N -1410 -1010 -1360 -1010 {}
 T {MSWP: PG-G48 gate of the 10-bit units,
 on where PG is high (ff); standard Vt:
 an lvt PMOS here leaked 0.2 uA into PG
-at ff 105 C in 8-bit} -1790 -1170 0 0 0.16 0.16 {}
+at ff 105 C in 8-bit; W 4: its channel
+noise on G48 reaches the ramp current} -1790 -1170 0 0 0.16 0.16 {}
 T {MSWN: lvt NMOS half of the gate, on where PG is low (ss 1.62 V: 0.9 V);
 no DC current flows. MPU48: unused units gates to VDDA in 8-bit} -1580 -1170 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet3_01v8.sym} -1820 -740 0 0 {name=IM1_P L=0.15 W=0.84 body=VDDA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -301,21 +302,24 @@ pole of the cascode loop, far below the
 X pole gm(MC)/C(X)} 230 -535 0 0 0.16 0.16 {}
 T {MPUC: cascode gate to VDDA
 when EN low (cascode off)} 450 -630 0 0 0.16 0.16 {}
-T {legs L1..L4 (one M0 unit each, gate PG, drains joined at
+T {legs L1..L6 (one M0 unit each, gate PG, drains joined at
 X = VR) and the regulated lvt cascode} 300 -1340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 -1000 0 0 {name=MLA[3:0] L=20 W=2 body=VDDA nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 -910 0 0 {name=MLB[3:0] L=20 W=2 body=VDDA nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 -1000 0 0 {name=MLA[5:0] L=20 W=2 body=VDDA nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 -910 0 0 {name=MLB[5:0] L=20 W=2 body=VDDA nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 740 -1030 740 -1050 {}
 C {devices/lab_pin.sym} 740 -1050 0 1 {name=l58 lab=VDDA}
 N 740 -970 740 -940 {bus=true}
-C {devices/lab_pin.sym} 740 -955 0 1 {name=l59 lab=MML[3:0]}
+C {devices/lab_pin.sym} 740 -955 0 1 {name=l59 lab=MML[5:0]}
 N 660 -1180 660 -1000 {}
 N 660 -1000 660 -910 {}
 N 700 -1000 660 -1000 {}
 N 700 -910 660 -910 {}
-T {ML1..4 (MLA/MLB): legs, one M0 unit
-(series pair) each: I_ramp = I_ref/K
-(10-bit), 4 I_ref/K (8-bit)} 840 -1000 0 0 0.16 0.16 {}
+T {ML1..6 (MLA/MLB): legs, one M0 unit
+(series pair) each: I_ramp = 1.5 I_ref/K
+(10-bit), 6 I_ref/K (8-bit); six legs and
+C 1.5x (not four) for ramp-current noise:
+the legs' channel noise goes as 1/C at a
+fixed slope (design notes)} 840 -1000 0 0 0.16 0.16 {}
 N 740 -880 740 -830 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -800 0 0 {name=MC L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 740 -800 740 -830 {}
@@ -327,9 +331,9 @@ N 740 -730 980 -730 {}
 N 740 -730 740 -710 {}
 N 980 -730 980 -710 {}
 C {devices/lab_wire.sym} 940 -730 0 0 {name=l60 lab=Y}
-C {sky130_fd_pr/nfet3_01v8.sym} 760 -680 0 1 {name=MS2 L=1 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 -680 0 1 {name=MS1 L=1 W=0.84 body=VSSA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 840 -570 0 0 {name=MRST L=1 W=0.84 body=VSSA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 760 -680 0 1 {name=MS2 L=1 W=0.63 body=VSSA nf=1 mult=1 ad=0.1827 pd=1.84 as=0.1827 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -680 0 1 {name=MS1 L=1 W=1.26 body=VSSA nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 -570 0 0 {name=MRST L=1 W=1.26 body=VSSA nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 800 -760 800 -680 {}
 N 800 -680 800 -570 {}
 N 800 -570 820 -570 {}
@@ -344,10 +348,10 @@ N 860 -600 980 -600 {}
 T {MS1: ramp-side steering switch, same size as MRST
 so their channel charges cancel on VRAMP
 MS2: dump switch: legs current into VZ during reset,
-cascode stays biased
+cascode stays biased (W 1.5x with the six legs)
 MRST: reset switch VRAMP to VZ, carries no current;
-L 1 for pA leakage at ff 105 C; W 0.84: brings VRAMP
-back from 0.6 V within the 8-bit frame's 30 clocks} 1000 -575 0 0 0.16 0.16 {}
+L 1 for pA leakage at ff 105 C; W 1.26: brings VRAMP
+(C 1.5x) back from 0.6 V within the 8-bit frame's 30 clocks} 1000 -575 0 0 0.16 0.16 {}
 T {local drivers from VDDA (static or
 slow edges: minimum inverters)} 1000 -1340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1080 -900 0 0 {name=IR1_P L=0.15 W=0.84 body=VDDA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -397,69 +401,69 @@ N 2460 -600 2640 -600 {}
 N 2640 -600 2820 -600 {}
 N 2820 -600 3000 -600 {}
 C {devices/lab_wire.sym} 1300 -600 0 0 {name=l70 lab=VRAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -570 0 0 {name=CF[5:0] model=cap_mim_m3_1 W=28.5 L=28.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -570 0 0 {name=CF[8:0] model=cap_mim_m3_1 W=28.5 L=28.1 MF=1 spiceprefix=X}
 N 1360 -540 1360 -520 {}
 C {devices/lab_pin.sym} 1360 -520 0 1 {name=l71 lab=VSSA}
-T {CF: Cfix plates, 6 x 1.62 pF = 0.63 C(128): 28.5 x 28.1 um, so that with the
-drawn core's wiring, shields and off bits' lines (about 0.56 pF at code 128, extracted)
+T {CF: Cfix plates, 9 x 1.62 pF = 0.64 C(128): 28.5 x 28.1 um, so that with the
+drawn core's wiring, shields and off bits' lines (extracted)
 the slope at code 128 lies about 23 % slow at ss_cold and 14 % fast at ff_hot,
 slow enough that the trim still reaches the fast crossings (docs/design-notes.md);
 large plates keep the edge term under 0.5%} 1320 -700 0 0 0.16 0.16 {}
-T {CU: trim unit 4x4 um (~34.4 fF), 128 of them = 0.30 C(128);
+T {CU: trim unit 4.95x4.95 um (~52.2 fF), 128 of them = 0.30 C(128);
 bank k = 2^k units between VRAMP and its bottom plate Bk
 MT0..MT7: bottom-plate switches, W 0.42 (MT0..MT4), 1, 2, 4 / L 0.5:
 Ron x bank current keeps the ramp-start step under 25 uV (8-bit);
 off leakage ~10 pA/um at ff 105 C} 1560 -700 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -570 0 0 {name=CU7[127:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -570 0 0 {name=CU7[127:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 1560 -540 1560 -525 {}
 N 1560 -525 1560 -510 {}
 C {devices/lab_pin.sym} 1560 -525 0 1 {name=l100 lab=B7}
 C {sky130_fd_pr/nfet3_01v8.sym} 1540 -480 0 0 {name=MT7 L=0.5 W=4 body=VSSA nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1560 -450 1560 -430 {}
 C {devices/lab_pin.sym} 1560 -430 0 1 {name=l101 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -570 0 0 {name=CU6[63:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -570 0 0 {name=CU6[63:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 1740 -540 1740 -525 {}
 N 1740 -525 1740 -510 {}
 C {devices/lab_pin.sym} 1740 -525 0 1 {name=l102 lab=B6}
 C {sky130_fd_pr/nfet3_01v8.sym} 1720 -480 0 0 {name=MT6 L=0.5 W=2 body=VSSA nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1740 -450 1740 -430 {}
 C {devices/lab_pin.sym} 1740 -430 0 1 {name=l103 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -570 0 0 {name=CU5[31:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -570 0 0 {name=CU5[31:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 1920 -540 1920 -525 {}
 N 1920 -525 1920 -510 {}
 C {devices/lab_pin.sym} 1920 -525 0 1 {name=l104 lab=B5}
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 -480 0 0 {name=MT5 L=0.5 W=1 body=VSSA nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1920 -450 1920 -430 {}
 C {devices/lab_pin.sym} 1920 -430 0 1 {name=l105 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -570 0 0 {name=CU4[15:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -570 0 0 {name=CU4[15:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 2100 -540 2100 -525 {}
 N 2100 -525 2100 -510 {}
 C {devices/lab_pin.sym} 2100 -525 0 1 {name=l106 lab=B4}
 C {sky130_fd_pr/nfet3_01v8.sym} 2080 -480 0 0 {name=MT4 L=0.5 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2100 -450 2100 -430 {}
 C {devices/lab_pin.sym} 2100 -430 0 1 {name=l107 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -570 0 0 {name=CU3[7:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -570 0 0 {name=CU3[7:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 2280 -540 2280 -525 {}
 N 2280 -525 2280 -510 {}
 C {devices/lab_pin.sym} 2280 -525 0 1 {name=l108 lab=B3}
 C {sky130_fd_pr/nfet3_01v8.sym} 2260 -480 0 0 {name=MT3 L=0.5 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2280 -450 2280 -430 {}
 C {devices/lab_pin.sym} 2280 -430 0 1 {name=l109 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -570 0 0 {name=CU2[3:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -570 0 0 {name=CU2[3:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 2460 -540 2460 -525 {}
 N 2460 -525 2460 -510 {}
 C {devices/lab_pin.sym} 2460 -525 0 1 {name=l110 lab=B2}
 C {sky130_fd_pr/nfet3_01v8.sym} 2440 -480 0 0 {name=MT2 L=0.5 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2460 -450 2460 -430 {}
 C {devices/lab_pin.sym} 2460 -430 0 1 {name=l111 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 -570 0 0 {name=CU1[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 -570 0 0 {name=CU1[1:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 2640 -540 2640 -525 {}
 N 2640 -525 2640 -510 {}
 C {devices/lab_pin.sym} 2640 -525 0 1 {name=l112 lab=B1}
 C {sky130_fd_pr/nfet3_01v8.sym} 2620 -480 0 0 {name=MT1 L=0.5 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2640 -450 2640 -430 {}
 C {devices/lab_pin.sym} 2640 -430 0 1 {name=l113 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -570 0 0 {name=CU0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -570 0 0 {name=CU0 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 2820 -540 2820 -525 {}
 N 2820 -525 2820 -510 {}
 C {devices/lab_pin.sym} 2820 -525 0 1 {name=l114 lab=B0}

@@ -141,7 +141,7 @@ foreach line [split $text \n] {
     if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
     # the schematic's vector instances, by the unit names used below: M0A/M0B[15:0] (gate PG) are
     # units M0_00..15, M0C/M0D[47:0] (gate G48) units M0_16..63, upper device A, lower B; MLA/MLB[3:0]
-    # legs ML1..4; CF[5:0] plates CF1..6; CUb[k] trim unit CUb_k
+    # legs ML1..6; CF[8:0] plates CF1..9; CUb[k] trim unit CUb_k
     if {[regexp {^M0([AB])\[(\d+)\]$} $name -> ab i]} { set name [format M0_%02d%s $i $ab]
     } elseif {[regexp {^M0([CD])\[(\d+)\]$} $name -> cd i]} {
         set name [format M0_%02d%s [expr {16 + $i}] [expr {$cd eq "C" ? "A" : "B"}]]
@@ -172,10 +172,16 @@ if {![info exists NET(M0_00A)]} { error "no M0 devices in $SPICE: run make netli
 array set CELLTERMS {}
 proc shapes {cell layer} {
     set f [open $::LAYDIR/$cell.mag]; set txt [read $f]; close $f
+    # Magic saves a cell at the coarsest grid its shapes allow: "magscale 1 2" (5 nm, this
+    # script's unit) or none (10 nm, e.g. a 0.63 um wide MOS); coordinates are read in 5 nm
+    set k 2.0
+    if {[regexp -line {^magscale (\d+) (\d+)} $txt -> mn md]} { set k [expr {2.0 * $mn / $md}] }
     set gs {}; set on 0
     foreach line [split $txt \n] {
         if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l eq $layer}]; continue }
-        if {$on && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} { lappend gs [list $a $b $c $d] }
+        if {$on && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend gs [list [expr {$a*$k}] [expr {$b*$k}] [expr {$c*$k}] [expr {$d*$k}]]
+        }
     }
     set changed 1
     while {$changed} {
@@ -291,24 +297,27 @@ load shram_ramp
 # One unit is the schematic's series pair (upper PMOS from VDDA to the inner node, lower from the
 # inner node to the drain), drawn as one two-finger device: the fingers share the middle diffusion,
 # which is the inner node, and their outer diffusions are VDDA (left) and the drain (right).
-# 2 columns x 36 units at 3.35 um pitch with an ntap strip between every two rows: every unit sees
+# 2 columns x 37 units at 3.35 um pitch with an ntap strip between every two rows: every unit sees
 # the same taps above and below it, and no diffusion lies more than 15 um from a tap (the fingers
 # are 20 um long, so the ring alone would not do).  Column 1 is mirrored so that both columns'
 # drains face the channel between them (VR and X lines, m2) and their sources face the n-well ring,
 # whose metal 1 is the VDDA strap.  Gates: PG and G48 lines (m2) over each column.
-# Rows 0 and 35 are dummies (all terminals VDDA).  Common centroid: every group is point-symmetric
-# about the array centre, (col, row) -> (1-col, 35-row):
-#   PG  units (M0_00..15):  rows 2 6 10 14 21 25 29 33 in both columns
-#   legs (ML1..ML4):        rows 17 18 in both columns (the centre quad)
+# Rows 0 and 36 are dummies (all terminals VDDA).  Common centroid: every group is point-symmetric
+# about the array centre, (col, row) -> (1-col, 36-row):
+#   PG  units (M0_00..15):  rows 2 6 10 14 22 26 30 34 in both columns
+#   legs (ML1..ML6):        rows 17 18 19 in both columns (the centre block of six)
 #   G48 units (M0_16..63):  all other active rows
 set cx0 25.6
 set cx1 [expr {$cx0 + 46.18}]
 set ay0 8.0
 set apitch 3.35
-set PGROWS  {2 6 10 14 21 25 29 33}
-set LEGROWS {17 18}
+set NROWS 37
+set PGROWS  {2 6 10 14 22 26 30 34}
+set LEGROWS {17 18 19}
 set unit [mos M0_00A 2]
-foreach n [concat [lmap i [lrange [lsort [array names NET M0_*A]] 0 end] {string range $i 0 end-1}] {ML1 ML2 ML3 ML4}] {
+set LEGS [lmap i [lsort [array names NET ML*A]] {string range $i 0 end-1}]
+if {[llength $LEGS] != 2*[llength $LEGROWS]} { error "M0 array: [llength $LEGS] legs in the schematic, [expr {2*[llength $LEGROWS]}] sites" }
+foreach n [concat [lmap i [lrange [lsort [array names NET M0_*A]] 0 end] {string range $i 0 end-1}] $LEGS] {
     foreach s {A B} {
         if {[model_of $n$s] ne "sky130_fd_pr__pfet_01v8_lvt" || [prm_of $n$s w] != 2 || [prm_of $n$s l] != 20} {
             error "$n$s is not an lvt PMOS 2/20: the M0 unit cell no longer fits the schematic"
@@ -325,9 +334,9 @@ for {set col 0} {$col < 2} {incr col} {
     set ux [expr {$col ? $cx1 : $cx0}]
     set o  [expr {$col ? "h" : "0"}]
     set sgn [expr {$col ? -1 : 1}]
-    for {set j 0} {$j < 36} {incr j} {
+    for {set j 0} {$j < $NROWS} {incr j} {
         set uy [expr {$ay0 + $apitch * $j}]
-        if {$j == 0 || $j == 35} {
+        if {$j == 0 || $j == $NROWS-1} {
             set name DUM_M0_${col}_$j; set grp DUM
         } elseif {[lsearch $PGROWS $j] >= 0} {
             set name [format M0_%02d $ipg]; incr ipg; set grp PG
@@ -384,9 +393,9 @@ foreach grp {G48 LEG} {
 }
 # n-well of the whole array and its ntap ring (VDDA): the ring's metal-1 is the source strap
 set ayb [expr {$ay0 - 2.0}]
-set ayt [expr {$ay0 + 35*$apitch + 2.0}]
+set ayt [expr {$ay0 + ($NROWS-1)*$apitch + 2.0}]
 ring n [expr {$cx0-21.3}] $ayb [expr {$cx1+21.3}] $ayt
-for {set j 0} {$j < 35} {incr j} {
+for {set j 0} {$j < $NROWS-1} {incr j} {
     tapstrip n [expr {$cx0-21.3}] [expr {$cx1+21.3}] [expr {$ay0 + $apitch*$j + 1.63}]
 }
 P nwell [expr {$cx0-21.8}] [expr {$ayb-0.5}] [expr {$cx1+21.8}] [expr {$ayt+0.5}]
@@ -398,9 +407,9 @@ foreach col {0 1} {
     W m2 0.4 $xG48($col) [tcl::mathfunc::min {*}$GV(G48,$col)] $xG48($col) $ATOP
 }
 W m2 0.5 $xVRa $ay0 $xVRa $ATOP
-W m2 0.5 $xVRb $ay0 $xVRb [expr {$ay0 + 34*$apitch}]
+W m2 0.5 $xVRb $ay0 $xVRb [expr {$ay0 + ($NROWS-2)*$apitch}]
 W m2 0.5 $xVRa $ay0 $xVRb $ay0
-W m2 0.5 $xX [expr {$ay0 + 17*$apitch - 0.5}] $xX $ATOP
+W m2 0.5 $xX [expr {$ay0 + [lindex $LEGROWS 0]*$apitch - 0.5}] $xX $ATOP
 
 # ================================================================================================
 # 2. Trim capacitor array: 255 MIM units 4 x 4 um (top plate VRAMP on m4, bottom plate Bi on m3)
@@ -429,10 +438,15 @@ W m2 0.5 $xX [expr {$ay0 + 17*$apitch - 0.5}] $xX $ATOP
 # beside their switches, B2 in site rows 1..4, B0 in 5, B1 in 6..7, each bit's plates joined in
 # metal 3 and taken by one straight metal-2 track at its switch slice's height to the switch, so
 # their bit lines are a few um long.  The edge column's other sites are dummies.
+# The offsets below are those of the kit's 4 um unit, each moved by du, half of what the
+# schematic's unit adds to 4 um (the generator centres its cell): the unit's plate, top-plate
+# contact and bottom-plate contact all move out by du.
+set du [expr {([prm_of CU7_000 w] - 4.0) / 2.0}]
+if {[prm_of CU7_000 l] != [prm_of CU7_000 w]} { error "trim array: the unit is not square" }
 set tx0 [expr {$cx1 + 21.8 + 9.0}]
 set ty0 8.0
-set tpx 7.1
-set tpy 7.0
+set tpx [expr {7.1 + 2*$du}]
+set tpy [expr {7.0 + 2*$du}]
 set NC 19
 set NR 18
 set EDGEC 17
@@ -444,12 +458,12 @@ array set EDGEBIT {1 2 2 2 3 2 4 2 5 0 6 1 7 1}
 # instead of metal 2 took B3's line from 37.7 to 32.9 fF and B4's from 42.6 to 38.3 fF)
 array set TOFF {4 -0.8 3 0.8}
 array set TLAY {4 m1 3 m1}
-# The switch slices (section 5), bottom to top, and their pitch: each slice's Bi track lies at
-# yTZ0 + 6.5 + tzp*k, which is where B0..B2 leave the edge column (B2 1.5 um below row 4's track,
-# B0 below row 5's, B1 below row 7's), and where no other bit's row track runs.
+# The switch slices (section 5), bottom to top, at the rows' pitch: each slice's Bi track lies at
+# yTZ0 + 6.5 + tzp*k, which is where B0..B2 leave the edge column (B2 1.55 um below row 4's track,
+# B0 below row 5's, B1 below row 6's), and where no other bit's row track runs.
 set SLICEBITS {2 0 1 4 3 7 5 6}
-set yTZ0 28.0
-set tzp 7.0
+set tzp $tpy
+set yTZ0 [expr {$ty0 + 4*$tpy - 1.55 - 6.5}]
 for {set k 0} {$k < 8} {incr k} { set YB([lindex $SLICEBITS $k]) [expr {$yTZ0 + 6.5 + $tzp*$k}] }
 proc tbit {r c} {
     if {$r == 0 || $r == $::NR-1 || $c == 0 || $c == $::NC-1} { return D }
@@ -467,7 +481,7 @@ proc isring {r c} { return [expr {$r == 0 || $r == $::NR-1 || $c == 0 || $c == $
 # bit lines of B3..B7 (m3), right of the array, B7 nearest
 for {set b 0} {$b < 8} {incr b} {
     set CUN($b) 0; set CUS($b) {0 0}
-    if {$b >= 3} { set xB($b) [expr {[tux [expr {$NC-1}]] + 3.6 + 1.4*(7-$b)}] }
+    if {$b >= 3} { set xB($b) [expr {[tux [expr {$NC-1}]] + 3.6 + $du + 1.4*(7-$b)}] }
 }
 set ndum 0
 for {set r 0} {$r < $NR} {incr r} {
@@ -479,7 +493,7 @@ for {set r 0} {$r < $NR} {incr r} {
             place DUM_CU_${r}_$c $cu $ux $uy
             incr ndum
             # dummy: top plate strapped to its own bottom-plate contact (VSSA)
-            P m4 [expr {$ux+1.0}] [expr {$uy-0.4}] [expr {$ux+2.5}] [expr {$uy+0.4}]
+            P m4 [expr {$ux+1.0+$du}] [expr {$uy-0.4}] [expr {$ux+2.5+$du}] [expr {$uy+0.4}]
             continue
         }
         set name [format CU%d_%03d $b $CUN($b)]
@@ -494,10 +508,10 @@ for {set r 0} {$r < $NR} {incr r} {
         set mixed [expr {$ri == 7 || $ri == 8}]
         set ty [expr {$mixed ? $uy + $TOFF($b) : $uy}]
         set lay [expr {$mixed ? $TLAY($b) : "m2"}]
-        V2 [expr {$ux+1.6}] $ty
-        if {$lay eq "m1"} { V1 [expr {$ux+1.6}] $ty }
+        V2 [expr {$ux+1.6+$du}] $ty
+        if {$lay eq "m1"} { V1 [expr {$ux+1.6+$du}] $ty }
         # track extent: from the leftmost unit of this bit in the row to its bit line
-        if {![info exists TRK($r,$b)]} { set TRK($r,$b) [list [expr {$ux+1.6}] $ty $lay] }
+        if {![info exists TRK($r,$b)]} { set TRK($r,$b) [list [expr {$ux+1.6+$du}] $ty $lay] }
     }
 }
 set bcx [expr {([tux 1]+[tux 16])/2.0}]; set bcy [expr {([tuy 1]+[tuy 16])/2.0}]
@@ -532,15 +546,15 @@ for {set b 0} {$b < 3} {incr b} {
     set r0 [lindex $rs 0]; set r1 [lindex $rs end]
     if {$r1 - $r0 + 1 != [llength $rs]} { error "edge column: B$b's rows are not contiguous" }
     for {set r $r0} {$r < $r1} {incr r} {
-        P m3 [expr {$ex+1.4}] [expr {[tuy $r]+2.0}] [expr {$ex+2.93}] [expr {[tuy [expr {$r+1}]]-2.0}]
+        P m3 [expr {$ex+1.4+$du}] [expr {[tuy $r]+2.0+$du}] [expr {$ex+2.93+$du}] [expr {[tuy [expr {$r+1}]]-2.0-$du}]
     }
     set y $YB($b)
-    if {$y - 0.17 < [tuy $r0] - 2.2 || $y + 0.17 > [tuy $r1] + 2.2} { error "edge column: B$b's track at $y misses its plates" }
+    if {$y - 0.17 < [tuy $r0] - 2.2 - $du || $y + 0.17 > [tuy $r1] + 2.2 + $du} { error "edge column: B$b's track at $y misses its plates" }
     for {set r 1} {$r < $NR-1} {incr r} {
         if {abs($y - [tuy $r]) < 0.8} { error "edge column: B$b's track at $y meets row $r's track" }
     }
-    V2 [expr {$ex+1.6}] $y
-    set EXT($b) [expr {$ex+1.6}]
+    V2 [expr {$ex+1.6+$du}] $y
+    set EXT($b) [expr {$ex+1.6+$du}]
 }
 # dummies inside the ring: bottom plates joined in metal 3 to a neighbouring dummy of the same
 # row, and so to the ring of dummies (checked: every one reaches it)
@@ -550,7 +564,7 @@ for {set r 1} {$r < $NR-1} {incr r} {
         foreach c2 [list [expr {$c-1}] [expr {$c+1}]] {
             if {$BIT($r,$c2) ne "D"} continue
             set a [expr {min($c,$c2)}]
-            P m3 [expr {[tux $a]+2.8}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$a+1}]]-2.8}] [expr {[tuy $r]+1.0}]
+            P m3 [expr {[tux $a]+2.8+$du}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$a+1}]]-2.8-$du}] [expr {[tuy $r]+1.0}]
         }
     }
 }
@@ -568,12 +582,12 @@ for {set r 1} {$r < $NR-1} {incr r} {
 # dummy ring: bottom plates joined in metal 3 (one polygon, VSSA)
 for {set c 0} {$c < $NC-1} {incr c} {
     foreach r [list 0 [expr {$NR-1}]] {
-        P m3 [expr {[tux $c]+2.9}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$c+1}]]-2.9}] [expr {[tuy $r]+1.0}]
+        P m3 [expr {[tux $c]+2.9+$du}] [expr {[tuy $r]-1.0}] [expr {[tux [expr {$c+1}]]-2.9-$du}] [expr {[tuy $r]+1.0}]
     }
 }
 for {set r 0} {$r < $NR-1} {incr r} {
     foreach c [list 0 [expr {$NC-1}]] {
-        P m3 [expr {[tux $c]-2.0}] [expr {[tuy $r]+2.1}] [expr {[tux $c]+0.5}] [expr {[tuy [expr {$r+1}]]-2.1}]
+        P m3 [expr {[tux $c]-2.0}] [expr {[tuy $r]+2.1+$du}] [expr {[tux $c]+0.5}] [expr {[tuy [expr {$r+1}]]-2.1-$du}]
     }
 }
 # shields: one VSSA metal-3 line in every gap between two rows, from the ring's left column (where
@@ -583,8 +597,8 @@ for {set r 0} {$r < $NR-1} {incr r} {
 # 7 fF to B7)
 for {set r 0} {$r < $NR-1} {incr r} {
     set ys [expr {[tuy $r] + $tpy/2.0}]
-    P m3 [expr {[tux 0]+0.3}] [expr {$ys-0.15}] [expr {[tux 16]+3.0}] [expr {$ys+0.15}]
-    W m2 0.3 [expr {[tux 0]-0.75}] $ys [expr {[tux 16]+3.0}] $ys
+    P m3 [expr {[tux 0]+0.3}] [expr {$ys-0.15}] [expr {[tux 16]+3.0+$du}] [expr {$ys+0.15}]
+    W m2 0.3 [expr {[tux 0]-0.75}] $ys [expr {[tux 16]+3.0+$du}] $ys
     V2 [expr {[tux 0]-0.75}] $ys
 }
 # top plates: one m4 stripe per inner column over each run of active sites, joined by three bars
@@ -601,7 +615,7 @@ for {set c 1} {$c < $NC-1} {incr c} {
     }
     foreach run $runs {
         lassign $run s e
-        set lo [expr {[tuy $s] - 1.805}]; set hi [expr {[tuy $e] + 1.805}]
+        set lo [expr {[tuy $s] - 1.805 - $du}]; set hi [expr {[tuy $e] + 1.805 + $du}]
         set ok 0
         foreach br $BARS {
             if {$s <= $br && $br < $e} { set ok 1 }
@@ -613,45 +627,46 @@ for {set c 1} {$c < $NC-1} {incr c} {
             }
         }
         if {!$ok} { error "trim array: column $c, rows $s..$e reach no VRAMP bar" }
-        P m4 [expr {$ux-2.3}] $lo [expr {$ux+0.85}] $hi
+        P m4 [expr {$ux-2.3-$du}] $lo [expr {$ux+0.85+$du}] $hi
     }
 }
-set xVB0 [expr {$tx0 - 5.5}]; set xVB1 [expr {$tx0 - 3.5}]
+set xVB0 [expr {$tx0 - 5.5 - $du}]; set xVB1 [expr {$tx0 - 3.5 - $du}]
 foreach r $BARS {
     set yb [expr {[tuy $r] + $tpy/2.0}]
-    P m4 $xVB0 [expr {$yb-0.35}] [expr {[tux [expr {$NC-2}]]+0.85}] [expr {$yb+0.35}]
+    P m4 $xVB0 [expr {$yb-0.35}] [expr {[tux [expr {$NC-2}]]+0.85+$du}] [expr {$yb+0.35}]
 }
 
 # ================================================================================================
-# 3. Cfix: six MIM plates 29.2 um (top VRAMP, bottom VSSA) above the trim array
+# 3. Cfix: nine MIM plates 28.5 x 28.1 um (top VRAMP, bottom VSSA) above the trim array
 # ================================================================================================
-# The plates share one metal-3 bottom plate (VSSA).  Their top plates join the VRAMP spine (m4)
-# that runs between the trim array and Cfix, which the trim array's bus also reaches.
+# The plates share one metal-3 bottom plate (VSSA), in two rows over the trim array's width: five
+# below, four above.  Their top plates join the VRAMP spine (m4) that runs between the trim array
+# and Cfix, which the trim array's bus also reaches; each upper plate by a strap from the one below.
+set NCF [llength [array names NET {CF[0-9]*}]]
+set NFX 5
+if {$NCF > 2*$NFX || $NCF <= $NFX} { error "Cfix: $NCF plates do not fit two rows of $NFX" }
 set cf [mim CF1]
 set fx0 [expr {$tx0 + 12.6}]
-set fy0 [expr {[tuy 17] + 19.1}]
+set fy0 [expr {[tuy 17] + 19.1 + $du}]
 set fpx 31.2
 set fpy 30.2
-set k 1
-foreach m {0 1} {
-    foreach i {0 1 2} {
-        set name CF$k
-        mim $name
-        place $name $cf [expr {$fx0 + $fpx*$i}] [expr {$fy0 + $fpy*$m}]
-        incr k
-    }
+for {set k 1} {$k <= $NCF} {incr k} {
+    set m [expr {($k-1) / $NFX}]; set i [expr {($k-1) % $NFX}]
+    set name CF$k
+    mim $name
+    place $name $cf [expr {$fx0 + $fpx*$i}] [expr {$fy0 + $fpy*$m}]
 }
-P m3 [expr {$fx0-15.53}] [expr {$fy0-14.8}] [expr {$fx0+2*$fpx+15.53}] [expr {$fy0+$fpy+14.8}]
-set ySP0 [expr {[tuy 17] + 2.7}]; set ySP1 [expr {[tuy 17] + 3.9}]
+P m3 [expr {$fx0-15.53}] [expr {$fy0-14.8}] [expr {$fx0+($NFX-1)*$fpx+15.53}] [expr {$fy0+$fpy+14.8}]
+set ySP0 [expr {[tuy 17] + 2.7 + $du}]; set ySP1 [expr {[tuy 17] + 3.9 + $du}]
 P m4 $xVB0 [expr {[tuy 4]+$tpy/2.0-0.35}] $xVB1 $ySP1
-P m4 $xVB0 $ySP0 [expr {$fx0+2*$fpx+13.0}] $ySP1
+P m4 $xVB0 $ySP0 [expr {$fx0+($NFX-1)*$fpx+13.0}] $ySP1
 # straps from the spine to the lower plates' top plates and from them to the upper ones, reaching
 # 0.25 um into each plate's MIM (L up the page)
 set fh [expr {[prm_of CF1 l]/2.0 - 0.25}]
-foreach i {0 1 2} {
+for {set i 0} {$i < $NFX} {incr i} {
     set x [expr {$fx0 + $fpx*$i}]
     P m4 [expr {$x-14.0}] $ySP0 [expr {$x+12.0}] [expr {$fy0-$fh}]
-    P m4 [expr {$x-14.0}] [expr {$fy0+$fh}] [expr {$x+12.0}] [expr {$fy0+$fpy-$fh}]
+    if {$NFX + $i < $NCF} { P m4 [expr {$x-14.0}] [expr {$fy0+$fh}] [expr {$x+12.0}] [expr {$fy0+$fpy-$fh}] }
 }
 
 # ================================================================================================
@@ -668,7 +683,7 @@ set STUBS {}
 array set TRX {}
 # CB tracks, bottom to top (a net per track): the supplies on the outside, next to the rings
 set CBNETS {VSSA IB_AUX ATAIL VBP VBPC F1 F2 D1 VC VR XS X Y VRAMP VZ PG G48 M8B M8D ENB EN RST RSTB RSTD MODE8 NRB VDDA}
-set yNr0 129.0
+set yNr0 [expr {$ayt + 1.75}]
 set yNb  [expr {$yNr0 + 0.9}]
 set yNr1 [expr {$yNb + 5.35}]
 set yCB0 [expr {$yNr1 + 0.9}]
@@ -1058,7 +1073,7 @@ for {set b 0} {$b < 8} {incr b} {
 set ytopB 0
 for {set b 3} {$b < 8} {incr b} { set ytopB [expr {max($ytopB, [tcl::mathfunc::max {*}$BLY($b)])}] }
 set ys0 [expr {[tuy 0] + $tpy/2.0}]
-P m3 [expr {[tux 16]+3.0}] [expr {$ys0-0.15}] [expr {$xB(4)+0.85}] [expr {$ys0+0.15}]
+P m3 [expr {[tux 16]+3.0+$du}] [expr {$ys0-0.15}] [expr {$xB(4)+0.85}] [expr {$ys0+0.15}]
 for {set b 4} {$b < 8} {incr b} {
     W m3 0.3 [expr {$xB($b)+0.7}] $ys0 [expr {$xB($b)+0.7}] [expr {$ytopB+0.5}]
 }
@@ -1091,11 +1106,11 @@ foreach xx [list [expr {$xTN0 + 1.0}] [expr {$xTN1 - 1.0}]] {
 }
 # trim dummies' top row to Cfix (under the VRAMP spine), bottom row down to the ring
 foreach c {2 8 14} {
-    P m3 [expr {[tux $c]-1.0}] [expr {[tuy 17]+2.0}] [expr {[tux $c]+1.0}] [expr {$fy0-14.6}]
+    P m3 [expr {[tux $c]-1.0}] [expr {[tuy 17]+2.0+$du}] [expr {[tux $c]+1.0}] [expr {$fy0-14.6}]
 }
 foreach c {0 4 8 12 16} {
     set x [tux $c]
-    P m3 [expr {$x-1.0}] [expr {$oy0-0.2}] [expr {$x+1.0}] [expr {[tuy 0]-2.0}]
+    P m3 [expr {$x-1.0}] [expr {$oy0-0.2}] [expr {$x+1.0}] [expr {[tuy 0]-2.0-$du}]
     foreach dx {-0.5 0.5} { V2 [expr {$x+$dx}] $oy0; V1 [expr {$x+$dx}] $oy0 }
 }
 

@@ -20,15 +20,15 @@ transistor run in CI can (full-scale error, INL, DNL, ENOB). The datasheet is `d
      VR ──►(+)  (lvt PMOS loads)       │ Cc + Rz from VR               through kit clock gates (dlclkp),
                ┌───────────────────────┘                               only while a ramp is read
   M0: lvt PMOS units (two 2/20 in series each), 2nd stage of the op-amp; drain VR ─ res_high_po ─ VSSA
-  L1..L4: four legs on PG ─ X ─ lvt cascode (own n-well at X) ─ VRAMP ─ Cfix (6 MIM plates) + 8-bit trim array
+  L1..L6: six legs on PG ─ X ─ lvt cascode (own n-well at X) ─ VRAMP ─ Cfix (9 MIM plates) + 8-bit trim array
   aux amp (NMOS-in folded cascode) holds X = VR;  RST: legs steered to a dump node, reset NMOS VRAMP → VZ (0.1 V)
-  MODE8: M0 from 4K to K units (same four legs);  TRIM[7:0]: bottom-plate switches of the trim array
+  MODE8: M0 from 4K to K units (same six legs);  TRIM[7:0]: bottom-plate switches of the trim array
  bias core (self-biased, start-up, EN) ► first stage, aux amp, preamp;  EN low pulls PG and the cascode gate to VDDA
  controller (SystemVerilog) ► EN SMP SELFS RST MODE8 TRIM[7:0] SCLK  ◄ CMP   ► CODE DONE OVR UNR BUSY
 ```
 
 The ramp core (M0 and legs, cascode, aux amp, reset and steering switches, Cfix and the trim array)
-is drawn in Magic by one script, `layout/shram_ramp.tcl` (262.3 × 181.4 µm; notes in
+is drawn in Magic by one script, `layout/shram_ramp.tcl` (279.9 × 209.6 µm; notes in
 docs/layout-notes.md):
 
 ![ramp core layout](docs/plots/shram_ramp_layout.png)

@@ -359,8 +359,8 @@ signoff's start-up settings.
 - **Ramp current noise over its budget.** Symptom: 49.5 / 50.6 / 48.4 µV at the calibrated slope at
   tt / ss_cold / ff_hot (budget 45 µV). Cause: white channel noise of the mirror at 0.18 µA (S_I about
   2.2e-26 A²/Hz at tt, about 0.4 × 2qI, legs in moderate inversion) is 83 % of the variance; 1/f below
-  1 kHz 10 %; the on bits' bottom-plate switches above 1 MHz 7 %. Open (`budget_ramp_noise`): lower the
-  legs' gm/I or raise C and I together (σ falls only as 1/√C). The total, 80–105 µV with the
+  1 kHz 10 %; the on bits' bottom-plate switches above 1 MHz 7 %. Mended later by raising C and I
+  together (σ falls only as 1/√C): section "Ramp-current noise". The total, 80–105 µV with the
   comparator, the hold and VRAMP's reset kT/C (16–18 µV, in no budget line), stays within 115 µV.
 - **Ramp start step.** Symptom: ramp_bow's largest deviation from the line (0.33–0.36 mV) sits at the
   record's start on the extracted core (`ramp_start_step`). Cause: the RST edge's coupling; it lasts
@@ -461,7 +461,7 @@ signoff's start-up settings.
   plate's centre, past the smaller plate's top-plate contact; they now reach 0.25 µm into the MIM
   from the plate's L in the netlist.
 
-## Ramp-current noise (budget_ramp_noise), a study on the schematic
+## Ramp-current noise (budget_ramp_noise)
 
 - **Ramp-current noise over its 45 µV.** Symptom: 49.5 / 50.6 / 48.4 µV at tt / ss_cold / ff_hot
   (model bench's ramp_noise deck, extracted core). Cause, from .noise per device at tt (µV² at the
@@ -480,10 +480,19 @@ signoff's start-up settings.
      40.5 µV, met with 9–10 % margin; slope and ramp_bow at tt and ss_cold, vi_loop at the three CI
      corners, rc_loop at tt and the m0_ratio record (0.226 %, 40 seeds) stay within their limits on
      the schematic; the model bench's worst fs_error 1.43 LSB (1.59 now).
-  Fix: attempt 3, on the schematic only. It is not in the design: the drawn core (layout/shram_ramp.tcl
-  checks the legs and unit counts against the netlist) would need a taller M0/leg array, nine plates
-  and larger trim sites (about 51 % more MIM area), so the budget stays pending with attempt 3 as its
-  way out.
+  Fix: attempt 3, on the schematic first, then drawn (next item).
+- **Attempt 3 drawn.** The ramp core now has six legs (MLA/MLB[5:0], the centre block of six in a
+  37-row M0 array), nine Cfix plates (five and four over the trim array), trim units of 4.95 µm
+  (sites 8.05 × 7.95 µm; the script's unit offsets move by half the size difference), MRST and MS1
+  W 1.26 µm, MS2 W 0.63 µm and MSWP W 4 µm; the bottom-plate switches MT0..MT7 and the drivers kept
+  their sizes. I_ref is unchanged, so the ramp current is 1.5 × in both ranges. Cell 279.9 × 209.6 µm
+  (50 621 → 58 666 µm²). Figures (`signoff sim signoff/shram.toml BENCH --corner C`, extracted core,
+  tt / ss_cold / ff_hot): ramp noise 41.2 / 43.4 / 40.6 µV (budget 45; total 85.5 / 75.0 / 101.1 µV);
+  slope_uncal −6.57 / −22.29 / +14.37 %; ramp_bow 0.060 / 0.059 / 0.059 % FS; vi_stability 75.2 /
+  81.1 / 69.2°; cascode_stability 71.0 / 72.5 / 69.5°; the model's fs_error −1.37 / +1.50 / +0.87 LSB,
+  INL ≤ 0.10 LSB, ENOB ≥ 9.66 bit. The slope came out 0.5 % faster than 1.5 × C would give, since the
+  wiring on VRAMP did not grow with the MIM; the centring was left there (ss_cold 1.7 % inside the
+  row). The whole sign-off's figures are in the README.
 
 ## Range-end flags: the hold strobe and the 8-bit reset (edge_flags)
 

@@ -9,32 +9,35 @@ and `build/layout/shram_ramp.gds`.  The schematic has no wire-load capacitors, s
 `signoff/shram_ramp.toml` compares the layout with `build/xschem/shram_ramp.spice` itself.  Plot:
 `docs/plots/shram_ramp_layout.png` (`$PYTHON_EXE layout/plot_layout.py`).
 
-Cell: **262.3 x 193.0 um** (50 621 um², signoff's `shram_ramp.area_um2`; 47 575 um² before the trim
-array's row shields, section "Trim bit lines and step linearity").
+Cell: **279.9 x 209.6 um** (58 666 um², signoff's `shram_ramp.area_um2`).  Two changes made it grow
+from 262.3 x 181.4 um (47 575 um²): the trim array's row and bit-line shields (section "Trim bit
+lines and step linearity"; 262.3 x 193.0 um, 50 621 um², with the 4 um unit) and the ramp's
+capacitance and current together 1.5x for its noise (six legs, trim unit 4.95 um, nine Cfix plates;
+docs/design-notes.md "Ramp-current noise").
 
 ## Floorplan
 
 ```
- y 193 +------------------------------------------+-------------------------------------------+
-       |                                          | Cfix: 6 MIM plates 28.5 x 28.1 um (2 rows) |
-       | resistors RB (4 x 31 um), RXA, RXB | CCA |                                            |
-       | PMOS row: MPBD well | MPB MP1 MP2 MPC1 MPC2 MPUC | MC well | drivers' PMOS, MSWP MPU48 |
+ y 210 +------------------------------------------+--------------------------------------------+
+       |                                          | Cfix: 9 MIM plates 28.5 x 28.1 um,          |
+       | resistors RB (4 x 31 um), RXA, RXB | CCA |   five below, four above                   |
+       | PMOS row: MPBD well | MPB MP1 MP2 MPC1 MPC2 MPUC | MC well | drivers' PMOS, MSWP MPU48  |
        | channel: 27 m3 tracks (one net each)     |                                            |
-       | NMOS row: bias mirror, MN1/2, MA1/2, MSWN, drivers' NMOS, MS2 MS1 MRST                 |
- y 127 +-------------------------------+---+  VRAMP spine (m4), y 131 -----------+           |
-       | M0/leg array                  | V |  trim array: 19 x 18 MIM sites    B3..B7  MT0..7 |
-       | 2 columns x 36 units          | R |  B3..B7: 16 x 16 block            bit     + TRIM |
-       | lvt PMOS 2/20 + 2/20 series   | A |  B0..B2: edge column (right)      lines   drivers|
-       | n-well, ntap ring + strips    | M |  (255 units 4 x 4 um, 87 dummies,                 |
-       |                               | P |   a VSSA shield in every row gap)                 |
- y 0   +-------------------------------+---+--------------------------------------------------+
-        x 0                         x 94 x 100                                    x 240      x 262
+       | NMOS row: bias mirror, MN1/2, MA1/2, MSWN, drivers' NMOS, MS2 MS1 MRST                  |
+ y 131 +-------------------------------+---+  VRAMP spine (m4), y 148 -----------+            |
+       | M0/leg array                  | V |  trim array: 19 x 18 MIM sites    B3..B7  MT0..7  |
+       | 2 columns x 37 units          | R |  B3..B7: 16 x 16 block            bit     + TRIM  |
+       | lvt PMOS 2/20 + 2/20 series   | A |  B0..B2: edge column (right)      lines   drivers |
+       | n-well, ntap ring + strips    | M |  (255 units 4.95 x 4.95 um, 87 dummies,            |
+       |                               | P |   a VSSA shield in every row gap)                  |
+ y 0   +-------------------------------+---+---------------------------------------------------+
+        x 0                         x 94 x 100                                    x 257      x 280
 ```
 ```
 
-- **M0/leg array** (left, bottom; 92 x 122 um).  One unit is the schematic's series pair, drawn as
+- **M0/leg array** (left, bottom; 92 x 125 um).  One unit is the schematic's series pair, drawn as
   one two-finger lvt PMOS (W 2, L 20 per finger): the fingers share the middle diffusion, which is
-  the inner node; the outer diffusions are VDDA and the drain.  Two columns of 36 units at 3.35 um
+  the inner node; the outer diffusions are VDDA and the drain.  Two columns of 37 units at 3.35 um
   pitch; column 1 is mirrored so that both columns' drains face the channel between them (VR lines
   and the X line, m2) and their sources face the n-well ring, whose metal 1 is the VDDA strap.  The
   gates of each column run on two m2 lines (PG, G48).  An ntap strip lies between every two rows:
@@ -47,8 +50,9 @@ array's row shields, section "Trim bit lines and step linearity").
   own n-well and ring tied to X (its source), MPBD its own tied to NRB.  The pairs sit side by
   side: MA1/MA2, MN1/MN2, MP1/MP2, MPC1/MPC2, the bias mirror MAB/MNB1/MAT/MNB2.  RB (124 um) is
   four 31 um segments in series; RXA and RXB (X - XM - XS) lie on a fifth row.
-- **Trim array** (middle, bottom; 135 x 126 um), **Cfix** above it (six plates over one bottom
-  plate, VSSA; it reaches above the left half's resistor band, which sets the cell's height), and
+- **Trim array** (middle, bottom; 153 x 143 um), **Cfix** above it (nine plates in two rows, five
+  and four, over one bottom plate, VSSA; it reaches above the left half's resistor band, which sets
+  the cell's height), and
   **VRAMP** in m4: the array's top plates join a bus at its left edge, which runs up to a spine
   between the array and Cfix and on up to the channel's VRAMP track (MS1, MRST).
 - **Bottom-plate switches and TRIM drivers** (right): eight slices 7 um apart, bottom to top
@@ -65,29 +69,31 @@ m4 MIM top plates and VRAMP.  No m5.
 
 ## M0 / leg pattern
 
-Rows 0 and 35 of both columns are dummy units with every terminal on VDDA (LVS drops them).  The
-active rows are point-symmetric about the array centre, (column, row) -> (1 - column, 35 - row):
+Rows 0 and 36 of both columns are dummy units with every terminal on VDDA (LVS drops them).  The
+active rows are point-symmetric about the array centre, (column, row) -> (1 - column, 36 - row):
 
 | group | units | rows (both columns) |
 |---|---|---|
-| PG (M0_00..15) | 16 | 2 6 10 14 21 25 29 33 |
-| legs (ML1..ML4) | 4 | 17 18 (the centre quad) |
-| G48 (M0_16..63) | 48 | all other rows 1..34 |
+| PG (M0_00..15) | 16 | 2 6 10 14 22 26 30 34 |
+| legs (ML1..ML6) | 6 | 17 18 19 (the centre block) |
+| G48 (M0_16..63) | 48 | all other rows 1..35 |
 
 The script checks every unit against the schematic (A from VDDA to the inner node, B from there to
 VR or X, both gates on the group's net) and prints the centroids, which coincide:
 
 ```
-M0 array centroid PG   (16 units): x = 48.690 um, y = 66.625 um
-M0 array centroid G48  (48 units): x = 48.690 um, y = 66.625 um
-M0 array centroid LEG  ( 4 units): x = 48.690 um, y = 66.625 um
+M0 array centroid PG   (16 units): x = 48.690 um, y = 68.300 um
+M0 array centroid G48  (48 units): x = 48.690 um, y = 68.300 um
+M0 array centroid LEG  ( 6 units): x = 48.690 um, y = 68.300 um
 ```
 
 ## Capacitor pattern
 
-19 x 18 sites at 7.1 x 7.0 um.  Across, the pitch is set by the MIM rule that a plate keeps 1.34 um
-from any other net's metal 3 (capm.11), with the kit unit's bottom-plate contact on its right.  Up
-the array it holds a shield in every gap between two rows: a VSSA metal-3 line 0.3 um wide, 1.35 um
+19 x 18 sites at 8.05 x 7.95 um for the 4.95 um unit (7.1 x 7.0 um for the kit's 4 um unit: the
+script moves every offset taken from the 4 um cell by half the difference, du = 0.475 um, since
+the generator centres its cell).  Across, the pitch is set by the MIM rule that a plate keeps
+1.34 um from any other net's metal 3 (capm.11), with the kit unit's bottom-plate contact on its
+right.  Up the array it holds a shield in every gap between two rows: a VSSA metal-3 line 0.3 um wide, 1.35 um
 from the plates above and below, from the ring's left column (where it joins the ring's metal 3) to
 the block's right edge, and under it a metal-2 line between the rows' metal-2 tracks, tied to it by
 a via in the ring's column.  The row under the block's first row carries its shield on under the
@@ -119,30 +125,30 @@ to 32.9 fF and B4's from 42.6 to 38.3 fF (extracted).
 **B0..B2, beside their switches.**  They give up the common centroid (7 units, 0.2 % of the array):
 B2 in site rows 1-4 of the edge column, B0 in 5, B1 in 6-7; the column's other nine sites are
 dummies, joined to the ring in metal 3.  A bit's plates are joined in metal 3 on their right side,
-and one straight m2 track at its slice's height (B2 34.5 um, B0 41.5 um, B1 48.5 um, each 1.5 um
-below a row's track) takes it
+and one straight m2 track at its slice's height (B2 38.25 um, B0 46.2 um, B1 54.15 um, each 1.55
+um below a row's track) takes it
 under the ring of dummies and across the B3..B7 bit lines to its switch: 16 um of track.
 
 Top plates: one m4 stripe per inner column over each run of active sites, joined by three bars in
 row gaps (4, 8, 12), which leave the array on the left to the VRAMP bus.  The script checks every
 unit against the schematic, that every run reaches a bar and every dummy inside the ring reaches the
 ring, and that B0..B2's tracks keep 0.8 um from the row tracks that pass under the edge column; it
-measures every MIM plate it draws against the netlist's W and L (262: 255 units, Cfix CF1..CF6, CCA)
-after the kit's own parameter check, and stops on any difference.  Centroids printed (`make layout`):
+measures every MIM plate it draws against the netlist's W and L (265: 255 units, Cfix CF1..CF9,
+CCA) after the kit's own parameter check, and stops on any difference.  Centroids printed (`make layout`):
 
 ```
-trim array centroid B0 (  1 units): x = 223.280 um, y = 43.000 um
-trim array centroid B1 (  2 units): x = 223.280 um, y = 53.500 um
-trim array centroid B2 (  4 units): x = 223.280 um, y = 25.500 um
-trim array centroid B3 (  8 units): x = 162.930 um, y = 67.500 um
-trim array centroid B4 ( 16 units): x = 162.930 um, y = 67.500 um
-trim array centroid B5 ( 32 units): x = 162.930 um, y = 67.500 um
-trim array centroid B6 ( 64 units): x = 162.930 um, y = 67.500 um
-trim array centroid B7 (128 units): x = 162.930 um, y = 67.500 um
-trim array: B3..B7 block centre x = 162.930 um, y = 67.500 um; 87 dummy units
+trim array centroid B0 (  1 units): x = 239.430 um, y = 47.750 um
+trim array centroid B1 (  2 units): x = 239.430 um, y = 59.675 um
+trim array centroid B2 (  4 units): x = 239.430 um, y = 27.875 um
+trim array centroid B3 (  8 units): x = 171.005 um, y = 75.575 um
+trim array centroid B4 ( 16 units): x = 171.005 um, y = 75.575 um
+trim array centroid B5 ( 32 units): x = 171.005 um, y = 75.575 um
+trim array centroid B6 ( 64 units): x = 171.005 um, y = 75.575 um
+trim array centroid B7 (128 units): x = 171.005 um, y = 75.575 um
+trim array: B3..B7 block centre x = 171.005 um, y = 75.575 um; 87 dummy units
 ```
 
-B0..B2 sit 60 um right of the block's centre.  A gradient of 1 % across the array (135 um) would
+B0..B2 sit 68 um right of the block's centre.  A gradient of 1 % across the array (153 um) would
 move their 7 units by about 0.45 % of their own capacitance, 0.03 of a unit in all: nothing against
 the parasitic effects below.
 
@@ -155,37 +161,39 @@ signoff extract signoff/shram_ramp.toml shram_ramp         # build/extracted/shr
 signoff run signoff/shram_ramp.toml --only faults
 ```
 
-Figures of the layout with the row and bit-line shields (the first three lines as signoff printed
-them; the table and the network figures from `build/extracted/shram_ramp.spice` by a short script
-that is not part of the project):
+Figures of the layout drawn now (shields, six legs, 4.95 um units, nine Cfix plates; the first
+three lines as signoff printed them, the table and the network figures from
+`build/extracted/shram_ramp.spice` by a short script that is not part of the project):
 
 - DRC: Magic's full rules **0** ("No errors found"), KLayout's deck **0**.
-- LVS: **match** ("Circuits match uniquely"; 239 devices a side after netgen merges parallel ones,
+- LVS: **match** ("Circuits match uniquely"; 243 devices a side after netgen merges parallel ones,
   the dummies dropped as shorted).
-- PEX: 4588 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance; 4379 fF
-  before the shields).
+- PEX: 5274 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance; 4379 fF
+  with the first array, 4588 fF with its shields and the 4 um unit).
 - The spec group (ramp_bow on the extracted core) runs in CI; its figure is in the README.
 
 Extracted wiring capacitance (sum of the `Cw` elements on the net, fF; the largest partners):
 
 | net | total | largest parts | schematic estimate |
 |---|---|---|---|
-| VRAMP | 1215 | VSSA 632, B7 286, B6 146, B5 75, ... | 20 |
-| X | 24.3 | VSSA 7.9, VR 6.2, VDDA 4.7 | 20 |
-| PG | 391 | VDDA 264, G48 105 | 30 |
-| G48 | 778 | VDDA 632, PG 105 | 30 |
-| VR | 57.8 | VDDA 29.8, G48 11.1 | 30 |
-| VC | 64.2 | VSSA 48.8 | 3 |
+| VRAMP | 1719 | VSSA 899, B7 404, B6 205, B5 105, ... | 20 |
+| X | 26.1 | VSSA 7.9, VR 6.7, VDDA 5.5 | 20 |
+| PG | 419 | VDDA 290, G48 106 | 30 |
+| G48 | 779 | VDDA 632, PG 106 | 30 |
+| VR | 58.7 | VDDA 30.0, G48 11.1 | 30 |
+| VC | 64.2 | VSSA 48.9 | 3 |
 
 PG and G48 are against the M0 gates' own capacitance (tens of pF), so their wiring hardly counts.
 Most of VRAMP's is not wiring (next section).  At code 128 (off bits floating, as in the network
-figure below) the extracted core carries 1.21 pF more on VRAMP than the schematic's 14.15 pF
-(8.5 %): about 0.67 pF of Magic's plate-to-plate term (Cfix and B7) and 0.54 pF of wiring, shields
-and off bits' lines.  The shields added about 0.13 pF at code 128 (the m4 top plates and bars over
-them, and the off bits' lines now loaded by ground); the Cfix plates went from 28.5 to 28.1 um in
-one side (0.14 pF less), which puts C(128) back where it was (15.36 pF by the network figure,
-15.37 before) and slope_uncal with it: -22.90 % at ss_cold and +13.79 % at ff_hot (slope bench,
-`signoff sim ... slope`, extracted core) against -22.99 % and +13.87 % before.
+figure below) the extracted core carries 22.92 pF on VRAMP against the schematic's 21.27 pF (nine
+plates and 128 units of 52.26 fF), 1.65 pF or 7.7 % more: Magic's plate-to-plate term (about 5 %
+of the MIM, next section) and the wiring, shields and off bits' lines.  History of C(128), network
+figure at tt: 15.37 pF with the first 4 um array; the shields added about 0.13 pF (the m4 top
+plates and bars over them, and the off bits' lines now loaded by ground), and Cfix plates of 28.5 x
+28.1 um instead of 28.5 um square took 0.14 pF off again (15.36 pF; slope_uncal -22.90 % at ss_cold
+and +13.79 % at ff_hot against -22.99 % and +13.87 %); the 1.5x core gives 22.92 pF, 0.5 % less than
+1.5 x 15.36 pF, since the wiring did not grow with the MIM: slope_uncal -22.29 % at ss_cold and
++14.37 % at ff_hot (slope bench, `signoff sim signoff/shram.toml slope --corner C`, extracted core).
 
 ## MIM plates: the device and Magic's extra term
 
@@ -193,7 +201,8 @@ Between a MIM's two plates the extracted netlist holds two things.  The MIM **de
 (`sky130_fd_pr__cap_mim_m3_1 w=4 l=4`) is the kit's model: 34.62 fF for a unit at tt (2.00 fF/um²
 on 3.975 um squared after m3_dw, plus 0.19 fF/um of edge).  Beside it Magic puts a **`Cw` element
 between the same two nets**: extracting the kit's 4 um unit cell alone gives 1.744 fF there (5.0 %
-of the device; an earlier extraction of the 29.2 um plate gave 74.9 fF, 4.4 %).  That is about what
+of the device; an earlier extraction of the 29.2 um plate gave 74.9 fF, 4.4 %; the 4.95 um unit was
+not extracted alone).  That is about what
 Magic's metal-4 to metal-3 overlap (84 aF/um² over the unit's 13 um² of top-plate metal 4, 1.09 fF)
 and part of its fringe give: Magic counts metal 4 over the bottom plate through the MIM's own top
 plate, which lies between them on the metal-4 net.  The model's edge term already covers the
@@ -290,10 +299,11 @@ shields of section "Capacitor pattern", at the cost of the row pitch (5.7 -> 7.0
 | metal-3 shield in every row gap | 15.4 | 4.8 | 0.261 % |
 | + shields between the bit lines | 10.6 | 4.8 | 0.216 % |
 | + metal-2 line under each row shield | 2.9 | 1.0 | 0.163 % |
+| the same with the 1.5x core (4.95 um unit, 8.05 x 7.95 um sites) | 2.9 | 1.0 | 0.124 % |
 
 (A scratch layout with B6's row tracks cut back to the edge column showed where the 10.6 fF stood
 after the first two steps: 7 fF of it was B6's metal-2 row tracks against B7's, seen past the
-metal-3 shield.)  C(Bi-rest) and C(VRAMP-Bi) now, fF:
+metal-3 shield.)  C(Bi-rest) and C(VRAMP-Bi) with the shields and the 4 um unit, fF:
 
 | bit | units | C(Bi-rest) | largest parts | C(VRAMP-Bi) |
 |---|---|---|---|---|
@@ -306,6 +316,11 @@ metal-3 shield.)  C(Bi-rest) and C(VRAMP-Bi) now, fF:
 | B6 | 64 | 141.4 | VSSA 135.4, B7 2.9, B1 1.3 | 145.5 |
 | B7 | 128 | 260.6 | VSSA 250.8, B6 2.9, B2 1.9 | 286.0 |
 
+With the 1.5x core (4.95 um unit) the same list reads B0 6.3, B1 8.8, B2 13.7, B3 40.4, B4 55.8,
+B5 88.7, B6 167.7, B7 311.0 fF (C(VRAMP-Bi) 3.0 ... 404 fF), the couplings between bits as above
+(B3-B4 8.8, B6-B7 2.9 fF), and the network's bend 0.124 %, INL -0.24 to +0.56 average steps, steps
+0.56 to 1.61.  With the 4 um unit:
+
 Whole network (with Magic's term): 1/slope's bend 0.163 % (0.685 % with the edge column), INL
 between the end points -0.31 to +0.75 average steps (-0.11 to +2.82), steps 0.45 to 1.83 (0.60 to
 2.05).  What is left is the bits' ground capacitance per unit, which is no longer equal: B7 1.96 fF,
@@ -314,25 +329,26 @@ weigh up to 1-6 % more per unit than the lower ones and the largest steps stand 
 turns on: 127 -> 128 1.83, 191 -> 192 and 223 -> 224 1.53 average steps (the edge column had its
 largest at 31 -> 32, 2.05, and 95 -> 96, 2.00).
 
-Simulated (model bench, `signoff sim signoff/shram.toml model --corner C`, extracted core):
+Simulated (model bench, `signoff sim signoff/shram.toml model --corner C`, extracted core), with
+the shields and the 4 um unit, and with the 1.5x core drawn now:
 
-| corner | trim_law_bend_pct | trim_law_resid_pct | model's calibration code | fs_error |
+| corner | trim_law_bend_pct, 4 um / 4.95 um | trim_law_resid_pct | model's calibration code | fs_error |
 |---|---|---|---|---|
-| tt | 0.164 (was 0.61-0.77 over the three) | 0.144 | 97 | -1.35 LSB |
-| ss_cold | 0.149 | 0.130 | 30 | -1.50 LSB |
-| ff_hot | 0.197 | 0.169 | 192 | -1.65 LSB |
+| tt | 0.164 / 0.124 (0.61-0.77 without shields) | 0.144 / 0.114 | 97 / 100 | -1.35 / -1.37 LSB |
+| ss_cold | 0.149 / 0.112 | 0.130 / 0.102 | 30 / 34 | -1.50 / +1.50 LSB |
+| ff_hot | 0.197 / 0.148 | 0.169 / 0.132 | 192 / 192 | -1.65 / +0.87 LSB |
 
-fs_error moved with the steps at the codes where each corner's calibration ends: -1.28 / -1.63 /
--1.33 LSB before at tt / ss_cold / ff_hot (CI run at b547b55), so its worst stays at about -1.65
-(row +-2).
+fs_error moves with the steps at the codes where each corner's calibration ends: -1.28 / -1.63 /
+-1.33 LSB at tt / ss_cold / ff_hot without the shields (CI run at b547b55); its worst is 1.50 LSB
+now (row +-2).
 
 ## Planted fault
 
 `tests/faults/layout_cascode_well.patch` (in `signoff/shram_ramp.toml`, `build = "make layout"`,
 `fails = "lvs"`): the stub that ties the cascode MC's n-well ring to its net goes to the VDDA track
 instead of X; MC's source is strapped to that ring, so X and VDDA become one net.  Applied with
-`patch -p1` in a copy of the project (its hunk header names the script's line as it stands with
-the row shields), `make layout` built and LVS failed there ("port VDDA also has 1 pfet_01v8_lvt body,
+`patch -p1` in a copy of the project (its hunk header names the script's line as it stands now),
+`make layout` built and LVS failed there ("port VDDA also has 1 pfet_01v8_lvt body,
 1 pfet_01v8_lvt source/drain; unmatched nets ... x"); `signoff run ... --only faults` reports it
 caught (PASS).
 
@@ -386,3 +402,12 @@ caught (PASS).
   coupled sideways, 51 fF between B6 and B7, and two off bits float together.  Fix: a VSSA shield
   in every row gap (metal 3 and metal 2) and between the bit lines; row pitch 5.7 -> 7.0 um; bend
   0.15-0.20 % (section "Trim bit lines and step linearity").
+- **A MOS cell read at half its size.**  Symptom: with MS2 at W 0.63 um, "STUB CLASH RSTD / VZ /
+  Y": MS2's gate, source and drain stubs 0.32 um apart.  Cause: Magic saves a cell on the coarsest
+  grid its shapes allow; the 0.63 um device's cell came out on a 10 nm grid, with no `magscale`
+  line, and the script read every cell's coordinates as 5 nm units.  Fix: `shapes` reads the
+  cell's `magscale` (none: 10 nm) and converts.
+- **Cfix top plates left open.**  Symptom: LVS, six MIM top plates on nets of their own, when the
+  plates went from 28.5 to 28.1 um.  Cause: the straps to them stopped a fixed 14.0 um from the
+  plate's centre, past the smaller plate's top-plate contact.  Fix: they reach 0.25 um into the MIM
+  from the plate's L in the netlist.
