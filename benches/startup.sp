@@ -7,7 +7,7 @@
 * Measured: the ramp current, i.e. the current from VRAMP into a bench source holding VRAMP at 0.35 V,
 * with RST low, TRIM = 128, MODE8 = 0 (positive from VRAMP into the source).  The bias output IB_VI is printed too.
 * The state at the end of the record is compared with what the circuit must give (review F10):
-*   ramp current = I_ref * 4 legs / 64 units (10-bit), I_ref measured in VR, within 3 %;
+*   ramp current = I_ref * 6 legs / 64 units (10-bit), I_ref measured in VR, within 3 %;
 *   IB_VI within 1.5 .. 2.6 uA (2 uA, -15/+19 % over the corners, docs/design-notes.md);
 *   the start-up node SU below 0.1 V (the injector off).
 * A case that ends in another state has not started within its 40 us record: the post step reports
@@ -96,10 +96,10 @@ let chk_ir = i_end
 let chk_iref = iref_end
 let chk_ib = ibvi_end
 let chk_su = su_end
-let ratio = 16 * chk_ir / chk_iref
+let ratio = (64/6) * chk_ir / chk_iref
 let ratio_err = abs(ratio - 1)
 let ib_ua = chk_ib * 1e6
-echo "check case $&chk_case: ramp current / (I_ref/16) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
+echo "check case $&chk_case: ramp current / (I_ref*6/64) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
 * a core still off (or wrong) at the end has not started within the record: the post step
 * reports the record's length after the event as a lower bound of the start-up time
 let state_ok = 1
@@ -143,10 +143,10 @@ let chk_ir = i_en_end
 let chk_iref = iref_en_end
 let chk_ib = ibvi_en_end
 let chk_su = su_en_end
-let ratio = 16 * chk_ir / chk_iref
+let ratio = (64/6) * chk_ir / chk_iref
 let ratio_err = abs(ratio - 1)
 let ib_ua = chk_ib * 1e6
-echo "check case $&chk_case: ramp current / (I_ref/16) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
+echo "check case $&chk_case: ramp current / (I_ref*6/64) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
 * a core still off (or wrong) at the end has not started within the record: the post step
 * reports the record's length after the event as a lower bound of the start-up time
 let state_ok = 1

@@ -166,8 +166,8 @@ three lines as signoff printed them, the table and the network figures from
 `build/extracted/shram_ramp.spice` by a short script that is not part of the project):
 
 - DRC: Magic's full rules **0** ("No errors found"), KLayout's deck **0**.
-- LVS: **match** ("Circuits match uniquely"; 243 devices a side after netgen merges parallel ones,
-  the dummies dropped as shorted).
+- LVS: **match**, "481 devices and 18 ports match" (the dummies are dropped as shorted; 474 with
+  four legs and six Cfix plates).
 - PEX: 5274 fF of wiring capacitance in all (Magic, `parasitics = "c"`, no resistance; 4379 fF
   with the first array, 4588 fF with its shields and the 4 um unit).
 - The spec group (ramp_bow on the extracted core) runs in CI; its figure is in the README.
