@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {shram_ramp: ramp core. M0 (4K units in 10-bit, K in 8-bit) is the V-to-I second stage; four legs copy I_ref/(4K) each into X; lvt cascode (own n-well at X)
+T {shram_ramp: ramp core. M0 (4K units in 10-bit, K in 8-bit) is the V-to-I second stage; six legs copy I_ref/(4K) each into X; lvt cascode (own n-well at X)
 regulated by a folded-cascode aux amp holds X = VR; RST steers the legs to VZ and ties VRAMP to VZ; C = Cfix + code*Cu} -2300 -1480 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -2300 -1320 0 1 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -2300 1340 0 1 {name=p2 lab=VSSA}
@@ -389,7 +389,7 @@ N 1390 -760 800 -760 {}
 C {devices/lab_wire.sym} 1000 -760 0 0 {name=l67 lab=RSTD}
 T {IR1: RST to RSTB (gate of the ramp-side steering switch)
 IR2: RSTB to RSTD (dump switch and reset switch)} 1060 -1040 0 0 0.16 0.16 {}
-T {capacitor: Cfix 6 plates 28.5x28.5 um + 8-bit binary array of 4x4 um units (bit i = 2^i units) with bottom-plate switches} 1400 -820 0 0 0.3 0.3 {}
+T {capacitor: Cfix 9 plates 28.5x28.1 um + 8-bit binary array of 4.95x4.95 um units (bit i = 2^i units) with bottom-plate switches} 1400 -820 0 0 0.3 0.3 {}
 N 980 -600 1360 -600 {}
 N 1360 -600 1560 -600 {}
 N 1560 -600 1740 -600 {}

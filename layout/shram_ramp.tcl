@@ -8,14 +8,14 @@
 # drawn here is the one simulated.  Writes build/layout/shram_ramp.mag (its generated device cells
 # beside it) and build/layout/shram_ramp.gds.
 #
-# Floorplan (x right, y up; about 262 x 181 um):
-#   left, bottom    M0/leg array: 2 columns x 36 series-pair units (lvt PMOS 2/20 + 2/20), one n-well
+# Floorplan (x right, y up; about 280 x 210 um):
+#   left, bottom    M0/leg array: 2 columns x 37 series-pair units (lvt PMOS 2/20 + 2/20), one n-well
 #   left, top       aux amp, bias, cascode MC, MODE8 switch, steering/reset switches and the local
 #                   drivers: an NMOS row, a channel of routing tracks, a PMOS row, and above them a
 #                   band with the poly resistors (RB, RXA, RXB) and the aux amp's CCA
-#   middle, bottom  trim array: 255 MIM units 4 x 4 um among dummy units (19 x 18 sites): B3..B7
+#   middle, bottom  trim array: 255 MIM units 4.95 um square among dummy units (19 x 18 sites): B3..B7
 #                   common-centroid in a 16 x 16 block, B0..B2 in the column next to the switches
-#   middle, top     Cfix: six MIM plates 29.2 um, over one bottom plate
+#   middle, top     Cfix: nine MIM plates 28.5 x 28.1 um in two rows, over one bottom plate
 #   right           bit lines B3..B7 from the array to the bottom-plate switches MT0..MT7 and the
 #                   TRIM drivers; B0..B2 straight from the array's edge column to their switches
 #   VRAMP (m4) runs from the trim array's left edge up to a spine between the trim array and Cfix,
@@ -412,9 +412,10 @@ W m2 0.5 $xVRa $ay0 $xVRb $ay0
 W m2 0.5 $xX [expr {$ay0 + [lindex $LEGROWS 0]*$apitch - 0.5}] $xX $ATOP
 
 # ================================================================================================
-# 2. Trim capacitor array: 255 MIM units 4 x 4 um (top plate VRAMP on m4, bottom plate Bi on m3)
+# 2. Trim capacitor array: 255 MIM units (top plate VRAMP on m4, bottom plate Bi on m3)
 # ================================================================================================
-# 19 x 18 sites at 7.1 x 7.0 um: the kit's unit carries its bottom-plate contact on its right, and
+# 19 x 18 sites, 7.1 x 7.0 um for a 4 um unit (8.05 x 7.95 um for the 4.95 um unit drawn: see du
+# below): the kit's unit carries its bottom-plate contact on its right, and
 # a MIM plate must stay 1.34 um from any other net's metal 3, which sets the pitch across.  Up the
 # array the pitch also holds a VSSA shield (metal 3, 0.3 um, 1.35 um from the plates on either
 # side) in every gap between two rows: without it neighbouring rows' bottom plates, which are other

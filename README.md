@@ -35,46 +35,57 @@ docs/layout-notes.md):
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (commit b547b55, "Comparator
-mismatch offset: three attempts recorded…"): `signoff run signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of
-3 planted faults caught) and `signoff run signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1743 s
-on 8 cores. Corners: tt; ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C,
-res/cap low. Every bench that holds the ramp core runs it as Magic extracted it from the layout
-(**extracted**); the other blocks are the xschem leaves' netlists with junction areas and estimated
-wire loads (**schematic**); signoff words its table "on the schematic" for every transistor row.
-**model** rows come from `model/shram_model.py` with its parameters from block decks at the same
-corner (`benches/model.py`).
+Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (commit 812fe9e, "Start-up
+bench: the settled ramp current is checked against I_ref x 6 legs / 64 units"): `signoff run
+signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of 3 planted faults caught) and `signoff run
+signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1133 s on 8 cores. The commits after it change
+comments, docs and plots only (the netlists and the layout they build are the same). Corners: tt;
+ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench
+that holds the ramp core runs it as Magic extracted it from the layout (**extracted**); the other
+blocks are the xschem leaves' netlists with junction areas and estimated wire loads
+(**schematic**); signoff words its table "on the schematic" for every transistor row. **model**
+rows come from `model/shram_model.py` with its parameters from block decks at the same corner
+(`benches/model.py`).
 
 | row | limit | figure (worst, where) | source | state |
 |---|---|---|---|---|
-| ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0755 % FS (ff_hot, 10-bit); 0.060–0.075 over all | extracted | met |
-| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0705 % FS (ff_hot, 10-bit) | extracted | met |
-| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.99 % (ss_cold) … +13.87 % (ff_hot) | extracted | met |
-| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −9.08 … −5.92 % | extracted | met |
-| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | −1.63 LSB (ss_cold); −1.28 (tt), −1.33 (ff_hot) | model | met |
-| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.224 / 0.0012 LSB (ff_hot) | model | met |
-| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 96 / 32 / 191) | ±2 LSB | −0.1 … +1.1 LSB (codes 25/128/230 at tt and ss_cold, 25/128/231 at ff_hot) | extracted core, rest schematic | met |
-| model_agreement (conv8) | ≤ 1 LSB | 1 (ff_hot); 0 at tt and ss_cold | model against transistors | met |
-| conv10_typical (tt, code 96) | ±4 LSB | codes 102 / 511 / 921: +0.1 / −0.5 / −0.1 LSB | extracted core, rest schematic | met |
-| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.55 µA (8-bit); 69.00 µA (10-bit) | extracted core, rest schematic | met |
-| vi_stability (both ranges) | ≥ 60° | 68.95° (ff_hot, 10-bit); 68.95–87.49° | extracted | met |
-| cascode_stability (both ranges) | ≥ 60° | 66.27° (ff_hot, 10-bit); 66.27–78.18° | extracted | met |
-| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.56 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
+| ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0603 % FS (tt, 10-bit); 0.050–0.060 over all | extracted | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0615 % FS (ff_hot, 10-bit) | extracted | met |
+| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.29 % (ss_cold) … +14.37 % (ff_hot) | extracted | met |
+| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −7.45 … −5.93 % | extracted | met |
+| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | +1.50 LSB (ss_cold); −1.37 (tt), +0.87 (ff_hot) | model | met |
+| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.102 / 0.0006 LSB (ff_hot) | model | met |
+| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 100 / 34 / 192) | ±2 LSB | −0.1 / +0.5 / +1.1 LSB (codes 25 / 128 / 231 at every corner) | extracted core, rest schematic | met |
+| model_agreement (conv8) | ≤ 1 LSB | 0 at every corner | model against transistors | met |
+| conv10_typical (tt, code 100) | ±4 LSB | codes 102 / 512 / 922: +0.1 / +0.5 / +0.9 LSB | extracted core, rest schematic | met |
+| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.89 µA (8-bit); 69.09 µA (10-bit) | extracted core, rest schematic | met |
+| vi_stability (both ranges) | ≥ 60° | 69.24° (ff_hot, 10-bit); 69.24–86.39° | extracted | met |
+| cascode_stability (both ranges) | ≥ 60° | 69.51° (ff_hot, 10-bit); 69.51–79.05° | extracted | met |
+| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.74 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
 | ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 412 checks of 36 cases / 0 unknown outputs | RTL, Icarus | met |
-| ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.59 ns (slow), hold 0.19 ns (fast) | stock OpenROAD flow | met |
-| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.224 LSB / 9.61 bit (ff_hot) | model | met |
-| project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.59 / 1.59 ns (ss_cold) | schematic, INP from the extracted core | met |
+| ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.80 ns (slow), hold 0.18 ns (fast) | stock OpenROAD flow | met |
+| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.102 LSB / 9.66 bit (ff_hot) | model | met |
+| project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | schematic, INP from the extracted core | met |
 | project: comparator noise (estimate from .noise) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin (CM 0.1–0.6 V) | ≥ 45° | 52.3° (ss_cold) | schematic | met |
-| project: PG below VDDA with EN low | ≤ 10 mV | 0.034 mV (ss_cold) | extracted core, rest schematic | met |
+| project: PG below VDDA with EN low | ≤ 10 mV | 0.033 mV (ss_cold) | extracted core, rest schematic | met |
 | project: T/H droop / pedestal variation / 8-bit track settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.093 (ff_hot) / 0.085 (tt) / 0.63 (ss_cold) | schematic | met |
 
 Layout checks in the same run (`shram_ramp.toml`): DRC 0 errors, LVS match against the schematic's
-netlist, capacitance extraction (wire resistance not extracted; antenna and density rules not run,
-as signoff notes). Planted faults, all four caught in that run: `tests/faults/startup_sense_gate.patch`
-(row bias_startup), `tests/faults/vi_rref_bypass.patch` (the reference resistor one segment short: the
-model's calibration ends in CAL_ERR at ff_hot, row fs_error), `tests/faults/ctrl_fall_strobe_edge.patch`
-(falling-strobe trips read one edge late; ctrl_bench) and `tests/faults/layout_cascode_well.patch` (LVS).
+netlist ("481 devices and 18 ports match"), capacitance extraction (wire resistance not extracted;
+antenna and density rules not run, as signoff notes). Planted faults, all four caught in that run:
+`tests/faults/startup_sense_gate.patch` (row bias_startup), `tests/faults/vi_rref_bypass.patch` (the
+reference resistor one segment short: the model's calibration ends in CAL_ERR at ff_hot, row
+fs_error), `tests/faults/ctrl_fall_strobe_edge.patch` (falling-strobe trips read one edge late;
+ctrl_bench) and `tests/faults/layout_cascode_well.patch` (LVS).
+
+The ramp core drawn now differs from the one of the earlier runs in two ways (docs/design-notes.md,
+docs/layout-notes.md): a VSSA shield between every two rows of the trim array and between its bit
+lines, so that the bits add (the model bench's trim law now bends 0.11–0.15 % from its line, against
+0.61–0.77 % before), and capacitance and ramp current 1.5 × (six legs, 4.95 µm trim units, nine Cfix
+plates), so that the ramp current's noise meets its 45 µV budget: 41.2 / 43.4 / 40.6 µV at tt /
+ss_cold / ff_hot (model bench, CI run above; 49.5 / 50.6 / 48.4 µV before), total input-referred
+noise 85.5 / 75.0 / 101.1 µV (budget 115 µV).
 
 ![ramp bow](docs/plots/ramp_bow.png)
 
@@ -88,19 +99,19 @@ generator `benches/plot_ramp.py`). The spike at 0.1 V is the reset edge's coupli
 10-bit INL and DNL of the model at each corner at its own calibration code (CI run above; `make
 plots`, generator `benches/plot_model.py`).
 
-What is still open stands in `signoff/pending`, each with its figure: the trim array's uneven steps
-and the ramp current's noise (48–51 µV against 45 µV; an attempt on the schematic meets it, the drawn
-core is not redrawn for it). Two items stand there as out of reach after three recorded attempts each
-(docs/design-notes.md): the uncalibrated slope at the passives-against-transistors crossings (−33 %
-and +31 %: the kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while the
-locked row holds at ss_cold) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget:
-the input pair's area is held by the ramp's slope and bow; a 1.46 mV comparator broke the 8-bit rows
-at ff_hot).
+What is still open stands in `signoff/pending`: two items, each out of reach after analysis and
+three recorded attempts (docs/design-notes.md): the uncalibrated slope at the
+passives-against-transistors crossings (−32.5 % and +31.7 %, `make crossings` of 2026-12-25: the
+kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while the locked row
+holds at ss_cold) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget: the input
+pair's area is held by the ramp's slope and bow and by the T/H's settling; a 1.46 mV comparator broke
+the 8-bit rows at ff_hot).
 
-`make calibrate` (the controller's calibration search on the whole converter on transistors at each
-CI corner, beside the model's code) was run on 2026-12-25: the transistors kept codes 97 / 32 / 191 at
-tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR (`docs/calibrate.md`). Records made outside CI,
-committed with their failures: `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
+Records made outside CI, committed with their failures; each names the run that made it, and none was
+rerun on the ramp core drawn now: `make calibrate` (the controller's calibration search on the whole
+converter on transistors at each CI corner, beside the model's code: the transistors kept codes 97 /
+32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR, `docs/calibrate.md`),
+`docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
 over 40 seeds, conv8 over 10 seeds with 10 of 30 conversions outside ±2 LSB8), `docs/crossings.md`
 (`make crossings`), `docs/edges.md` (`make edges`: conversions at and beyond the range ends),
 `docs/schematics.md` (netgen of each redrawn leaf).

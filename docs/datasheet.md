@@ -18,8 +18,9 @@ line says otherwise, figures come from the CI run named in "Run" below. Corners:
 ## Run
 
 Figures marked CI come from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, commit
-b547b55 ("Comparator mismatch offset: three attempts recorded…"): `signoff run signoff/shram.toml`
-and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF PASS**; CI time 1743 s on 8 cores. signoff words its table "met on the schematic" for every transistor row; the
+812fe9e ("Start-up bench: the settled ramp current is checked against I_ref x 6 legs / 64 units"):
+`signoff run signoff/shram.toml` and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF
+PASS**; CI time 1133 s on 8 cores. signoff words its table "met on the schematic" for every transistor row; the
 benches that hold the ramp core run it as Magic extracted it (`signoff/shram.toml` configures it so).
 Records made outside CI name their own runs.
 
@@ -101,35 +102,35 @@ stuck low walks the trim down one code a reading.
 
 | row | limit | figure (worst, where; others) | source | state |
 |---|---|---|---|---|
-| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0755 % FS (ff_hot, 10-bit); 0.060–0.075 | extracted core | met |
-| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0754 % FS (ff_hot, 10-bit) | extracted core | met |
-| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V | ±24 % | −22.99 % (ss_cold, 1.62 V) … +13.87 % (ff_hot) | extracted core | met |
-| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −9.08 … −5.92 % | extracted core | met |
-| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | −1.63 LSB (ss_cold); −1.28 (tt), −1.33 (ff_hot) | model | met |
-| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.224 LSB (ff_hot); 0.060–0.224 | model | met |
-| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0012 LSB (ff_hot) | model | met |
-| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | −0.1 … +1.1 LSB8: codes 25 / 128 / 230 at tt (trim 96) and ss_cold (trim 32), 25 / 128 / 231 at ff_hot (trim 191) | transistors (extracted core, other blocks schematic) | met |
-| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.55 µA (8-bit); 69.00 µA (10-bit) | transistors | met |
-| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 1 (ff_hot at 0.55 V); 0 at tt and ss_cold | model against transistors | met |
-| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (96) | ±4 LSB | codes 102 / 511 / 921: +0.1 / −0.5 / −0.1 LSB (model 102 / 511 / 920) | transistors | met |
-| vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 68.95° (ff_hot, 10-bit); 68.95–87.49° | extracted core | met |
-| cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 66.27° (ff_hot, 10-bit); 66.27–78.18° | extracted core | met |
-| bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 15.56 µs (ss_cold, supply in 2 µs) | transistors | met |
+| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0603 % FS (tt, 10-bit); 0.050–0.060 | extracted core | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0615 % FS (ff_hot, 10-bit) | extracted core | met |
+| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V | ±24 % | −22.29 % (ss_cold, 1.62 V) … +14.37 % (ff_hot) | extracted core | met |
+| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −7.45 … −5.93 % | extracted core | met |
+| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | +1.50 LSB (ss_cold); −1.37 (tt), +0.87 (ff_hot) | model | met |
+| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.102 LSB (ff_hot); 0.051–0.102 | model | met |
+| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0006 LSB (ff_hot) | model | met |
+| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | −0.1 / +0.5 / +1.1 LSB8: codes 25 / 128 / 231 at tt (trim 100), ss_cold (trim 34) and ff_hot (trim 192) | transistors (extracted core, other blocks schematic) | met |
+| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.89 µA (8-bit); 69.09 µA (10-bit) | transistors | met |
+| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 0 at every corner | model against transistors | met |
+| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (100) | ±4 LSB | codes 102 / 512 / 922: +0.1 / +0.5 / +0.9 LSB (model 102 / 512 / 922) | transistors | met |
+| vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 69.24° (ff_hot, 10-bit); 69.24–86.39° | extracted core | met |
+| cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 69.51° (ff_hot, 10-bit); 69.51–79.05° | extracted core | met |
+| bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 15.74 µs (ss_cold, supply in 2 µs) | transistors | met |
 | ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 412 checks in 36 cases | RTL (Icarus) | met |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | RTL (Icarus) | met |
 | ctrl_route: detailed-routing violations, stock OpenROAD flow | 0 | 0 | routed controller | met |
 | ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.80 ns (slow, ss_100C_1v60); 5.21 ns (fast, ff_n40C_1v95) | routed controller | met |
 | ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.18 ns (fast); 0.35 ns (slow) | routed controller | met |
-| inl_stretch (stretch) | ≤ 0.75 LSB | 0.224 LSB (ff_hot) | model | met |
-| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.61 bit (ff_hot); 9.73 (tt), 9.78 (ss_cold) | model | met |
+| inl_stretch (stretch) | ≤ 0.75 LSB | 0.102 LSB (ff_hot) | model | met |
+| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.66 bit (ff_hot); 9.76 (tt), 9.80 (ss_cold) | model | met |
 | project: comparator delay at CM 0.1 / 0.6 V, 0.5 mV overdrive | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | transistors (model bench's comparator deck) | met |
 | project: comparator input-referred noise (.noise estimate) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin, CM 0.1–0.6 V | ≥ 45° | 52.3° (ss_cold) | schematic | met |
-| project: PG below VDDA with EN low | ≤ 10 mV | 0.034 mV (ss_cold) | transistors | met |
+| project: PG below VDDA with EN low | ≤ 10 mV | 0.033 mV (ss_cold) | transistors | met |
 | project: T/H droop / pedestal variation / 8-bit track settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.093 (ff_hot) / 0.085 (tt) / 0.63 (ss_cold) | schematic | met |
 
 All CI. The layout checks of the same run (`shram_ramp.toml`): DRC 0 errors, LVS match against the
-schematic's netlist, capacitance extraction (wire resistance not extracted; antenna and density
+schematic's netlist ("481 devices and 18 ports match"), capacitance extraction (wire resistance not extracted; antenna and density
 rules not run, as signoff notes). The four planted faults were caught in that run:
 `tests/faults/startup_sense_gate.patch` (row bias_startup), `tests/faults/vi_rref_bypass.patch` (a
 net of the reference resistor labelled VSSA, so it is three segments, not four: the slope rises
@@ -142,8 +143,8 @@ and `tests/faults/layout_cascode_well.patch` (the cascode's n-well tied to VDDA;
 The trim acts on gain alone, so offsets are quoted before calibration. Fixed-seed mismatch runs at tt
 (`make mismatch`, docs/mismatch.md; extracted ramp core, other blocks schematic):
 
-- uncalibrated 10-bit slope at trim 128: −9.08 … −5.92 % of nominal over 40 seeds (row
-  slope_uncal_mismatch, CI); over the CI corners −22.99 % (ss_cold) … +13.87 % (ff_hot);
+- uncalibrated 10-bit slope at trim 128: −7.45 … −5.93 % of nominal over 40 seeds (row
+  slope_uncal_mismatch, CI); over the CI corners −22.29 % (ss_cold) … +14.37 % (ff_hot);
 - comparator input offset at CM 0.35 V: σ 4.41 mV (2.3 LSB8) over 40 seeds, against a 1 mV budget
   (out of reach after three attempts, `budget_cmp_offset`);
 - the 8-bit range's own gain term, the M0 K-of-4K current ratio: σ 0.233 % over 40 seeds;
@@ -155,12 +156,12 @@ The trim acts on gain alone, so offsets are quoted before calibration. Fixed-see
 
 | mode | tt (1.8 V, 27 °C) | ss_cold (1.62 V, −40 °C) | ff_hot (1.98 V, 105 °C) | source |
 |---|---|---|---|---|
-| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.4 / 67.0 / 68.6 µA | — | — | conv10 frames |
-| converting, 10-bit, 0.65 V (strobes the whole window) | 69.0 µA | — | — | supply (row supply_current) |
-| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 66.0 / 67.6 / 69.2 µA | 54.4 / 56.0 / 57.4 µA | 81.4 / 83.2 / 84.9 µA | conv8 frames |
-| converting, 8-bit, 0.65 V | 69.5 µA | — | — | supply (row supply_current) |
-| idle (EN high, T/H tracking, ramp in reset, no strobe) | 64.9 µA | 53.4 µA | 80.3 µA | supply_modes |
-| off (EN low) | 1.78 µA | 1.50 µA | 3.42 µA | supply_modes |
+| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.5 / 67.1 / 68.7 µA | — | — | conv10 frames |
+| converting, 10-bit, 0.65 V (strobes the whole window) | 69.1 µA | — | — | supply (row supply_current) |
+| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 66.3 / 68.0 / 69.6 µA | 54.8 / 56.3 / 57.7 µA | 81.8 / 83.6 / 85.3 µA | conv8 frames |
+| converting, 8-bit, 0.65 V | 69.9 µA | — | — | supply (row supply_current) |
+| idle (EN high, T/H tracking, ramp in reset, no strobe) | 64.9 µA | 53.5 µA | 80.4 µA | supply_modes |
+| off (EN low) | 1.78 µA | 1.50 µA | 3.43 µA | supply_modes |
 
 Analog supply VDDA only, averaged over the frame (CI; transistors, ramp core extracted). The off
 current is mostly the latch's leakage (supply_modes, tt). The logic supply (controller, buffers, clock
@@ -171,17 +172,17 @@ gates) is not included.
 The slope follows the reference resistor (res_high_po, TC1 +514 ppm/K): one calibration code does not
 hold over temperature. From the model (CI, model bench's D9 record, reference resistor's TC1 only; the MIM's
 temperature coefficient is left out): a die 20 K warmer than at its calibration reads full scale
-+9.29 / +9.78 / +9.70 LSB high at tt / ss_cold / ff_hot with the code kept; after 8 tracking readings
-(one every track_n conversions) the code has stepped 3 / 2 / 5 codes down and the error is
-−0.77 / +0.62 / +0.35 LSB. Tracking on transistors was not run.
++11.04 / +10.74 / +9.68 LSB high at tt / ss_cold / ff_hot with the code kept; after 8 tracking readings
+(one every track_n conversions) the code has stepped 4 / 3 / 4 codes down (100 → 96, 34 → 31,
+192 → 188) and the error is +0.97 / +0.89 / +0.84 LSB. Tracking on transistors was not run.
 
 ## Noise
 
 Input-referred, from .noise (an estimate, CI, model bench at each corner): comparator 68.3 / 55.4 /
-85.3 µV, ramp current at the calibrated slope 49.5 / 50.6 / 48.4 µV, hold kT/C 27.4 / 22.8 / 32.7 µV,
-VRAMP's reset kT/C 17.0 / 15.5 / 18.4 µV; total 90.3 / 79.9 / 105.0 µV at tt / ss_cold / ff_hot
-(budget 115 µV). The ramp current's share is over its 45 µV line (open, `budget_ramp_noise`). The
-model turns the total into ENOB 9.73 / 9.78 / 9.61 bits (10-bit, full-scale sine).
+85.3 µV, ramp current at the calibrated slope 41.2 / 43.4 / 40.6 µV (budget 45 µV), hold kT/C 27.4 /
+22.8 / 32.7 µV, VRAMP's reset kT/C 13.9 / 12.7 / 15.0 µV; total 85.5 / 75.0 / 101.1 µV at tt /
+ss_cold / ff_hot (budget 115 µV). The model turns the total into ENOB 9.76 / 9.80 / 9.66 bits (10-bit,
+full-scale sine).
 
 ## Curves
 
@@ -203,16 +204,15 @@ calibration code (`make plots`, generator `benches/plot_model.py`, from the CI r
 
 ![ramp core layout](plots/shram_ramp_layout.png)
 
-The drawn ramp core (`layout/shram_ramp.tcl`, 262.3 × 181.4 µm; generator `layout/plot_layout.py`).
+The drawn ramp core (`layout/shram_ramp.tcl`, 279.9 × 209.6 µm; generator `layout/plot_layout.py`).
 
 ## Open
 
-What is not met stands in `signoff/pending`, each with its figure: the trim array's uneven steps
-(`trim_bit_lines`) and the ramp current's noise (48–51 µV against 45 µV, `budget_ramp_noise`; met on
-the schematic by a larger capacitor and current, the drawn core not redrawn for it). Two items stand
-there as out of reach after three recorded attempts: the uncalibrated slope at the
-passives-against-transistors crossings (`crossing_slope`, docs/crossings.md: −33 % / +31 %, the second
-beyond the trim's reach) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget,
-`budget_cmp_offset`). The calibration search on transistors (`make calibrate`, outside CI,
-docs/calibrate.md): codes 97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191,
-no CAL_ERR.
+What is not met stands in `signoff/pending`, each with its figure. Two items, each out of reach after
+analysis and three recorded attempts: the uncalibrated slope at the passives-against-transistors
+crossings (`crossing_slope`, docs/crossings.md: −32.5 % / +31.7 %, the second beyond the trim's
+reach), and the comparator's mismatch offset (σ 4.41 mV
+against a 1 mV budget, `budget_cmp_offset`). The calibration search on transistors (`make calibrate`,
+outside CI, docs/calibrate.md, run on the ramp core before its shields and its 1.5 × capacitance):
+codes 97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR; not
+rerun on the core drawn now (over 2 h of one core a corner).

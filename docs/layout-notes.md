@@ -24,7 +24,7 @@ docs/design-notes.md "Ramp-current noise").
        | PMOS row: MPBD well | MPB MP1 MP2 MPC1 MPC2 MPUC | MC well | drivers' PMOS, MSWP MPU48  |
        | channel: 27 m3 tracks (one net each)     |                                            |
        | NMOS row: bias mirror, MN1/2, MA1/2, MSWN, drivers' NMOS, MS2 MS1 MRST                  |
- y 131 +-------------------------------+---+  VRAMP spine (m4), y 148 -----------+            |
+ y 132 +-------------------------------+---+  VRAMP spine (m4), y 146 -----------+            |
        | M0/leg array                  | V |  trim array: 19 x 18 MIM sites    B3..B7  MT0..7  |
        | 2 columns x 37 units          | R |  B3..B7: 16 x 16 block            bit     + TRIM  |
        | lvt PMOS 2/20 + 2/20 series   | A |  B0..B2: edge column (right)      lines   drivers |
