@@ -107,14 +107,15 @@ holds at ss_cold) and the comparator's mismatch offset (σ 4.41 mV against a 1 m
 pair's area is held by the ramp's slope and bow and by the T/H's settling; a 1.46 mV comparator broke
 the 8-bit rows at ff_hot).
 
-Records made outside CI, committed with their failures; each names the run that made it, and none was
-rerun on the ramp core drawn now: `make calibrate` (the controller's calibration search on the whole
-converter on transistors at each CI corner, beside the model's code: the transistors kept codes 97 /
-32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR, `docs/calibrate.md`),
-`docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.233 % over 40 seeds, comparator offset σ 4.41 mV
-over 40 seeds, conv8 over 10 seeds with 10 of 30 conversions outside ±2 LSB8), `docs/crossings.md`
-(`make crossings`), `docs/edges.md` (`make edges`: conversions at and beyond the range ends),
-`docs/schematics.md` (netgen of each redrawn leaf).
+Records made outside CI, committed with their failures, each naming the run that made it. Rerun on
+the ramp core drawn now (2026-12-25): `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.172 % over
+40 seeds, comparator offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with each die's own trim
+code: 13 of 30 conversions outside ±2 LSB8, −3.1 … +4.1) and `docs/crossings.md` (`make crossings`).
+Not rerun since the ramp core changed: `make calibrate` (the controller's calibration search on the
+whole converter on transistors at each CI corner, beside the model's code: the transistors kept codes
+97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR,
+`docs/calibrate.md`) and `make edges` (`docs/edges.md`: conversions at and beyond the range ends);
+`docs/schematics.md` holds the netgen record of each redrawn leaf.
 
 ## Sign-off
 

@@ -141,15 +141,18 @@ and `tests/faults/layout_cascode_well.patch` (the cascode's n-well tied to VDDA;
 ## Before calibration: offsets and gain spread
 
 The trim acts on gain alone, so offsets are quoted before calibration. Fixed-seed mismatch runs at tt
-(`make mismatch`, docs/mismatch.md; extracted ramp core, other blocks schematic):
+(`make mismatch` of 2026-12-25 on the ramp core drawn now, docs/mismatch.md; extracted ramp core,
+other blocks schematic):
 
 - uncalibrated 10-bit slope at trim 128: −7.45 … −5.93 % of nominal over 40 seeds (row
   slope_uncal_mismatch, CI); over the CI corners −22.29 % (ss_cold) … +14.37 % (ff_hot);
 - comparator input offset at CM 0.35 V: σ 4.41 mV (2.3 LSB8) over 40 seeds, against a 1 mV budget
   (out of reach after three attempts, `budget_cmp_offset`);
-- the 8-bit range's own gain term, the M0 K-of-4K current ratio: σ 0.233 % over 40 seeds;
-- 8-bit conversions of 0.15, 0.35, 0.55 V with each die's own trim code: errors −3.9 … +2.1 LSB8 over
-  10 seeds, 10 of 30 outside ±2 LSB8 (the comparator's offset); the row conv8_codes holds at the
+- the 8-bit range's own gain term, the M0 K-of-4K current ratio: σ 0.172 % over 40 seeds;
+- 8-bit conversions of 0.15, 0.35, 0.55 V with each die's own trim code (97–103): errors −3.1 …
+  +4.1 LSB8 over 10 seeds, 13 of 30 outside ±2 LSB8 (the comparator's offset; 10 of 30, −3.9 … +2.1,
+  on the core before its shields and 1.5 × capacitance, other dies since the seeds fall on other
+  devices); the row conv8_codes holds at the
   corners, which have no mismatch.
 
 ## Supply current

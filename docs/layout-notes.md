@@ -55,7 +55,7 @@ docs/design-notes.md "Ramp-current noise").
   the cell's height), and
   **VRAMP** in m4: the array's top plates join a bus at its left edge, which runs up to a spine
   between the array and Cfix and on up to the channel's VRAMP track (MS1, MRST).
-- **Bottom-plate switches and TRIM drivers** (right): eight slices 7 um apart, bottom to top
+- **Bottom-plate switches and TRIM drivers** (right): eight slices at the rows' pitch (7.95 um), bottom to top
   B2 B0 B1 B4 B3 B7 B5 B6; B0..B2's slices stand where their tracks leave the array's edge
   column, B3 and B4 beside the mixed rows.  In each slice the switch MTi and the drivers' NMOS
   stand in the substrate column next to the bit lines, the drivers' PMOS in an n-well column right

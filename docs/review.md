@@ -49,8 +49,8 @@ each is shown by cases of the controller's self-checking bench (benches/ctrl_ben
 | F4 | Magic clamps MIM plates to 30 µm | Cfix 9 × 28.5 × 28.1 µm, Cc 5 × 26.5 µm, hold cap 3 × 29.9 µm; the layout script checks every MIM's W and L | LVS of the drawn core; slope_uncal on the extracted core | shown: LVS match (481 devices); slope −22.29 % at ss_cold … +14.37 % at ff_hot (extracted, CI run of 2026-12-25 at 812fe9e) |
 | F5 | benches reached devices by name | loops opened by a probe across a series resistor between labelled nets; op tables from node voltages; every probed net labelled in the layout's top cell | ramp_bow, rc_loop, slope, vi_loop, startup on the extracted core | shown: they run on the extracted core in the CI runs of 2026-12-24 and 2026-12-25 (README figures) |
 | F6 | ramp_bow held INM at 0.35 V | bow at INM 0.6 V and 0.35 V, worst printed | row ramp_bow | shown: both printed; 0.050–0.060 % FS (extracted, tt/ss_cold/ff_hot, both ranges, CI run of 2026-12-25 at 812fe9e) |
-| F7 | mismatch code from other netlists | each seed's code from slope runs of the very netlist that converts (the whole converter up to its discarded frame), same seed; one run is not possible: ngspice's `reset` does not reload the d_cosim controller (design notes) | `make mismatch` (docs/mismatch.md) | run: 10 seeds, codes 93–103, errors −3.9…+2.1 LSB8, 10 of 30 outside ±2 (after the RD/RZ change of the V-to-I loop) (the comparator's mismatch offset, F8) |
-| F8 | two uncalibrated 8-bit mismatch terms | M0 units as series pairs (2 × 2/20 lvt; wider units gained little); comparator offset recorded | `make mismatch` (docs/mismatch.md) | M0 ratio σ 0.233 % over 40 seeds (extracted core; budget 0.3 %): met. Comparator offset σ 4.41 mV over 40 seeds (budget 1 mV): over, pending `budget_cmp_offset` |
+| F7 | mismatch code from other netlists | each seed's code from slope runs of the very netlist that converts (the whole converter up to its discarded frame), same seed; one run is not possible: ngspice's `reset` does not reload the d_cosim controller (design notes) | `make mismatch` (docs/mismatch.md) | run (`make mismatch` of 2026-12-25, ramp core drawn now): 10 seeds, trim codes 97–103, errors −3.1…+4.1 LSB8, 13 of 30 outside ±2 (the comparator's mismatch offset, F8); 10 of 30, −3.9…+2.1, on the earlier core |
+| F8 | two uncalibrated 8-bit mismatch terms | M0 units as series pairs (2 × 2/20 lvt; wider units gained little); comparator offset recorded | `make mismatch` (docs/mismatch.md) | M0 ratio σ 0.172 % over 40 seeds (extracted core, `make mismatch` of 2026-12-25; budget 0.3 %; 0.233 % on the earlier core): met. Comparator offset σ 4.41 mV over 40 seeds (budget 1 mV): over, pending `budget_cmp_offset` |
 | F9 | CMFB loop stability not shown | CM-loop bench (Tian probe across RCS between VCS and VCSG), project row ≥ 45° | bench cm_loop, row cm_loop_stability | shown: 52.3–70.7° over the CI corners and CM 0.1–0.6 V (schematic) |
 | F10 | start-up bench never compared the settled state | ramp current against I_ref × 4/64 (within 3 %), IB_VI within 1.5–2.6 µA, SU below 0.1 V at the end of the record, else the start-up time is reported as at least the record's length (40 µs) | row bias_startup; fault tests/faults/startup_sense_gate.patch | shown at tt: ratio 1.000 (against I_ref × 6/64), IB_VI 2.00 µA; the fault caught in the CI runs of 2026-12-24 and 2026-12-25 (and at 812fe9e) (core still off 40 µs after EN, reported as a lower bound) |
 | F11 | a trim write landed mid-ramp | trim register written at once, applied to the trim lines at the next frame's start | controller bench case | shown: ctrl_bench case trim_write_mid_frame, and lines_steady_in_ramp checked in every case |
