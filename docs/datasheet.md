@@ -167,7 +167,9 @@ other blocks schematic):
 | off (EN low) | 1.78 µA | 1.50 µA | 3.43 µA | supply_modes |
 
 Analog supply VDDA only, averaged over the frame (CI; transistors, ramp core extracted). The off
-current is mostly the latch's leakage (supply_modes, tt). The logic supply (controller, buffers, clock
+current is mostly the preamp's CM-reference divider (six res_high_po, about 0.95 MΩ from VDDA to
+VSSA), which EN does not switch off yet (design review G6, `signoff/pending` review_G6; a hand estimate
+from the divider, not a branch-by-branch measurement). The logic supply (controller, buffers, clock
 gates) is not included.
 
 ## Temperature drift and tracking

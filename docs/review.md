@@ -55,3 +55,18 @@ each is shown by cases of the controller's self-checking bench (benches/ctrl_ben
 | F10 | start-up bench never compared the settled state | ramp current against I_ref × 4/64 (within 3 %), IB_VI within 1.5–2.6 µA, SU below 0.1 V at the end of the record, else the start-up time is reported as at least the record's length (40 µs) | row bias_startup; fault tests/faults/startup_sense_gate.patch | shown at tt: ratio 1.000 (against I_ref × 6/64), IB_VI 2.00 µA; the fault caught in the CI runs of 2026-12-24 and 2026-12-25 (and at 812fe9e) (core still off 40 µs after EN, reported as a lower bound) |
 | F11 | a trim write landed mid-ramp | trim register written at once, applied to the trim lines at the next frame's start | controller bench case | shown: ctrl_bench case trim_write_mid_frame, and lines_steady_in_ramp checked in every case |
 | F12 | VCCD always equalled VDDA | crossings with VCCD 1.62 V / VDDA 1.98 V and the reverse, and the passives crossings | `make crossings` (docs/crossings.md) | run: every block bench works at every crossing; vi_stability first 59.0° at tt, VDDA 1.62 V (10-bit), mended (RD 140 µm, RZ 110 µm; docs/design-notes.md): 63.7°, and 64.2° with the ramp core drawn now (`make crossings` of 2026-12-25); slope_uncal −32.5 % / +31.7 % at the passives crossings, pending `crossing_slope` |
+
+
+## Review of the signed-off converter (G1–G6)
+
+Findings of the review held once every row was met; none is mended yet, and each stands in
+`signoff/pending` (review_G1 … review_G6) with its figure.
+
+| id | finding | shown by (when mended) | status |
+|---|---|---|---|
+| G1 | an 8-bit trip at edge 2^8 + 1 reads 255 with OVR | ctrl_bench case with the 8-bit crossing at 256.6; 0.6000 and 0.6005 V in the 8-bit range of `make edges` | not yet |
+| G2 | benches share the model's deck results through build/model_runs | no bench reads a file another bench wrote | not yet |
+| G3 | the comparator's mismatch offset is a real die's largest error | offset calibration (shram_chop), project row cmp_offset_residual, `make mismatch` | not yet |
+| G4 | benches/conv.py and benches/model.py import each other | the deck runner in a module of its own | not yet |
+| G5 | CI over 2,900 s on another 8-core machine | CI time, CPU time and the longest run printed | not yet (this machine: 1133 s, CI run of 2026-12-25 at 812fe9e; CPU time not printed) |
+| G6 | the preamp's CM-reference divider draws about 1.8 µA with EN low | supply_modes' off current, the datasheet's figures by branch | not yet (off current 1.78 / 1.50 / 3.43 µA, CI run at 812fe9e) |
