@@ -406,13 +406,14 @@ N 1360 -540 1360 -520 {}
 C {devices/lab_pin.sym} 1360 -520 0 1 {name=l71 lab=VSSA}
 T {CF: Cfix plates, 9 x 1.62 pF = 0.64 C(128): 28.5 x 28.1 um, so that with the
 drawn core's wiring, shields and off bits' lines (extracted)
-the slope at code 128 lies about 23 % slow at ss_cold and 14 % fast at ff_hot,
+the slope at code 128 lies about 22 % slow at ss_cold and 14 % fast at ff_hot,
 slow enough that the trim still reaches the fast crossings (docs/design-notes.md);
 large plates keep the edge term under 0.5%} 1320 -700 0 0 0.16 0.16 {}
-T {CU: trim unit 4.95x4.95 um (~52.2 fF), 128 of them = 0.30 C(128);
+T {CU: trim unit 4.95x4.95 um (~52.3 fF), 128 of them = 0.29 C(128);
 bank k = 2^k units between VRAMP and its bottom plate Bk
 MT0..MT7: bottom-plate switches, W 0.42 (MT0..MT4), 1, 2, 4 / L 0.5:
-Ron x bank current keeps the ramp-start step under 25 uV (8-bit);
+Ron x bank current keeps the ramp-start step under 25 uV (8-bit; sized with
+the 4 um unit, the bank currents 1.5x since, the step not re-measured);
 off leakage ~10 pA/um at ff 105 C} 1560 -700 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -570 0 0 {name=CU7[127:0] model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
 N 1560 -540 1560 -525 {}
