@@ -39,7 +39,9 @@ Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (co
 bench: the settled ramp current is checked against I_ref x 6 legs / 64 units"): `signoff run
 signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of 3 planted faults caught) and `signoff run
 signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1133 s on 8 cores. The commits after it change
-comments, docs and plots only (the netlists and the layout they build are the same). Corners: tt;
+comments, docs, plots, records and `signoff/pending` only (the netlists and the layout they build are
+the same); `.ci/run` on a clean clone of commit 65fef46 gave the same verdicts and the same figures
+in every row, CI time 1563 s. Corners: tt;
 ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench
 that holds the ramp core runs it as Magic extracted it from the layout (**extracted**); the other
 blocks are the xschem leaves' netlists with junction areas and estimated wire loads
