@@ -73,6 +73,8 @@ Vts TSN 0 {encase > 0.5 ? 2u/200 : tr_sup/2000 + 0.01u}
 .control
 set num_threads=1
 save i(Vmvi) i(Vhold) i(Vmr) xbias.su
+* the settled ramp current is I_ref x 6 legs / 64 units: units_per_leg scales it to I_ref
+set units_per_leg = "(64/6)"
 * ---- case 1: supply ramp
 let t0 = @Vt0[dc]
 set t0v = "$&t0"
@@ -96,7 +98,7 @@ let chk_ir = i_end
 let chk_iref = iref_end
 let chk_ib = ibvi_end
 let chk_su = su_end
-let ratio = (64/6) * chk_ir / chk_iref
+let ratio = $units_per_leg * chk_ir / chk_iref
 let ratio_err = abs(ratio - 1)
 let ib_ua = chk_ib * 1e6
 echo "check case $&chk_case: ramp current / (I_ref*6/64) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"
@@ -143,7 +145,7 @@ let chk_ir = i_en_end
 let chk_iref = iref_en_end
 let chk_ib = ibvi_en_end
 let chk_su = su_en_end
-let ratio = (64/6) * chk_ir / chk_iref
+let ratio = $units_per_leg * chk_ir / chk_iref
 let ratio_err = abs(ratio - 1)
 let ib_ua = chk_ib * 1e6
 echo "check case $&chk_case: ramp current / (I_ref*6/64) = $&ratio, IB_VI $&ib_ua uA, SU $&chk_su V"

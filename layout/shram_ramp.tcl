@@ -596,10 +596,11 @@ for {set r 0} {$r < $NR-1} {incr r} {
 # and from the edge column's plates; under it a metal-2 line, tied to it by a via in the ring's
 # column, between the rows' metal-2 tracks (extracted: without it B6's row tracks alone coupled
 # 7 fF to B7)
+set xSH1 [expr {[tux 16] + 3.0 + $du}]
 for {set r 0} {$r < $NR-1} {incr r} {
     set ys [expr {[tuy $r] + $tpy/2.0}]
-    P m3 [expr {[tux 0]+0.3}] [expr {$ys-0.15}] [expr {[tux 16]+3.0+$du}] [expr {$ys+0.15}]
-    W m2 0.3 [expr {[tux 0]-0.75}] $ys [expr {[tux 16]+3.0+$du}] $ys
+    P m3 [expr {[tux 0]+0.3}] [expr {$ys-0.15}] $xSH1 [expr {$ys+0.15}]
+    W m2 0.3 [expr {[tux 0]-0.75}] $ys $xSH1 $ys
     V2 [expr {[tux 0]-0.75}] $ys
 }
 # top plates: one m4 stripe per inner column over each run of active sites, joined by three bars
@@ -1074,7 +1075,7 @@ for {set b 0} {$b < 8} {incr b} {
 set ytopB 0
 for {set b 3} {$b < 8} {incr b} { set ytopB [expr {max($ytopB, [tcl::mathfunc::max {*}$BLY($b)])}] }
 set ys0 [expr {[tuy 0] + $tpy/2.0}]
-P m3 [expr {[tux 16]+3.0+$du}] [expr {$ys0-0.15}] [expr {$xB(4)+0.85}] [expr {$ys0+0.15}]
+P m3 $xSH1 [expr {$ys0-0.15}] [expr {$xB(4)+0.85}] [expr {$ys0+0.15}]
 for {set b 4} {$b < 8} {incr b} {
     W m3 0.3 [expr {$xB($b)+0.7}] $ys0 [expr {$xB($b)+0.7}] [expr {$ytopB+0.5}]
 }
