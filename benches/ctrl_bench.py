@@ -43,7 +43,7 @@ class BenchError(Exception):
 @dataclass
 class Case:
     name: str
-    scenario: str               # conv idle cal cal8 track trimwrite mode en
+    scenario: str               # conv idle cal cal8 track trimwrite mode idle_mode en
     why: str                    # the review item it shows
     mode8: int = 0
     trim0: int = 128            # written through trim_we before en
@@ -192,6 +192,15 @@ def cal_quarter(e):
     return ok and raw_tie and hi, f"{saw}; M {e['info']['m8']}", f"{want}; the upper code, raw means tied"
 
 
+def first_conv_new_range(e):
+    """Every conversion, the first included, is one of the range asked for with start; the input's
+    code in the range left behind differs, so a first result from that range is caught."""
+    got = [c[0] for c in e["conv"]]
+    old = e["conv_old"][0]
+    ok = len(set(got)) == 1 and got[0] != old
+    return ok, f"codes {got}, {old} in the range left", "one code, not the code in the range left"
+
+
 def ok_cal(e):
     trim, err = e["cal"]
     return not err, f"trim {trim} cal_err {err}", "cal_err 0"
@@ -256,6 +265,12 @@ CASES = [
          intent=conv_trims([128, 128, 100])),
     Case("range_change_mid_frame", "mode", "D15", nconv=4, intent=conv_trims([128] * 4)),
     Case("en_toggle_mid_frame", "en", "D15", nconv=3, intent=conv_trims([128] * 3)),
+    # from idle, the host changes the range and raises start at the same clock: the range change's
+    # discarded frame comes first, and the first done carries a code of the new range
+    Case("range_change_with_start_to_8bit", "idle_mode", "D15", vin=0.15, nconv=3,
+         intent=first_conv_new_range),
+    Case("range_change_with_start_to_10bit", "idle_mode", "D15", mode8=1, vin=0.15, nconv=3,
+         intent=first_conv_new_range),
 ]
 
 
@@ -371,6 +386,11 @@ def expect(case):
     elif case.scenario == "mode":
         e["seq"] = "DCCd" + "c" * (n - 2)
         e["conv"] = [conv(case.trim0, 0, 0)] * 2 + [conv(case.trim0, 1, 0)] * (n - 2)
+    elif case.scenario == "idle_mode":
+        m8 = 1 - case.mode8
+        e["seq"] = ("d" if case.mode8 else "D") + ("d" if m8 else "D") + ("c" if m8 else "C") * n
+        e["conv"] = [conv(case.trim0, m8, 0)] * n
+        e["conv_old"] = conv(case.trim0, case.mode8, 0)
     elif case.scenario == "en":
         e["seq"] = "DCaD" + "C" * (n - 1)
         e["conv"] = [conv(case.trim0, 0, 0)] * n

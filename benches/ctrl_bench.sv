@@ -425,6 +425,13 @@ module ctrl_bench;
       clocks(600);
       mode8 = 1;                                      // mid-ramp of the second frame
       wait_done(c_nconv);
+    end else if (scen == "idle_mode") begin
+      @(posedge busy);                                // the wait after en, then a discarded frame
+      @(negedge busy);                                // idle in the case's first range
+      clocks(100);
+      mode8 = !c_mode8;                               // the other range and start, both taken at
+      start = 1;                                      // the same rising edge
+      wait_done(c_nconv);
     end else if (scen == "en") begin
       start = 1;
       wait_done(1);

@@ -54,6 +54,21 @@ def test_case_expectations_follow_the_frame_rules():
     assert e["conv"] == [(1023, 1, 0, 128)] * 2
 
 
+def test_range_change_with_start_expects_the_discarded_frame_first_in_both_directions():
+    # 0.15 V is code 102 (10-bit) and 25 (8-bit) of an ideal converter; the model at trim 128 lies near
+    to8 = cb.expect(case("range_change_with_start_to_8bit"))
+    to10 = cb.expect(case("range_change_with_start_to_10bit"))
+    assert to8["seq"] == "Ddccc" and to10["seq"] == "dDCCC"
+    c8, c10 = to8["conv"][0][0], to10["conv"][0][0]
+    assert 20 <= c8 <= 30 and 90 <= c10 <= 115
+    assert to8["conv"] == [to8["conv"][0]] * 3 and to10["conv"] == [to10["conv"][0]] * 3
+    assert to8["conv_old"][0] == c10 and to10["conv_old"][0] == c8      # the range left behind
+    assert case("range_change_with_start_to_8bit").intent(to8)[0]
+    # the old RTL's first result, a code of the range left behind, is not what the intent accepts
+    bad = dict(to8, conv=[to8["conv_old"]] + to8["conv"][1:])
+    assert not case("range_change_with_start_to_8bit").intent(bad)[0]
+
+
 GOOD = ("CHECK x.frame_order PASS saw DCC expected DCC\n"
         "CHECK x.conversions FAIL saw 1/0/0@128 expected 2/0/0@128\n"
         "END x checks 2\n")
