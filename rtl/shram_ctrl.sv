@@ -39,7 +39,10 @@
 //     above 0.6 V);  no trip by edge 2^N + 1 -> code 2^N - 1 and ovr (D7).
 // After en rises the controller waits 512 clocks for the analog bias, then runs one discarded frame;
 // a mode8 change also costs one discarded frame (PG settles after the M0 units switch, D15).  A
-// frame in progress when en falls is dropped without done.
+// frame in progress when en falls is dropped without done.  start and mode8 are registered together
+// (start_req, mode8_req) and every decision reads both from that one sample: from idle a frame
+// begins at the second rising edge that sees start, and a range asked at the same clock as start
+// is in force before the first conversion (its discarded frame comes first).
 // A trim write (trim_we) goes into the trim register at once and reaches the analog trim lines at
 // the next frame's start, never mid-ramp (review F11); the lines change only at frame boundaries.
 //
@@ -131,7 +134,8 @@ module shram_ctrl (
   logic [10:0] trip;       // strobe of the first cmp = 1 (falling: the k of k + 1/2)
   logic        tripped;
   logic        below;      // the hold strobe read cmp = 1: the input lies below the ramp's start
-  logic        mode8_req;
+  logic        mode8_req;  // mode8 and start as sampled at the last rising edge: every decision
+  logic        start_req;  // takes both from the same sample
   logic [7:0]  trim_reg;   // written by trim_we, the calibration and tracking; applied at frame starts
   logic        rst_d;      // rst_ramp as decided on the rising edge; applied on the falling edge
   logic        sclk_rise, sclk_fall;
@@ -292,7 +296,7 @@ module shram_ctrl (
       begin_frame(K_TRK, 1'b0, 1'b0, tn);
     end else if (mode8_req != mode8_a) begin                          // range change: discarded
       begin_frame(K_DISC, 1'b0, mode8_req, tn);
-    end else if (start) begin
+    end else if (start_req) begin
       begin_frame(K_CONV, 1'b0, mode8_a, tn);
     end else begin
       kind  <= K_DISC;
@@ -371,6 +375,7 @@ module shram_ctrl (
       sclk_fall <= 1'b0;
       mode8_a   <= 1'b0;
       mode8_req <= 1'b0;
+      start_req <= 1'b0;
       trim_reg  <= 8'd128;                  // reset and uncalibrated value
       trim      <= 8'd128;
       done      <= 1'b0;
@@ -396,6 +401,7 @@ module shram_ctrl (
       done      <= 1'b0;
       cal_done  <= 1'b0;
       mode8_req <= mode8;
+      start_req <= start;
       cal_q     <= cal;
       if (!en) begin
         state     <= S_OFF;
@@ -425,7 +431,7 @@ module shram_ctrl (
               begin_frame(K_DISC, 1'b0, mode8_req && !cal_req, trim_reg);
           end
           S_IDLE: begin
-            if (cal_req || trk_due || mode8_req != mode8_a || start) next_frame(trim_reg);
+            if (cal_req || trk_due || mode8_req != mode8_a || start_req) next_frame(trim_reg);
           end
           S_TRACK: begin
             cnt <= cnt + 11'd1;

@@ -49,9 +49,9 @@ controls through buffers on the logic supply VCCD.
 |---|---|---|
 | clk, rst_n | in | 25 MHz clock; asynchronous reset, active low |
 | en | in | macro enable; the controller waits 512 clocks after it rises, then runs one discarded frame |
-| start | in | while high, conversion frames follow each other |
+| start | in | while high, conversion frames follow each other; sampled with mode8 on the rising edge, so from idle the first frame begins at the second edge that sees it |
 | cal | in | a rising edge requests a calibration (after the frame in progress) |
-| mode8 | in | 8-bit range; a change costs one discarded frame |
+| mode8 | in | 8-bit range; a change costs one discarded frame; a change made while idle or with start runs that frame before the first conversion, and a conversion under way ends in the range it began in |
 | trim_we, trim_wdata[7:0] | in | host write of the trim register (reset value 128); reaches the array at the next frame |
 | track_n[7:0] | in | one tracking reading every track_n 10-bit conversions; 0 = off |
 | cmp | in | from the macro's CMP |

@@ -561,3 +561,20 @@ signoff's start-up settings.
   the model's INL at ff_hot rose to 0.67 LSB (0.22 without it; stretch 0.75); every other row held.
   Fix: none kept; the comparator stays as it was (24/0.5 pair, σ 4.41 mV) and the budget stands as
   out of reach: 1 mV breaks three locked rows, and 1.46 mV already breaks two in the converter.
+
+## Controller: a range asked with start from idle
+
+- **The first result after a range change asked with start came from the range left behind.**
+  Symptom: idle in the 10-bit range after the start-up's discarded frame, the host set mode8 and start
+  at the same clock (input 0.15 V); the first done carried the 10-bit code 106 (frame order DCdcc
+  instead of Ddccc), and at that edge mode8_a was already high; read as the 8-bit result it is
+  presented as, it lies about 80 LSB8 off. Lowering mode8 with start from the 8-bit range gave an
+  8-bit 26 as the first 10-bit result (ctrl_bench cases range_change_with_start_to_8bit and
+  _to_10bit, 4 failures on the earlier controller; the error does not depend on the ramp's slope).
+  The transistor benches hold start high through the wait, so their figures stand. Cause: mode8
+  reached the decisions through mode8_req, a clock late, while S_IDLE and the choice of the next
+  frame read start as it came: at the edge where both rose, mode8_req still equalled mode8_a and a
+  conversion began in the old range, the discarded range-change frame one frame after it. Fix:
+  start is registered beside mode8 (start_req) and every decision reads both from the same sample,
+  so the range change's discarded frame comes first; from idle a frame now begins one clock later
+  (the second rising edge that sees start), and the frame lengths are as before.

@@ -70,3 +70,9 @@ Findings of the review held once every row was met; none is mended yet, and each
 | G4 | benches/conv.py and benches/model.py import each other | the deck runner in a module of its own | not yet |
 | G5 | CI over 2,900 s on another 8-core machine | CI time, CPU time and the longest run printed | not yet (this machine: 1133 s, CI run of 2026-12-25 at 812fe9e; CPU time not printed) |
 | G6 | the preamp's CM-reference divider draws about 1.8 µA with EN low | supply_modes' off current, the datasheet's figures by branch | not yet (off current 1.78 / 1.50 / 3.43 µA, CI run at 812fe9e) |
+
+## Found since the reviews
+
+| id | finding | fix | shown by | status |
+|---|---|---|---|---|
+| U1 | mode8 changed with start from idle: the first done carried a code of the range left behind | start registered beside mode8; the range change's discarded frame runs first | ctrl_bench cases range_change_with_start_to_8bit, _to_10bit | shown: 0 failures in ctrl_bench |
