@@ -41,7 +41,10 @@ signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of 3 planted faults caugh
 signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1133 s on 8 cores. The commits after it change
 comments, docs, plots, records and `signoff/pending` only (the netlists and the layout they build are
 the same); `.ci/run` on a clean clone of commit 65fef46 gave the same verdicts and the same figures
-in every row, CI time 1563 s. Corners: tt;
+in every row, CI time 1563 s. The controller's rows (ctrl_bench, ctrl_route and its slacks) come from
+the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (commit 5dcd8f4, start registered
+beside mode8 in the controller): SIGNOFF PASS on both configurations, every other row's figure as
+above, CI time 2208 s. Corners: tt;
 ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench
 that holds the ramp core runs it as Magic extracted it from the layout (**extracted**); the other
 blocks are the xschem leaves' netlists with junction areas and estimated wire loads
@@ -64,8 +67,8 @@ rows come from `model/shram_model.py` with its parameters from block decks at th
 | vi_stability (both ranges) | ≥ 60° | 69.24° (ff_hot, 10-bit); 69.24–86.39° | extracted | met |
 | cascode_stability (both ranges) | ≥ 60° | 69.51° (ff_hot, 10-bit); 69.51–79.05° | extracted | met |
 | bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.74 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
-| ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 412 checks of 36 cases / 0 unknown outputs | RTL, Icarus | met |
-| ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.80 ns (slow), hold 0.18 ns (fast) | stock OpenROAD flow | met |
+| ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 432 checks of 38 cases / 0 unknown outputs | RTL, Icarus | met |
+| ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.70 ns (slow), hold 0.18 ns (fast) | stock OpenROAD flow | met |
 | inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.102 LSB / 9.66 bit (ff_hot) | model | met |
 | project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | schematic, INP from the extracted core | met |
 | project: comparator noise (estimate from .noise) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |

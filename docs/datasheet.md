@@ -20,7 +20,10 @@ line says otherwise, figures come from the CI run named in "Run" below. Corners:
 Figures marked CI come from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, commit
 812fe9e ("Start-up bench: the settled ramp current is checked against I_ref x 6 legs / 64 units"):
 `signoff run signoff/shram.toml` and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF
-PASS**; CI time 1133 s on 8 cores. signoff words its table "met on the schematic" for every transistor row; the
+PASS**; CI time 1133 s on 8 cores. The controller's rows (ctrl_bench, ctrl_reset, ctrl_route and its
+slacks) come from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME, commit 5dcd8f4
+(start registered beside mode8): SIGNOFF PASS on both configurations, every other row's figure as in
+the run above, CI time 2208 s. signoff words its table "met on the schematic" for every transistor row; the
 benches that hold the ramp core run it as Magic extracted it (`signoff/shram.toml` configures it so).
 Records made outside CI name their own runs.
 
@@ -116,11 +119,11 @@ stuck low walks the trim down one code a reading.
 | vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 69.24° (ff_hot, 10-bit); 69.24–86.39° | extracted core | met |
 | cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 69.51° (ff_hot, 10-bit); 69.51–79.05° | extracted core | met |
 | bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 15.74 µs (ss_cold, supply in 2 µs) | transistors | met |
-| ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 412 checks in 36 cases | RTL (Icarus) | met |
+| ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 432 checks in 38 cases | RTL (Icarus) | met |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | RTL (Icarus) | met |
 | ctrl_route: detailed-routing violations, stock OpenROAD flow | 0 | 0 | routed controller | met |
-| ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.80 ns (slow, ss_100C_1v60); 5.21 ns (fast, ff_n40C_1v95) | routed controller | met |
-| ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.18 ns (fast); 0.35 ns (slow) | routed controller | met |
+| ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.70 ns (slow, ss_100C_1v60); 5.20 ns (fast, ff_n40C_1v95) | routed controller | met |
+| ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.18 ns (fast); 0.37 ns (slow) | routed controller | met |
 | inl_stretch (stretch) | ≤ 0.75 LSB | 0.102 LSB (ff_hot) | model | met |
 | enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.66 bit (ff_hot); 9.76 (tt), 9.80 (ss_cold) | model | met |
 | project: comparator delay at CM 0.1 / 0.6 V, 0.5 mV overdrive | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | transistors (model bench's comparator deck) | met |

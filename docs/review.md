@@ -30,7 +30,7 @@ the part or the run does not exist yet, and the case stands in `signoff/pending`
 Cases found by reading the plan; each concerns the calibration search or tracking, built in
 rtl/shram_ctrl.sv (its header states the rules) and in model/shram_cal.py as the model runs it, and
 each is shown by cases of the controller's self-checking bench (benches/ctrl_bench.py, row ctrl_bench,
-0 failures in 412 checks of 36 cases).
+0 failures in 432 checks of 38 cases in the CI run of 2026-12-26 at 5dcd8f4).
 
 | id | case | rule for the calibration search | status |
 |---|---|---|---|
@@ -68,11 +68,11 @@ Findings of the review held once every row was met; none is mended yet, and each
 | G2 | benches share the model's deck results through build/model_runs | no bench reads a file another bench wrote | not yet |
 | G3 | the comparator's mismatch offset is a real die's largest error | offset calibration (shram_chop), project row cmp_offset_residual, `make mismatch` | not yet |
 | G4 | benches/conv.py and benches/model.py import each other | the deck runner in a module of its own | not yet |
-| G5 | CI over 2,900 s on another 8-core machine | CI time, CPU time and the longest run printed | not yet (this machine: 1133 s, CI run of 2026-12-25 at 812fe9e; CPU time not printed) |
+| G5 | CI over 2,900 s on another 8-core machine | CI time, CPU time and the longest run printed | not yet (this machine: 1133 s, CI run of 2026-12-25 at 812fe9e; 2208 s at 5dcd8f4, 2026-12-26; CPU time not printed) |
 | G6 | the preamp's CM-reference divider draws about 1.8 µA with EN low | supply_modes' off current, the datasheet's figures by branch | not yet (off current 1.78 / 1.50 / 3.43 µA, CI run at 812fe9e) |
 
 ## Found since the reviews
 
 | id | finding | fix | shown by | status |
 |---|---|---|---|---|
-| U1 | mode8 changed with start from idle: the first done carried a code of the range left behind | start registered beside mode8; the range change's discarded frame runs first | ctrl_bench cases range_change_with_start_to_8bit, _to_10bit | shown: 0 failures in ctrl_bench |
+| U1 | mode8 changed with start from idle: the first done carried the old range's code | start registered beside mode8; the range-change frame runs first | ctrl_bench cases range_change_with_start_to_8bit, _to_10bit | shown: 0 failures (CI run of 2026-12-26 at 5dcd8f4) |
