@@ -41,10 +41,10 @@ signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of 3 planted faults caugh
 signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1133 s on 8 cores. The commits after it change
 comments, docs, plots, records and `signoff/pending` only (the netlists and the layout they build are
 the same); `.ci/run` on a clean clone of commit 65fef46 gave the same verdicts and the same figures
-in every row, CI time 1563 s. The controller's rows (ctrl_bench, ctrl_route and its slacks) come from
-the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (commit 5dcd8f4, start registered
-beside mode8 in the controller): SIGNOFF PASS on both configurations, every other row's figure as
-above, CI time 2208 s. Corners: tt;
+in every row, CI time 1563 s. The controller's rows (ctrl_bench, ctrl_reset, ctrl_route and its
+slacks) come from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (commit 5dcd8f4,
+start registered beside mode8 in the controller): SIGNOFF PASS on both configurations, every other
+row's figure as above, CI time 2208 s. Corners: tt;
 ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench
 that holds the ramp core runs it as Magic extracted it from the layout (**extracted**); the other
 blocks are the xschem leaves' netlists with junction areas and estimated wire loads
