@@ -6,7 +6,7 @@ S {}
 E {}
 T {shram_vi: V-to-I op-amp first stage} 0 -960 0 0 0.5 0.5 {}
 T {NMOS pair at 1.2 V CM with lvt PMOS mirror load, whose second stage is M0 in shram_ramp (PG drives the gates of M0 and the legs; M0's drains are VR).
-Miller Cc + nulling Rz from VR to PG: one Miller loop around M0.  Reference resistor res_high_po VR to VSSA: I_ref = VREF/R = 1.2 V / R.
+Miller Cc + nulling Rz from VR to PG: one Miller loop around M0.  Reference resistor res_high_po VR to VSSA: I_ref = VREF/R = 1.2 V / R.  MPT sinks a rising-with-temperature current from VR as well (its dVgs against the IB_VI diode over RPT), so M0 carries VREF/R + dVgs/R_PT, flat over temperature.
 Output PG on the VREF side: VR is the non-inverting input, M0 inverts.  Bias: IB_VI 2 uA into a two-finger NMOS diode; tail 4 uA.
 Enable: EN low pulls PG to VDDA (M0 and legs off) and the tail bias to VSSA.  Bodies: NMOS on VSSA, PMOS on VDDA, resistors on VSSA.} 0 -880 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -500 0 1 {name=p1 lab=VDDA}
@@ -23,7 +23,8 @@ N 980 -500 1320 -500 {lab=VDDA}
 N 0 500 520 500 {lab=VSSA}
 N 520 500 920 500 {lab=VSSA}
 N 920 500 1150 500 {lab=VSSA}
-N 1150 500 2200 500 {lab=VSSA}
+N 1150 500 1820 500 {lab=VSSA}
+N 1820 500 2200 500 {lab=VSSA}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 300 -400 0 0 {name=MEN_P L=0.15 W=0.84 body=VDDA nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 300 -280 0 0 {name=MEN_N L=0.15 W=0.42 body=VSSA nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -196,7 +197,8 @@ T {CC1..CC5: Miller cap, 5 plates 26.5 x 26.5 um MIM in parallel
 larger ones): with RZ sets the V-to-I crossover near 80-95 kHz,
 well under f_T of M0} 2100 -300 0 0 0.2 0.2 {}
 
-N 1640 60 1980 60 {lab=VR}
+N 1640 60 1820 60 {lab=VR}
+N 1820 60 1980 60 {lab=VR}
 N 1980 60 2200 60 {lab=VR}
 N 2200 60 2360 60 {lab=VR}
 N 2360 60 2500 60 {lab=VR}
@@ -204,24 +206,53 @@ C {devices/capa.sym} 2360 90 0 0 {name=Cw_VR m=1 value=10f}
 C {devices/lab_pin.sym} 2360 120 0 1 {name=l25 lab=VSSA}
 T {Cw_VR: VR route to the
 M0 drains and the aux amp} 2360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 90 0 0 {name=RREF1 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 90 0 0 {name=RREF1 L=139 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 90 0 0 {name=l26 lab=VSSA}
 N 2200 120 2200 150 {lab=RR1}
 C {devices/lab_pin.sym} 2200 135 0 0 {name=l27 lab=RR1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 180 0 0 {name=RREF2 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 180 0 0 {name=RREF2 L=139 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 180 0 0 {name=l28 lab=VSSA}
 N 2200 210 2200 240 {lab=RR2}
 C {devices/lab_pin.sym} 2200 225 0 0 {name=l29 lab=RR2}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 270 0 0 {name=RREF3 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 270 0 0 {name=RREF3 L=139 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 270 0 0 {name=l30 lab=VSSA}
 N 2200 300 2200 330 {lab=RR3}
 C {devices/lab_pin.sym} 2200 315 0 0 {name=l31 lab=RR3}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 360 0 0 {name=RREF4 L=107.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 360 0 0 {name=RREF4 L=139 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 360 0 0 {name=l32 lab=VSSA}
 N 2200 390 2200 500 {lab=VSSA}
 T {RREF1..RREF4: reference resistor VR to VSSA,
-4 equal segments of 107.1 um (w 0.35), total
-428 um ~ 430 kOhm at tt 27 C: I_ref ~ 2.79 uA
-(K = 16)} 2320 200 0 0 0.2 0.2 {}
+4 equal segments of 139 um (w 0.35), ~ 557 kOhm
+at tt 27 C: 2.15 uA, falling 514 ppm/K with R.
+With MPT's 0.71 uA, M0 carries ~ 2.86 uA (K = 16).
+The length centres the slope between ss/high
+and ff/low (about -23 % and +23 % at trim 128)} 2320 200 0 0 0.2 0.2 {}
 T {Cw_N1, Cw_S1, Cw_S2, Cw_TAIL, Cw_VRS, Cw_VRM, Cw_CZ:
 local wire loads} 1370 170 0 0 0.2 0.2 {}
+
+N 1090 160 1090 440 {lab=IB_VI}
+N 1090 440 1760 440 {lab=IB_VI}
+N 1760 440 1760 260 {lab=IB_VI}
+N 1760 260 1780 260 {lab=IB_VI}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 260 0 0 {name=MPT L=4 W=128 body=VSSA nf=8 mult=1 ad=18.56 pd=130.32 as=23.2 ps=162.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1820 230 1820 60 {lab=VR}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 320 0 0 {name=RPT1 L=132 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 320 0 0 {name=l33 lab=VSSA}
+C {devices/lab_pin.sym} 1820 350 0 1 {name=l34 lab=PT1}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l36 lab=PTS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 380 0 0 {name=RPT2 L=132 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 380 0 0 {name=l35 lab=VSSA}
+N 1820 410 1820 500 {lab=VSSA}
+T {MPT + RPT1, RPT2: temperature correction of the slope.
+MPT (128/4, 8 fingers) shares the IB_VI diode's gate;
+at 0.71 uA it runs in weak inversion, at 1/90 of the
+diode's current density, so its source sits
+dVgs ~ 0.19 V above VSSA: Vgs(diode, moderate) minus
+Vgs(MPT, weak), rising ~ 0.40 mV/K.  RPT (2 x 132 um
+res_high_po, ~ 265 kOhm) makes it a current dVgs/R_PT:
++26 % over -40..105 C against -7 % of VREF/R; at 25 %
+of M0's current (tt 27 C) the sum stays within 0.7 %.
+Both are res_high_po: R's corner spread divides both
+alike.  Drain on VR (1.2 V): saturated; the V-to-I
+loop holds VR and M0 supplies the sum.  EN low: MOFF
+grounds IB_VI and MPT is off.} 1250 530 0 0 0.2 0.2 {}

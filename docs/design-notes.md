@@ -578,3 +578,42 @@ signoff's start-up settings.
   start is registered beside mode8 (start_req) and every decision reads both from the same sample,
   so the range change's discarded frame comes first; from idle a frame now begins one clock later
   (the second rising edge that sees start), and the frame lengths are as before.
+
+## Slope over temperature: the V-to-I's temperature correction (slope_uncal)
+
+- **Uncalibrated slope −27.87 % on a slow die at 105 C.** Symptom: the slope bench (extracted ramp
+  core, trim 128) read −27.87 % at ss, res/cap high, 1.62 V, 105 C (−27.86 % at 1.98 V; limit ±24 %),
+  −22.29 % at the same corner at −40 C, and +23.20 % at ff, res/cap low, −40 C (+14.37 % at 105 C),
+  once slope_uncal ran at both temperature ends of each corner. Cause: the slope was VREF/(R·C) with R
+  the res_high_po reference alone (TC1 +514 ppm/K), so it fell about 7.7 % from −40 to 105 C; the
+  spread over process and temperature, 1.232 (ff, low, −40 C) against 0.721 (ss, high, 105 C), is a
+  ratio of 1.71, and ±24 % allows 1.24/0.76 = 1.63: no centring fits while the slope keeps that
+  temperature coefficient. Attempts (`signoff sim signoff/shram.toml slope --corner C --at temp=-40,105
+  --samples 0`, extracted core, schematic shram_vi):
+  1. a composite reference, three res_high_po segments of 96 µm and 24.5 µm of res_xhigh_po_0p35,
+     whose TC (−1470 ppm/K in the kit's libs.tech/ngspice models) would cancel res_high_po's. Under
+     the sign-off's models (libs.tech/combined) the xhigh body is a voltage-dependent expression, and
+     ngspice applied no model-card tc1 to it (a two-resistor scratch deck: the same card's tc1 on a
+     constant R moves it, on the expression R stays flat; an instance tc moves both); that model also
+     spreads about ±15 %. Slope: ss_cold −40 C −30.85 %, ff_hot +13.13 % (−40 C) and +7.99 % (105 C),
+     and several runs failed the bench's operating-point check (VR 2.98 V). Rejected. A head-dominated
+     short res_high_po (whose heads carry a negative TC) cannot reach the needed share: at l 0.5 µm the
+     heads are still about half of R where 63 % would be needed. No other negative-TC passive in the
+     sign-off's models keeps its TC.
+  2. a current that rises with temperature beside VREF/R: MPT (nfet_01v8 128/4, 8 fingers) shares
+     the gate of shram_vi's IB_VI diode at 1/90 of its current density, so it runs in weak inversion
+     with its source dVgs ≈ 0.19 V above VSSA, rising about 0.40 mV/K; RPT (2 × 132 µm res_high_po,
+     about 265 kΩ) makes that 0.71 µA at tt 27 C, +26 % over −40…105 C, against −7 % for VREF/R. Its
+     drain is VR, so M0 carries both (2.86 µA at tt 27 C, 25 % of it from MPT); RREF goes from 4 × 107.1
+     to 4 × 139 µm so that the sum is centred between ss/high and ff/low. Both resistors are res_high_po,
+     so the corner spread of R scales both parts alike. Slope (same runs): ss_cold −23.30 % (−40 C,
+     1.62 V) … −22.69 %, ff_hot +22.01 … +23.04 % (27 C in a scratch run at 1.98 V), tt −4.98 … −4.21 %
+     over −40, 27 and 105 C; vi_stability 73.96 / 80.07 / 67.57° at tt / ss_cold / ff_hot (minimum over
+     the ranges); bias_startup 16.20 µs at ss_cold; the supply bench's idle current 65.02 / 53.43 /
+     80.63 µA. The model bench (extracted core) calibrates at the new extremes: codes 110 / 30 / 229 at
+     tt / ss_cold / ff_hot, and 30 at ss, high, 105 C and 227 at ff, low, −40 C in scratch runs with
+     `--at temp=...`; its ramp-current noise is 41.5 / 44.7 / 39.8 µV (budget 45; 47.9 µV at ss, high,
+     105 C, a point outside the CI corners); review D9's slope change over 20 K is now −0.001 / +0.30 /
+     +0.25 % where the resistor's TC alone gave about −1 %.
+  Fix: attempt 2. The ramp core is not changed (MPT and RPT are in shram_vi, a schematic leaf); the
+  transistor calibration record (docs/calibrate.md) was not run again after it.
