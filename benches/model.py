@@ -10,6 +10,8 @@ Block decks (each its own run folder; up to JOBS at once, one ngspice thread eac
              knots and the low bits' weights; at 255 to check the sum (trim_law_resid_pct); then at
              the 17 codes around the code whose slope lies nearest nominal (the calibration ends
              there); the ramp's shape (bow) and start step at 128.  8-bit at 128: S8 -> the current ratio r8, shape, step.
+             10-bit at 128 once more with the die 20 K from the corner's temperature (warmer, or
+             cooler at 105 C): the slope's change for review D9's drift figure.
   leak.sp    VRAMP drift from leakage alone, legs off, at trim 0, 128, 255 and 0.1 / 0.35 / 0.6 V.
   th.sp      T/H pedestal at 0.1 / 0.35 / 0.6 V, and VH - VFS with SELFS (the calibration's input).
   cmp.sp     comparator threshold (VRAMP - VH at the strobe, lag included) and the hold node's pull
@@ -47,7 +49,8 @@ from shram_model import (LEAK_CODES, LEVELS, LOW_BITS, T_CLK, TRIM_KNOTS, VZ,  #
 JOBS = 4                     # ngspice runs at once (each one thread, its own folder)
 SWEEP = 16                   # slopes across one trim step (D5)
 BOLTZMANN = 1.380649e-23
-RES_TC1 = 514e-6             # 1/K: res_high_po's first-order temperature coefficient (architecture section 5)
+D9_STEP_K = 20               # K: review D9's temperature step from the calibration, toward the range's inside
+T_MAX_C = 105                # C: the top of the specified temperature range
 TRACK_READINGS = 8           # tracking readings after the temperature step (review D9)
 SEED = 20261224              # noise draws of the calibration frames and the ENOB sine
 FIT_SKIP = 12 * T_CLK        # s: the ramp's shape is fitted after its start step has settled
@@ -62,6 +65,27 @@ TAGS = {0.1: "cm010", 0.35: "cm035", 0.6: "cm060"}
 def slope_job(code, mode8):
     name = f"slope{8 if mode8 else 10}_t{code:03d}"
     d, _ = conv.run(conv.slope_deck(code, mode8), name)
+    return m.read_wrdata(os.path.join(d, "slope.dat"), 1)
+
+
+def d9_temp():
+    """C: the die temperature of review D9's record, D9_STEP_K from this corner's own, warmer unless
+    that leaves the specified range."""
+    t = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return t + D9_STEP_K if t + D9_STEP_K <= T_MAX_C else t - D9_STEP_K
+
+
+def d9_slope_deck():
+    """The slope deck at code 128, 10-bit, with its temperature set to d9_temp() in its control block."""
+    deck = conv.slope_deck(128, 0)
+    anchor = ".control\nset num_threads=1\n"
+    if anchor not in deck:
+        raise conv.BenchError("benches/slope.sp: its control block no longer starts with 'set num_threads=1'")
+    return deck.replace(anchor, anchor + f"set temp = {d9_temp():g}\n")
+
+
+def d9_slope_job():
+    d, _ = conv.run(d9_slope_deck(), "slope10_t128_d9")
     return m.read_wrdata(os.path.join(d, "slope.dat"), 1)
 
 
@@ -119,6 +143,7 @@ def run_decks():
     jobs[("cmp", 0.35, 1)] = (cmp_job, 0.35, 1)
     jobs.update({("slope", c, 0): (slope_job, c, 0) for c in TRIM_KNOTS + LOW_BITS + (255,)})
     jobs[("slope", 128, 1)] = (slope_job, 128, 1)
+    jobs[("slope_d9",)] = (d9_slope_job,)
     jobs.update({("leak", c): (leak_job, c) for c in LEAK_CODES})
     jobs[("th",)] = (plain_job, "th.sp", ["pedestal_0p1_lsb", "pedestal_0p35_lsb", "pedestal_0p6_lsb", "vfs_err_lsb"])
     jobs[("cmp_noise",)] = (plain_job, "cmp_noise.sp", ["noise_uv"])
@@ -188,6 +213,9 @@ def params_from(r):
                sig_cmp=n_cmp * 1e-6, sig_ramp=n_ramp * 1e-6, sig_th=n_th * 1e-6, sig_reset=n_reset * 1e-6)
     figs = {f"slope_t{c:03d}_err_pct": 100 * (s10[c] / m.nominal_slope(10) - 1) for c in (0, 128, 255)}
     figs["slope8_t128_err_pct"] = 100 * (s8 / m.nominal_slope(8) - 1)
+    t, (v,) = r[("slope_d9",)]
+    figs["d9_temp_c"] = d9_temp()
+    figs["d9_slope_change_pct"] = 100 * (m.ramp_fit(t, v)[0] / s10[128] - 1)
     line = np.interp(TRIM_KNOTS, (0, 255), (inv_s[0], 1.0 / s10[255]))
     figs["trim_law_bend_pct"] = 100 * float(np.max(np.abs(np.array(inv_s) / line - 1)))
     figs["trim_law_resid_pct"] = 100 * (s10[255] * (inv_s[-1] + sum(w_low)) - 1)
@@ -295,15 +323,15 @@ def calibrate(model, rng, prev_trim=128):
     return trim, err
 
 
-def drift(p, kelvin=20, seed=SEED):
-    """Review D9: full-scale error after the die warms by `kelvin` from the calibration, with the
-    calibration's code kept and after TRACK_READINGS tracking readings (model/shram_cal.py).  The
-    slope follows the reference resistor, 1/(1 + TC1 dT) (res_high_po TC1 +514 ppm/K, architecture
-    section 5; the MIM's temperature coefficient is left out).  (trim, fs kept, trim tracked, fs
-    tracked)."""
+def drift(p, change_pct, seed=SEED):
+    """Review D9: full-scale error after the die moves to d9_temp() from the calibration, with the
+    calibration's code kept and after TRACK_READINGS tracking readings (model/shram_cal.py).  Every
+    code's slope moves by change_pct, the slope deck's change at code 128 between the two
+    temperatures (the trim array's MIM units are taken to move with it).  (trim, fs kept, trim
+    tracked, fs tracked)."""
     rng = np.random.default_rng(seed)
     trim, err, info = shram_cal.calibrate(fs_frame(Model(p), rng), 128)
-    hot = Model(scaled(p, 1.0 / (1.0 + RES_TC1 * kelvin)))
+    hot = Model(scaled(p, 1.0 + change_pct / 100))
     tracked = trim
     for _ in range(TRACK_READINGS):
         tracked, _ = shram_cal.track(fs_frame(hot, rng), tracked, None if err else info["step8"])
@@ -355,8 +383,9 @@ def main():
     print(f"inl_lsb = {max(r[4] for r in rows):.4g}")
     print(f"dnl_lsb = {max(r[5] for r in rows):.4g}")
     print(f"enob_bits = {enob:.4g}")
-    trim, fs_kept, tracked, fs_tracked = drift(p)
-    print(f"D9, die 20 K warmer than at calibration: code {trim} kept, full-scale error {fs_kept:+.2f} LSB; "
+    trim, fs_kept, tracked, fs_tracked = drift(p, figs["d9_slope_change_pct"])
+    print(f"D9, die at {figs['d9_temp_c']:g} C, {D9_STEP_K} K from its calibration's: slope "
+          f"{figs['d9_slope_change_pct']:+.3f} %, code {trim} kept, full-scale error {fs_kept:+.2f} LSB; "
           f"after {TRACK_READINGS} tracking readings code {tracked}, {fs_tracked:+.2f} LSB")
     print(f"drift20k_fs_err_lsb = {fs_kept:.4g}")
     print(f"drift20k_tracked_fs_err_lsb = {fs_tracked:.4g}")

@@ -117,6 +117,7 @@ def results(tau=20e-9, off_s=0.1e-3, leak=0.0):
     s8 = 4 * m.slope(128)
     r = {("slope", c, 0): ramp(m.s10(c)) for c in TRIM_KNOTS + LOW_BITS + (255,)}
     r[("slope", 128, 1)] = ramp(s8)
+    r[("slope_d9",)] = ramp(0.99 * m.s10(128))          # 1 % slower, 20 K away
     r.update({("leak", c): [leak] * 3 for c in LEAK_CODES})
     r.update({("cmp", v, 0): {"off": off_s + m.slope(128) * tau, "pull": 0.0, "delay": 1e-9} for v in LEVELS})
     r[("cmp", 0.35, 1)] = {"off": off_s + s8 * tau, "pull": 0.0}
@@ -139,6 +140,50 @@ def test_params_from_recover_the_lag_and_offset(monkeypatch):
     assert p.sigma == pytest.approx(math.sqrt(60e-6 ** 2 + p.sig_ramp ** 2 + 20e-6 ** 2 + p.sig_reset ** 2))
     assert figs["slope_t128_err_pct"] == pytest.approx(-3.5, abs=0.01)
     assert abs(figs["trim_law_resid_pct"]) < 1e-6
+
+
+def test_d9_moves_the_die_20_k_inward(monkeypatch):
+    for corner, d9 in (("27", 47), ("-40", -20), ("105", 85), ("90", 70), ("85", 105)):
+        monkeypatch.setenv("SIGNOFF_TEMP", corner)
+        assert bench.d9_temp() == d9
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(ValueError):
+        bench.d9_temp()
+
+
+def test_d9_slope_deck_sets_its_temperature_in_the_control_block(monkeypatch, tmp_path):
+    corner_env(monkeypatch, tmp_path, "* cells\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    deck = bench.d9_slope_deck()
+    assert ".control\nset num_threads=1\nset temp = 85\n" in deck and deck.count("set temp") == 1
+    assert ".param trim=128\n.param mode8=0\n" in deck
+    monkeypatch.setattr(bench.conv, "slope_deck", lambda code, mode8: ".control\nop\n.endc\n")
+    with pytest.raises(bench.conv.BenchError):
+        bench.d9_slope_deck()
+
+
+def test_d9_slope_change_is_the_ratio_of_the_two_ramps(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    r = results()
+    _, figs = bench.params_from(r)
+    assert figs["d9_temp_c"] == 47
+    assert figs["d9_slope_change_pct"] == pytest.approx(-1.0, abs=1e-3)
+    t, (v,) = r[("slope", 128, 0)]
+    r[("slope_d9",)] = (t, [0.1 + 1.02 * (v - 0.1)])         # 2 % faster: the sign follows
+    assert bench.params_from(r)[1]["d9_slope_change_pct"] == pytest.approx(2.0, abs=1e-3)
+    del r[("slope_d9",)]
+    with pytest.raises(KeyError):
+        bench.params_from(r)
+
+
+def test_drift_follows_the_sign_of_the_slope_change():
+    p, _ = bench.params_from(results())
+    trim, kept_slow, _, tracked_slow = bench.drift(p, -1.0)
+    _, kept_fast, _, tracked_fast = bench.drift(p, +1.0)
+    # a 1 % slower ramp reads about 10 LSB high at full scale, a faster one as much low
+    assert kept_slow - kept_fast == pytest.approx(20.5, abs=2.0)
+    assert kept_slow > 5 and kept_fast < -5
+    assert abs(tracked_slow) < 2 and abs(tracked_fast) < 2
 
 
 def test_params_from_rejects_a_lag_of_the_wrong_sign():
