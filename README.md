@@ -105,7 +105,10 @@ generator `benches/plot_ramp.py`). The spike at 0.1 V is the reset edge's coupli
 plots`, generator `benches/plot_model.py`).
 
 What is still open stands in `signoff/pending`: two items, each out of reach after analysis and
-three recorded attempts (docs/design-notes.md): the uncalibrated slope at the
+three recorded attempts (docs/design-notes.md), and the design review's G1–G6, not mended (G1 the 8-bit
+full-scale flag, G2 benches that share the model's deck results, G3 the comparator's offset
+calibration, G4 two bench modules that import each other, G5 CI's time, G6 the off current that EN
+does not switch off). The two: the uncalibrated slope at the
 passives-against-transistors crossings (−32.5 % and +31.7 %, `make crossings` of 2026-12-25: the
 kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while the locked row
 holds at ss_cold) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget: the input

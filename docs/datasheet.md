@@ -36,7 +36,7 @@ controls through buffers on the logic supply VCCD.
 | macro pin | direction | what |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply 1.62–1.98 V, ground |
-| VIN | in | input, 0.1–0.6 V; the benches drive it through 20 kΩ |
+| VIN | in | input, 0.1–0.6 V; source impedance at most 20 kΩ (the 8-bit track phase settles through 20 kΩ) |
 | VFS | in | full-scale reference 0.6 V (calibration), from the chip's reference |
 | VZ | in | ramp start level 0.1 V, from the chip's reference |
 | VREF | in | 1.2 V reference of the voltage-to-current converter |
@@ -70,8 +70,9 @@ so 0.6 V is the top edge of the last code. The ramp's reset opens half a clock b
 a conversion strobes the comparator once at edge −1, the last hold edge, with the ramp still held at
 VZ, then on rising edges 0, 1, 2, …, and code = (first edge with CMP = 1) − 1, a trip at edge 0
 giving code 0. CMP = 1 at the hold strobe (input below VZ = 0.1 V, by the comparator's threshold)
-gives code 0 and **UNR**; no trip by edge 2^N + 1 gives 2^N − 1 and **OVR**; a trip at edge 2^N + 1
-gives 2^N − 1 with no flag (an input within about one LSB of 0.6 V). Once the trip has been read the
+gives code 0 and **UNR**; no trip by edge 2^N + 1 gives 2^N − 1 and **OVR**. In the 10-bit range a
+trip at edge 2^10 + 1 gives 1023 with no flag (an input within about one LSB of 0.6 V); in the 8-bit
+range a trip at edge 2^8 + 1 reads 255 with OVR (not mended, review G1). Once the trip has been read the
 ramp's reset closes, so VRAMP has the rest of the frame to return to VZ (after an input at full
 scale, the 8-bit frame's 30 end, track and hold clocks). The trip counter is 11 bits and saturates.
 
@@ -216,8 +217,11 @@ The drawn ramp core (`layout/shram_ramp.tcl`, 279.9 × 209.6 µm; generator `lay
 
 ## Open
 
-What is not met stands in `signoff/pending`, each with its figure. Two items, each out of reach after
-analysis and three recorded attempts: the uncalibrated slope at the passives-against-transistors
+What is not met stands in `signoff/pending`, each with its figure: two items, each out of reach after
+analysis and three recorded attempts, and the design review's G1–G6, not mended (G1 the 8-bit
+full-scale flag, G2 benches that share the model's deck results, G3 the comparator's offset
+calibration, G4 two bench modules that import each other, G5 CI's time, G6 the off current that EN
+does not switch off). The two: the uncalibrated slope at the passives-against-transistors
 crossings (`crossing_slope`, docs/crossings.md: −32.5 % / +31.7 %, the second beyond the trim's
 reach), and the comparator's mismatch offset (σ 4.41 mV
 against a 1 mV budget, `budget_cmp_offset`). The calibration search on transistors (`make calibrate`,

@@ -76,3 +76,4 @@ Findings of the review held once every row was met; none is mended yet, and each
 | id | finding | fix | shown by | status |
 |---|---|---|---|---|
 | U1 | mode8 changed with start from idle: the first done carried the old range's code | start registered beside mode8; the range-change frame runs first | ctrl_bench cases range_change_with_start_to_8bit, _to_10bit | shown: 0 failures (CI run of 2026-12-26 at 5dcd8f4) |
+| U2 | datasheet: no VIN source bound; an 8-bit full-scale trip said unflagged; G1–G6 left out of what is open | VIN source at most 20 kΩ; no-flag trip limited to 10-bit; G1–G6 named | datasheet and README text | shown: text as stated |
