@@ -20,6 +20,7 @@ transistor run in CI can (full-scale error, INL, DNL, ENOB). The datasheet is `d
      VR ──►(+)  (lvt PMOS loads)       │ Cc + Rz from VR               through kit clock gates (dlclkp),
                ┌───────────────────────┘                               only while a ramp is read
   M0: lvt PMOS units (two 2/20 in series each), 2nd stage of the op-amp; drain VR ─ res_high_po ─ VSSA
+  MPT: NMOS in weak inversion on the IB_VI diode's gate, VR ─ MPT ─ res_high_po ─ VSSA: a current rising with T
   L1..L6: six legs on PG ─ X ─ lvt cascode (own n-well at X) ─ VRAMP ─ Cfix (9 MIM plates) + 8-bit trim array
   aux amp (NMOS-in folded cascode) holds X = VR;  RST: legs steered to a dump node, reset NMOS VRAMP → VZ (0.1 V)
   MODE8: M0 from 4K to K units (same six legs);  TRIM[7:0]: bottom-plate switches of the trim array
@@ -109,17 +110,18 @@ three recorded attempts (docs/design-notes.md), and the design review's G1–G6,
 full-scale flag, G2 benches that share the model's deck results, G3 the comparator's offset
 calibration, G4 two bench modules that import each other, G5 CI's time, G6 the off current that EN
 does not switch off). The two: the uncalibrated slope at the
-passives-against-transistors crossings (−32.5 % and +31.7 %, `make crossings` of 2026-12-25: the
+passives-against-transistors crossings (+31.2 % and −28.4 %, `make crossings` of 2026-12-26: the
 kit's resistor and MIM spreads put the low/low cold crossing beyond the trim while the locked row
 holds at ss_cold) and the comparator's mismatch offset (σ 4.41 mV against a 1 mV budget: the input
 pair's area is held by the ramp's slope and bow and by the T/H's settling; a 1.46 mV comparator broke
 the 8-bit rows at ff_hot).
 
-Records made outside CI, committed with their failures, each naming the run that made it. Rerun on
-the ramp core drawn now (2026-12-25): `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.172 % over
-40 seeds, comparator offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with each die's own trim
-code: 13 of 30 conversions outside ±2 LSB8, −3.1 … +4.1) and `docs/crossings.md` (`make crossings`).
-Not rerun since the ramp core changed: `make calibrate` (the controller's calibration search on the
+Records made outside CI, committed with their failures, each naming the run that made it.
+`docs/crossings.md` (`make crossings`) was rerun after the V-to-I's temperature correction
+(2026-12-26). `docs/mismatch.md` (`make mismatch`: M0 ratio σ 0.172 % over 40 seeds, comparator
+offset σ 4.41 mV over 40 seeds, conv8 over 10 seeds with each die's own trim code: 13 of 30
+conversions outside ±2 LSB8, −3.1 … +4.1) was run on the ramp core drawn now (2026-12-25), before
+that correction, and not since. Not rerun since the ramp core changed: `make calibrate` (the controller's calibration search on the
 whole converter on transistors at each CI corner, beside the model's code: the transistors kept codes
 97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR,
 `docs/calibrate.md`) and `make edges` (`docs/edges.md`: conversions at and beyond the range ends);

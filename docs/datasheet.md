@@ -145,7 +145,8 @@ and `tests/faults/layout_cascode_well.patch` (the cascode's n-well tied to VDDA;
 ## Before calibration: offsets and gain spread
 
 The trim acts on gain alone, so offsets are quoted before calibration. Fixed-seed mismatch runs at tt
-(`make mismatch` of 2026-12-25 on the ramp core drawn now, docs/mismatch.md; extracted ramp core,
+(`make mismatch` of 2026-12-25 on the ramp core drawn now, before the V-to-I's temperature correction and
+not rerun since, docs/mismatch.md; extracted ramp core,
 other blocks schematic):
 
 - uncalibrated 10-bit slope at trim 128: −7.45 … −5.93 % of nominal over 40 seeds (row
@@ -222,9 +223,10 @@ analysis and three recorded attempts, and the design review's G1–G6, not mende
 full-scale flag, G2 benches that share the model's deck results, G3 the comparator's offset
 calibration, G4 two bench modules that import each other, G5 CI's time, G6 the off current that EN
 does not switch off). The two: the uncalibrated slope at the passives-against-transistors
-crossings (`crossing_slope`, docs/crossings.md: −32.5 % / +31.7 %, the second beyond the trim's
-reach), and the comparator's mismatch offset (σ 4.41 mV
+crossings (`crossing_slope`, docs/crossings.md: +31.2 % / −28.4 %, the first beyond the trim's
+reach as the earlier core's trim span at cap low puts it), and the comparator's mismatch offset (σ 4.41 mV
 against a 1 mV budget, `budget_cmp_offset`). The calibration search on transistors (`make calibrate`,
 outside CI, docs/calibrate.md, run on the ramp core before its shields and its 1.5 × capacitance):
 codes 97 / 32 / 191 at tt / ss_cold / ff_hot against the model's 96 / 32 / 191, no CAL_ERR; not
-rerun on the core drawn now (over 2 h of one core a corner).
+rerun on the core drawn now nor after the V-to-I's temperature correction (over 2 h of one core a
+corner; the model's codes are now 110 / 30 / 229).

@@ -616,4 +616,8 @@ signoff's start-up settings.
      105 C, a point outside the CI corners); review D9's slope change over 20 K is now −0.001 / +0.30 /
      +0.25 % where the resistor's TC alone gave about −1 %.
   Fix: attempt 2. The ramp core is not changed (MPT and RPT are in shram_vi, a schematic leaf); the
-  transistor calibration record (docs/calibrate.md) was not run again after it.
+  transistor calibration record (docs/calibrate.md) was not run again after it. `make crossings`
+  after it (2026-12-26): the passives crossings read +31.19 % (ss, 1.62 V, −40 C, res/cap low) and
+  −28.43 % (ff, 1.98 V, 105 C, res/cap high), against +31.75 / −32.54 % before; the first still lies
+  1.710 × ss_cold's slope, past the 1.681 that the row and the trim allow (crossing_slope stays
+  pending). The least V-to-I margin there is 61.74° (tt, VCCD 1.98 V, VDDA 1.62 V; 64.24° before).

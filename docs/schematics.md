@@ -1,10 +1,12 @@
 # Redrawn leaf schematics: netgen records
 
 Each leaf was a grid of devices joined only by net labels (review F1); each is now a drawn schematic. The
-circuit did not change in the redraw: netgen matched each new netlist against the one it replaced. Two
-circuit changes were made after the redraw, on the drawn schematics: shram_vi's RZ (250 to 150 um) and RD1/RD2
+circuit did not change in the redraw: netgen matched each new netlist against the one it replaced. Circuit
+changes made after the redraw, on the drawn schematics: shram_vi's RZ (250 to 150 um) and RD1/RD2
 (75 to 100 um), and shram_latch's tail and SR latch (docs/design-notes.md); the latch's change was checked by
-netgen against its target netlist (below).
+netgen against its target netlist (below). Later changes to shram_vi (RD and RZ at the supply crossings, the
+temperature-correction branch MPT with RPT1/RPT2 and the longer RREF segments) are in docs/design-notes.md and
+were not run through netgen against an earlier netlist.
 
 ## shram_bias, shram_vi, shram_th
 
@@ -65,7 +67,8 @@ No simulation was run: the netlists are the same, so every bench result stands.
 - **shram_vi**: EN inverter and the PG pull-up MPU at the top left, the IB_VI diode MB1,MB2 with MOFF and the tail
   MT1 along the bottom, the five-transistor stage in the middle (VREF into M2 on the left, the M4/M3 lvt mirror on
   top, RD2/RD1 to TAIL), then to the right the VR feedback RSA/RSB into M1, the compensation PG-RZ-CZ-CC1..CC5-VR,
-  the RREF1..4 chain from VR to the VSSA rail, and the PG and VR ports at the right edge.
+  the RREF1..4 chain from VR to the VSSA rail, and the PG and VR ports at the right edge; the temperature
+  correction MPT (gate on IB_VI, drain on VR) with RPT1/RPT2 to the VSSA rail sits left of the RREF chain.
 - **shram_th**: VIN and VFS enter on the left into the two mux transmission gates (drawn lying down, PMOS over
   NMOS), NX runs right into the sampling gate MSP/MSN, then VH past the shorted dummies MDN/MDP to Cw_VH, the
   hold capacitor CH1,CH2,CH3 and the VH port; the SELFS and SMP inverters sit at the top and their outputs are
