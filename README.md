@@ -89,9 +89,9 @@ The ramp core drawn now differs from the one of the earlier runs in two ways (do
 docs/layout-notes.md): a VSSA shield between every two rows of the trim array and between its bit
 lines, so that the bits add (the model bench's trim law now bends 0.11–0.15 % from its line, against
 0.61–0.77 % before), and capacitance and ramp current 1.5 × (six legs, 4.95 µm trim units, nine Cfix
-plates), so that the ramp current's noise meets its 45 µV budget: 41.2 / 43.4 / 40.6 µV at tt /
-ss_cold / ff_hot (model bench, CI run above; 49.5 / 50.6 / 48.4 µV before), total input-referred
-noise 85.5 / 75.0 / 101.1 µV (budget 115 µV).
+plates), so that the ramp current's noise meets its 45 µV budget: 41.5 / 44.7 / 39.8 µV at tt /
+ss_cold / ff_hot (model bench, CI run above, with the V-to-I's temperature correction; 49.5 / 50.6 /
+48.4 µV before the 1.5 ×), total input-referred noise 85.6 / 75.8 / 100.7 µV (budget 115 µV).
 
 ![ramp bow](docs/plots/ramp_bow.png)
 

@@ -179,20 +179,24 @@ gates) is not included.
 
 ## Temperature drift and tracking
 
-The slope follows the reference resistor (res_high_po, TC1 +514 ppm/K): one calibration code does not
-hold over temperature. From the model (CI, model bench's D9 record, reference resistor's TC1 only; the MIM's
-temperature coefficient is left out): a die 20 K warmer than at its calibration reads full scale
-+11.04 / +10.74 / +9.68 LSB high at tt / ss_cold / ff_hot with the code kept; after 8 tracking readings
-(one every track_n conversions) the code has stepped 4 / 3 / 4 codes down (100 → 96, 34 → 31,
-192 → 188) and the error is +0.97 / +0.89 / +0.84 LSB. Tracking on transistors was not run.
+The ramp current is VREF/R through the res_high_po reference (falling with R's TC1 of +514 ppm/K)
+plus the current of MPT, an NMOS in weak inversion on the IB_VI diode's gate whose dVgs rises about
+0.40 mV/K across its res_high_po source resistor (shram_vi); the sum is flat within about 0.8 % over
+−40…105 C at tt (slope_uncal, CI). From the model (CI, model bench's D9 record: the slope deck at
+code 128 run again 20 K from the corner's temperature, extracted core; the model moves every code's
+slope by that change): the slope moves −0.001 / +0.300 / +0.249 % from tt (27 → 47 C) / ss_cold
+(−40 → −20 C) / ff_hot (105 → 85 C); with the calibration's code kept full scale reads +0.84 / −2.35 /
+−2.01 LSB; after 8 tracking readings (one every track_n conversions) the code has stepped 0 / 1 / 1
+codes up (110, 30 → 31, 229 → 230) and the error is +0.84 / +0.75 / −0.16 LSB. Tracking on
+transistors was not run.
 
 ## Noise
 
 Input-referred, from .noise (an estimate, CI, model bench at each corner): comparator 68.3 / 55.4 /
-85.3 µV, ramp current at the calibrated slope 41.2 / 43.4 / 40.6 µV (budget 45 µV), hold kT/C 27.4 /
-22.8 / 32.7 µV, VRAMP's reset kT/C 13.9 / 12.7 / 15.0 µV; total 85.5 / 75.0 / 101.1 µV at tt /
-ss_cold / ff_hot (budget 115 µV). The model turns the total into ENOB 9.76 / 9.80 / 9.66 bits (10-bit,
-full-scale sine).
+85.3 µV, ramp current at the calibrated slope 41.5 / 44.7 / 39.8 µV (budget 45 µV; 43.4 µV at
+ss_cold before the V-to-I's temperature correction, its rise not split by device), hold kT/C 27.4 / 22.8 / 32.7 µV, VRAMP's reset
+kT/C 13.7 / 12.8 / 14.5 µV; total 85.6 / 75.8 / 100.7 µV at tt / ss_cold / ff_hot (budget 115 µV).
+The model turns the total into ENOB 9.78 / 9.80 / 9.69 bits (10-bit, full-scale sine).
 
 ## Curves
 
