@@ -36,16 +36,11 @@ docs/layout-notes.md):
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (commit 812fe9e, "Start-up
-bench: the settled ramp current is checked against I_ref x 6 legs / 64 units"): `signoff run
+Figures from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (commit 7849726, the
+V-to-I with its temperature correction and slope_uncal at both temperature ends): `signoff run
 signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of 3 planted faults caught) and `signoff run
-signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 1133 s on 8 cores. The commits after it change
-comments, docs, plots, records and `signoff/pending` only (the netlists and the layout they build are
-the same); `.ci/run` on a clean clone of commit 65fef46 gave the same verdicts and the same figures
-in every row, CI time 1563 s. The controller's rows (ctrl_bench, ctrl_reset, ctrl_route and its
-slacks) come from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (commit 5dcd8f4,
-start registered beside mode8 in the controller): SIGNOFF PASS on both configurations, every other
-row's figure as above, CI time 2208 s. Corners: tt;
+signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 2988 s on 8 cores. The commits after it change
+docs and `signoff/pending` only. Corners: tt;
 ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench
 that holds the ramp core runs it as Magic extracted it from the layout (**extracted**); the other
 blocks are the xschem leaves' netlists with junction areas and estimated wire loads
@@ -55,26 +50,26 @@ rows come from `model/shram_model.py` with its parameters from block decks at th
 
 | row | limit | figure (worst, where) | source | state |
 |---|---|---|---|---|
-| ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0603 % FS (tt, 10-bit); 0.050–0.060 over all | extracted | met |
-| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0615 % FS (ff_hot, 10-bit) | extracted | met |
-| slope_uncal (trim 128, 1.62 and 1.98 V) | ±24 % | −22.29 % (ss_cold) … +14.37 % (ff_hot) | extracted | met |
-| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −7.45 … −5.93 % | extracted | met |
-| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | +1.50 LSB (ss_cold); −1.37 (tt), +0.87 (ff_hot) | model | met |
-| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.102 / 0.0006 LSB (ff_hot) | model | met |
-| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 100 / 34 / 192) | ±2 LSB | −0.1 / +0.5 / +1.1 LSB (codes 25 / 128 / 231 at every corner) | extracted core, rest schematic | met |
-| model_agreement (conv8) | ≤ 1 LSB | 0 at every corner | model against transistors | met |
-| conv10_typical (tt, code 100) | ±4 LSB | codes 102 / 512 / 922: +0.1 / +0.5 / +0.9 LSB | extracted core, rest schematic | met |
-| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.89 µA (8-bit); 69.09 µA (10-bit) | extracted core, rest schematic | met |
-| vi_stability (both ranges) | ≥ 60° | 69.24° (ff_hot, 10-bit); 69.24–86.39° | extracted | met |
-| cascode_stability (both ranges) | ≥ 60° | 69.51° (ff_hot, 10-bit); 69.51–79.05° | extracted | met |
-| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 15.74 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
+| ramp_bow (both ranges, 1.62 V, INM 0.6 and 0.35 V) | ≤ 0.1 % FS | 0.0603 % FS (tt, 10-bit); 0.049–0.060 over all | extracted | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0613 % FS (ff_hot, 10-bit) | extracted | met |
+| slope_uncal (trim 128, 1.62 and 1.98 V, −40 and 105 °C) | ±24 % | −23.30 % (ss_cold, −40 °C, 1.62 V) … +22.45 % (ff_hot, 105 °C, 1.98 V); tt −4.98 … −4.70 % | extracted | met |
+| slope_uncal_mismatch (40 seeds, tt) | ±24 % | −5.64 … −3.38 % | extracted | met |
+| fs_error (after the calibration search, 16 slopes across one trim step) | ±2 LSB | −1.54 LSB (ss_cold); −1.30 (tt), −0.83 (ff_hot) | model | met |
+| inl / dnl | ≤ 1.5 / 0.5 LSB | 0.070 LSB (ss_cold) / 0.0005 LSB (ff_hot) | model | met |
+| conv8_codes (0.15, 0.35, 0.55 V at the model's calibration code: 110 / 30 / 229) | ±2 LSB | −0.1 / +0.5 / +1.1 LSB (codes 25 / 128 / 231 at every corner) | extracted core, rest schematic | met |
+| model_agreement (conv8) | ≤ 1 LSB | 1 at tt (0.55 V: 231 against the model's 230); 0 at ss_cold and ff_hot | model against transistors | met |
+| conv10_typical (tt, code 110) | ±4 LSB | codes 102 / 512 / 922: +0.1 / +0.5 / +0.9 LSB | extracted core, rest schematic | met |
+| supply_current (1.8 V, 27 °C, input 0.65 V, both ranges) | ≤ 160 µA | 69.98 µA (8-bit); 69.16 µA (10-bit) | extracted core, rest schematic | met |
+| vi_stability (both ranges) | ≥ 60° | 67.57° (ff_hot, 10-bit); 67.57–85.82° | extracted | met |
+| cascode_stability (both ranges) | ≥ 60° | 70.14° (ff_hot, 10-bit); 70.14–79.05° | extracted | met |
+| bias_startup (supply in 2 or 2000 µs; EN rising) | ≤ 20 µs | 16.20 µs (ss_cold, supply in 2 µs) | extracted core, rest schematic | met |
 | ctrl_bench / ctrl_reset | 0 / 0 | 0 failures in 432 checks of 38 cases / 0 unknown outputs | RTL, Icarus | met |
 | ctrl_route, setup and hold slack (5 % derate) | 0; ≥ 0 ns | 0 violations; setup 4.70 ns (slow), hold 0.18 ns (fast) | stock OpenROAD flow | met |
-| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.102 LSB / 9.66 bit (ff_hot) | model | met |
+| inl_stretch / enob_stretch | ≤ 0.75 LSB / ≥ 9.3 bit | 0.070 LSB (ss_cold) / 9.69 bit (ff_hot) | model | met |
 | project: comparator delay at CM 0.1 / 0.6 V (0.5 mV overdrive) | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | schematic, INP from the extracted core | met |
 | project: comparator noise (estimate from .noise) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin (CM 0.1–0.6 V) | ≥ 45° | 52.3° (ss_cold) | schematic | met |
-| project: PG below VDDA with EN low | ≤ 10 mV | 0.033 mV (ss_cold) | extracted core, rest schematic | met |
+| project: PG below VDDA with EN low | ≤ 10 mV | 0.113 mV (ss_cold) | extracted core, rest schematic | met |
 | project: T/H droop / pedestal variation / 8-bit track settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.093 (ff_hot) / 0.085 (tt) / 0.63 (ss_cold) | schematic | met |
 
 Layout checks in the same run (`shram_ramp.toml`): DRC 0 errors, LVS match against the schematic's

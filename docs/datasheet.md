@@ -17,13 +17,10 @@ line says otherwise, figures come from the CI run named in "Run" below. Corners:
 
 ## Run
 
-Figures marked CI come from the `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, commit
-812fe9e ("Start-up bench: the settled ramp current is checked against I_ref x 6 legs / 64 units"):
+Figures marked CI come from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME, commit
+7849726 (the V-to-I with its temperature correction; slope_uncal at both temperature ends):
 `signoff run signoff/shram.toml` and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF
-PASS**; CI time 1133 s on 8 cores. The controller's rows (ctrl_bench, ctrl_reset, ctrl_route and its
-slacks) come from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME, commit 5dcd8f4
-(start registered beside mode8): SIGNOFF PASS on both configurations, every other row's figure as in
-the run above, CI time 2208 s. signoff words its table "met on the schematic" for every transistor row; the
+PASS**; CI time 2988 s on 8 cores. The commits after it change docs and `signoff/pending` only. signoff words its table "met on the schematic" for every transistor row; the
 benches that hold the ramp core run it as Magic extracted it (`signoff/shram.toml` configures it so).
 Records made outside CI name their own runs.
 
@@ -106,39 +103,39 @@ stuck low walks the trim down one code a reading.
 
 | row | limit | figure (worst, where; others) | source | state |
 |---|---|---|---|---|
-| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0603 % FS (tt, 10-bit); 0.050–0.060 | extracted core | met |
-| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0615 % FS (ff_hot, 10-bit) | extracted core | met |
-| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V | ±24 % | −22.29 % (ss_cold, 1.62 V) … +14.37 % (ff_hot) | extracted core | met |
-| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −7.45 … −5.93 % | extracted core | met |
-| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | +1.50 LSB (ss_cold); −1.37 (tt), +0.87 (ff_hot) | model | met |
-| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.102 LSB (ff_hot); 0.051–0.102 | model | met |
-| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0006 LSB (ff_hot) | model | met |
-| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | −0.1 / +0.5 / +1.1 LSB8: codes 25 / 128 / 231 at tt (trim 100), ss_cold (trim 34) and ff_hot (trim 192) | transistors (extracted core, other blocks schematic) | met |
-| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.89 µA (8-bit); 69.09 µA (10-bit) | transistors | met |
-| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 0 at every corner | model against transistors | met |
-| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (100) | ±4 LSB | codes 102 / 512 / 922: +0.1 / +0.5 / +0.9 LSB (model 102 / 512 / 922) | transistors | met |
-| vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 69.24° (ff_hot, 10-bit); 69.24–86.39° | extracted core | met |
-| cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 69.51° (ff_hot, 10-bit); 69.51–79.05° | extracted core | met |
-| bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 15.74 µs (ss_cold, supply in 2 µs) | transistors | met |
+| ramp_bow: ramp's deviation from its line, both ranges, 1.62 V, INM 0.6 and 0.35 V | ≤ 0.1 % FS | 0.0603 % FS (tt, 10-bit); 0.049–0.060 | extracted core | met |
+| ramp_bow, ramp core alone (`shram_ramp.toml`) | ≤ 0.1 % FS | 0.0613 % FS (ff_hot, 10-bit) | extracted core | met |
+| slope_uncal: 10-bit slope at trim 128, 1.62 and 1.98 V, −40 and 105 °C | ±24 % | −23.30 % (ss_cold, −40 °C, 1.62 V) … +22.45 % (ff_hot, 105 °C, 1.98 V); tt −4.98 … −4.70 % | extracted core | met |
+| slope_uncal_mismatch: 40 fixed-seed samples, tt | ±24 % | −5.64 … −3.38 % | extracted core | met |
+| fs_error: 10-bit full-scale error after calibration, worst of 16 slopes across one trim step | ±2 LSB | −1.54 LSB (ss_cold); −1.30 (tt), −0.83 (ff_hot) | model | met |
+| inl: 10-bit, terminal-based, after calibration | ≤ 1.5 LSB | 0.070 LSB (ss_cold); 0.052–0.070 | model | met |
+| dnl: 10-bit, after calibration | ≤ 0.5 LSB | 0.0005 LSB (ff_hot) | model | met |
+| conv8_codes: 8-bit conversions of 0.15, 0.35, 0.55 V at the model's calibration code | ±2 LSB8 | −0.1 / +0.5 / +1.1 LSB8: codes 25 / 128 / 231 at tt (trim 110), ss_cold (trim 30) and ff_hot (trim 229) | transistors (extracted core, other blocks schematic) | met |
+| supply_current: analog supply over a frame, input 0.65 V, tt | ≤ 160 µA | 69.98 µA (8-bit); 69.16 µA (10-bit) | transistors | met |
+| model_agreement: \|model code − transistor code\| in conv8 | ≤ 1 LSB8 | 1 at tt (0.55 V: 231 against the model's 230); 0 at ss_cold and ff_hot | model against transistors | met |
+| conv10_typical: 10-bit conversions of 0.15, 0.35, 0.55 V at tt, model's code (110) | ±4 LSB | codes 102 / 512 / 922: +0.1 / +0.5 / +0.9 LSB (model 102 / 512 / 922) | transistors | met |
+| vi_stability: V-to-I loop phase margin, both ranges | ≥ 60° | 67.57° (ff_hot, 10-bit); 67.57–85.82° | extracted core | met |
+| cascode_stability: regulated cascode's phase margin, both ranges | ≥ 60° | 70.14° (ff_hot, 10-bit); 70.14–79.05° | extracted core | met |
+| bias_startup: supply up in 2 or 2000 µs, or EN rising, to the ramp current within 1 % | ≤ 20 µs | 16.20 µs (ss_cold, supply in 2 µs) | transistors | met |
 | ctrl_bench: failed checks of the controller's self-checking bench | 0 | 0 of 432 checks in 38 cases | RTL (Icarus) | met |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | RTL (Icarus) | met |
 | ctrl_route: detailed-routing violations, stock OpenROAD flow | 0 | 0 | routed controller | met |
 | ctrl_setup_slack at 25 MHz, 5 % derate | ≥ 0 ns | 4.70 ns (slow, ss_100C_1v60); 5.20 ns (fast, ff_n40C_1v95) | routed controller | met |
 | ctrl_hold_slack, 5 % derate | ≥ 0 ns | 0.18 ns (fast); 0.37 ns (slow) | routed controller | met |
-| inl_stretch (stretch) | ≤ 0.75 LSB | 0.102 LSB (ff_hot) | model | met |
-| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.66 bit (ff_hot); 9.76 (tt), 9.80 (ss_cold) | model | met |
+| inl_stretch (stretch) | ≤ 0.75 LSB | 0.070 LSB (ss_cold) | model | met |
+| enob_stretch (stretch): noise from the .noise estimate | ≥ 9.3 bit | 9.69 bit (ff_hot); 9.78 (tt), 9.80 (ss_cold) | model | met |
 | project: comparator delay at CM 0.1 / 0.6 V, 0.5 mV overdrive | ≤ 20 ns | 1.60 / 1.58 ns (ss_cold) | transistors (model bench's comparator deck) | met |
 | project: comparator input-referred noise (.noise estimate) | ≤ 95 µV | 85.3 µV (ff_hot) | schematic | met |
 | project: preamp CM-loop phase margin, CM 0.1–0.6 V | ≥ 45° | 52.3° (ss_cold) | schematic | met |
-| project: PG below VDDA with EN low | ≤ 10 mV | 0.033 mV (ss_cold) | transistors | met |
+| project: PG below VDDA with EN low | ≤ 10 mV | 0.113 mV (ss_cold) | transistors | met |
 | project: T/H droop / pedestal variation / 8-bit track settling | ≤ 0.25 / 0.2 / 1 LSB10 | 0.093 (ff_hot) / 0.085 (tt) / 0.63 (ss_cold) | schematic | met |
 
 All CI. The layout checks of the same run (`shram_ramp.toml`): DRC 0 errors, LVS match against the
 schematic's netlist ("481 devices and 18 ports match"), capacitance extraction (wire resistance not extracted; antenna and density
 rules not run, as signoff notes). The four planted faults were caught in that run:
 `tests/faults/startup_sense_gate.patch` (row bias_startup), `tests/faults/vi_rref_bypass.patch` (a
-net of the reference resistor labelled VSSA, so it is three segments, not four: the slope rises
-by a third, beyond the trim at ff_hot, and the model's calibration ends in CAL_ERR, row fs_error),
+net of the reference resistor labelled VSSA, so it is three segments, not four: VREF/R rises by a
+third and the slope by about a quarter, beyond the trim at ff_hot, and the model's calibration ends in CAL_ERR, row fs_error),
 `tests/faults/ctrl_fall_strobe_edge.patch` (falling-strobe trips read one edge late, row ctrl_bench)
 and `tests/faults/layout_cascode_well.patch` (the cascode's n-well tied to VDDA; LVS).
 
@@ -149,8 +146,9 @@ The trim acts on gain alone, so offsets are quoted before calibration. Fixed-see
 not rerun since, docs/mismatch.md; extracted ramp core,
 other blocks schematic):
 
-- uncalibrated 10-bit slope at trim 128: −7.45 … −5.93 % of nominal over 40 seeds (row
-  slope_uncal_mismatch, CI); over the CI corners −22.29 % (ss_cold) … +14.37 % (ff_hot);
+- uncalibrated 10-bit slope at trim 128: −5.64 … −3.38 % of nominal over 40 seeds (row
+  slope_uncal_mismatch, CI, with the V-to-I's temperature correction); over the CI corners and both
+  temperature ends −23.30 % (ss_cold, −40 °C) … +22.45 % (ff_hot, 105 °C);
 - comparator input offset at CM 0.35 V: σ 4.41 mV (2.3 LSB8) over 40 seeds, against a 1 mV budget
   (out of reach after three attempts, `budget_cmp_offset`);
 - the 8-bit range's own gain term, the M0 K-of-4K current ratio: σ 0.172 % over 40 seeds;
@@ -164,12 +162,12 @@ other blocks schematic):
 
 | mode | tt (1.8 V, 27 °C) | ss_cold (1.62 V, −40 °C) | ff_hot (1.98 V, 105 °C) | source |
 |---|---|---|---|---|
-| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.5 / 67.1 / 68.7 µA | — | — | conv10 frames |
-| converting, 10-bit, 0.65 V (strobes the whole window) | 69.1 µA | — | — | supply (row supply_current) |
-| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 66.3 / 68.0 / 69.6 µA | 54.8 / 56.3 / 57.7 µA | 81.8 / 83.6 / 85.3 µA | conv8 frames |
-| converting, 8-bit, 0.65 V | 69.9 µA | — | — | supply (row supply_current) |
-| idle (EN high, T/H tracking, ramp in reset, no strobe) | 64.9 µA | 53.5 µA | 80.4 µA | supply_modes |
-| off (EN low) | 1.78 µA | 1.50 µA | 3.43 µA | supply_modes |
+| converting, 10-bit, 0.15 / 0.35 / 0.55 V | 65.6 / 67.2 / 68.8 µA | — | — | conv10 frames |
+| converting, 10-bit, 0.65 V (strobes the whole window) | 69.2 µA | — | — | supply (row supply_current) |
+| converting, 8-bit, 0.15 / 0.35 / 0.55 V | 66.4 / 68.1 / 69.7 µA | 54.7 / 56.2 / 57.7 µA | 82.1 / 83.9 / 85.6 µA | conv8 frames |
+| converting, 8-bit, 0.65 V | 70.0 µA | — | — | supply (row supply_current) |
+| idle (EN high, T/H tracking, ramp in reset, no strobe) | 65.0 µA | 53.4 µA | 80.6 µA | supply_modes |
+| off (EN low) | 1.79 µA | 1.52 µA | 3.43 µA | supply_modes |
 
 Analog supply VDDA only, averaged over the frame (CI; transistors, ramp core extracted). The off
 current is mostly the preamp's CM-reference divider (six res_high_po, about 0.95 MΩ from VDDA to
@@ -181,8 +179,9 @@ gates) is not included.
 
 The ramp current is VREF/R through the res_high_po reference (falling with R's TC1 of +514 ppm/K)
 plus the current of MPT, an NMOS in weak inversion on the IB_VI diode's gate whose dVgs rises about
-0.40 mV/K across its res_high_po source resistor (shram_vi); the sum is flat within about 0.8 % over
-−40…105 C at tt (slope_uncal, CI). From the model (CI, model bench's D9 record: the slope deck at
+0.40 mV/K across its res_high_po source resistor (shram_vi); at tt the slope reads −4.98 % at −40 °C
+and −4.86 % at 105 °C (1.62 V, slope_uncal, CI) and −4.30 % at 27 °C (1.8 V, model bench), within 0.7 %
+over the range. From the model (CI, model bench's D9 record: the slope deck at
 code 128 run again 20 K from the corner's temperature, extracted core; the model moves every code's
 slope by that change): the slope moves −0.001 / +0.300 / +0.249 % from tt (27 → 47 C) / ss_cold
 (−40 → −20 C) / ff_hot (105 → 85 C); with the calibration's code kept full scale reads +0.84 / −2.35 /

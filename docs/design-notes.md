@@ -606,11 +606,11 @@ signoff's start-up settings.
      about 265 kΩ) makes that 0.71 µA at tt 27 C, +26 % over −40…105 C, against −7 % for VREF/R. Its
      drain is VR, so M0 carries both (2.86 µA at tt 27 C, 25 % of it from MPT); RREF goes from 4 × 107.1
      to 4 × 139 µm so that the sum is centred between ss/high and ff/low. Both resistors are res_high_po,
-     so the corner spread of R scales both parts alike. Slope (same runs): ss_cold −23.30 % (−40 C,
-     1.62 V) … −22.69 %, ff_hot +22.01 … +23.04 % (27 C in a scratch run at 1.98 V), tt −4.98 … −4.21 %
-     over −40, 27 and 105 C; vi_stability 73.96 / 80.07 / 67.57° at tt / ss_cold / ff_hot (minimum over
-     the ranges); bias_startup 16.20 µs at ss_cold; the supply bench's idle current 65.02 / 53.43 /
-     80.63 µA. The model bench (extracted core) calibrates at the new extremes: codes 110 / 30 / 229 at
+     so the corner spread of R scales both parts alike. Slope (CI run of 2026-12-26 at 7849726, both
+     supply and both temperature ends): ss_cold −23.30 … −23.09 %, ff_hot +22.01 … +22.45 %, tt −4.98 …
+     −4.70 % (−4.30 % at 27 C, 1.8 V, model bench); vi_stability 73.96 / 80.07 / 67.57° at tt / ss_cold
+     / ff_hot (least over the ranges); bias_startup 16.20 µs at ss_cold; idle current 65.02 / 53.42 /
+     80.62 µA. The model bench (extracted core) calibrates at the new extremes: codes 110 / 30 / 229 at
      tt / ss_cold / ff_hot, and 30 at ss, high, 105 C and 227 at ff, low, −40 C in scratch runs with
      `--at temp=...`; its ramp-current noise is 41.5 / 44.7 / 39.8 µV (budget 45; 47.9 µV at ss, high,
      105 C, a point outside the CI corners); review D9's slope change over 20 K is now −0.001 / +0.30 /

@@ -193,7 +193,8 @@ plates and bars over them, and the off bits' lines now loaded by ground), and Cf
 28.1 um instead of 28.5 um square took 0.14 pF off again (15.36 pF; slope_uncal -22.90 % at ss_cold
 and +13.79 % at ff_hot against -22.99 % and +13.87 %); the 1.5x core gives 22.92 pF, 0.5 % less than
 1.5 x 15.36 pF, since the wiring did not grow with the MIM: slope_uncal -22.29 % at ss_cold and
-+14.37 % at ff_hot (slope bench, `signoff sim signoff/shram.toml slope --corner C`, extracted core).
++14.37 % at ff_hot (slope bench, `signoff sim signoff/shram.toml slope --corner C`, extracted core;
+the V-to-I before its temperature correction, docs/design-notes.md).
 
 ## MIM plates: the device and Magic's extra term
 
