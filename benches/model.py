@@ -62,16 +62,25 @@ TAGS = {0.1: "cm010", 0.35: "cm035", 0.6: "cm060"}
 
 
 # ---- block decks ------------------------------------------------------------------------------
-def slope_job(code, mode8):
-    name = f"slope{8 if mode8 else 10}_t{code:03d}"
-    d, _ = conv.run(conv.slope_deck(code, mode8), name)
+def slope_record(deck, name):
+    """Run a slope deck in its own folder `name`; its VRAMP record (t, [v])."""
+    d, _ = conv.run(deck, name)
     return m.read_wrdata(os.path.join(d, "slope.dat"), 1)
+
+
+def slope_job(code, mode8):
+    return slope_record(conv.slope_deck(code, mode8), f"slope{8 if mode8 else 10}_t{code:03d}")
+
+
+def corner_temp():
+    """C: the corner's temperature as signoff gives it."""
+    return float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
 def d9_temp():
     """C: the die temperature of review D9's record, D9_STEP_K from this corner's own, warmer unless
     that leaves the specified range."""
-    t = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    t = corner_temp()
     return t + D9_STEP_K if t + D9_STEP_K <= T_MAX_C else t - D9_STEP_K
 
 
@@ -85,8 +94,7 @@ def d9_slope_deck():
 
 
 def d9_slope_job():
-    d, _ = conv.run(d9_slope_deck(), "slope10_t128_d9")
-    return m.read_wrdata(os.path.join(d, "slope.dat"), 1)
+    return slope_record(d9_slope_deck(), "slope10_t128_d9")
 
 
 def leak_job(code):
@@ -203,7 +211,7 @@ def params_from(r):
     n_ramp, c128 = r[("ramp_noise",)]
     c_cal = c128 * s10[128] / m.nominal_slope(10)
     n_ramp *= c128 / c_cal
-    n_reset = 1e6 * math.sqrt(BOLTZMANN * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))) / c_cal)
+    n_reset = 1e6 * math.sqrt(BOLTZMANN * (273.15 + corner_temp()) / c_cal)
     p = Params(corner=os.environ.get("SIGNOFF_CORNER", "?"), r8=r8, **law,
                shape10=shape10, shape8=shape8, v_step10=step10, v_step8=step8, leak=leak,
                off=tuple(np.polynomial.polynomial.polyfit(vh_levels, off_s, 2)), tau=tau,
