@@ -39,8 +39,9 @@ docs/layout-notes.md):
 Figures from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (commit 7849726, the
 V-to-I with its temperature correction and slope_uncal at both temperature ends): `signoff run
 signoff/shram.toml` **SIGNOFF PASS** (26 of 26 rows, 3 of 3 planted faults caught) and `signoff run
-signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 2988 s on 8 cores. The commits after it change
-docs and `signoff/pending` only. Corners: tt;
+signoff/shram_ramp.toml` **SIGNOFF PASS**; CI time 2988 s on 8 cores. `.ci/run` on a clean clone of commit 8f2a74c
+(the model bench's slope runner and temperature reader shared, pending's review_G5) gave the same
+verdicts and the same figure in every row, CI time 2866 s; the commits after it change docs only. Corners: tt;
 ss_cold = ss, 1.62 V, −40 °C, res/cap high; ff_hot = ff, 1.98 V, 105 °C, res/cap low. Every bench
 that holds the ramp core runs it as Magic extracted it from the layout (**extracted**); the other
 blocks are the xschem leaves' netlists with junction areas and estimated wire loads

@@ -20,7 +20,9 @@ line says otherwise, figures come from the CI run named in "Run" below. Corners:
 Figures marked CI come from the `.ci/run` of 2026-12-26 on a clean clone with an empty HOME, commit
 7849726 (the V-to-I with its temperature correction; slope_uncal at both temperature ends):
 `signoff run signoff/shram.toml` and `signoff run signoff/shram_ramp.toml` both ended **SIGNOFF
-PASS**; CI time 2988 s on 8 cores. The commits after it change docs and `signoff/pending` only. signoff words its table "met on the schematic" for every transistor row; the
+PASS**; CI time 2988 s on 8 cores. `.ci/run` on a clean clone of commit 8f2a74c
+(the model bench's slope runner and temperature reader shared, pending's review_G5) gave the same
+verdicts and the same figure in every row, CI time 2866 s; the commits after it change docs only. signoff words its table "met on the schematic" for every transistor row; the
 benches that hold the ramp core run it as Magic extracted it (`signoff/shram.toml` configures it so).
 Records made outside CI name their own runs.
 
